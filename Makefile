@@ -1,0 +1,41 @@
+# ammvec build, main job and tests
+
+BUILD ?= build
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
+export PYTHONPATH := $(CURDIR)/python
+export TMPDIR := /tmp
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all main venv test pytest signoff generated clean
+
+all: main
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+include mk/rtl.mk
+
+# trim at tt, then all 32 states, with a table and a polar plot
+main: venv rtl
+	$(PYTHON) -m ammvec.main --out $(BUILD)/main
+
+generated: venv
+	$(PYTHON) -m ammvec.table > $(BUILD)/codes.spice
+	cmp $(BUILD)/codes.spice benches/include/codes.spice
+
+pytest: venv rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: venv rtl
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+test: generated pytest signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,33 @@
+* ammvec input return loss, every state, 2.3 to 2.5 GHz
+.param vdd=1.8
+.include include/rig.spice
+.include ../spice/ammvec.spice
+
+* 50 ohm ports, outputs DC-blocked
+vp1 in_p 0 dc 0 ac 1 portnum 1 z0 50
+vp2 in_n 0 dc 0 ac 1 portnum 2 z0 50
+cblk_p out_p o_p 100p
+cblk_n out_n o_n 100p
+vp3 o_p 0 dc 0 ac 1 portnum 3 z0 50
+vp4 o_n 0 dc 0 ac 1 portnum 4 z0 50
+
+.control
+setplot const
+.include include/codes.spice
+op
+let supply = v(vdd)
+set vsup = "$&supply"
+set worst = 1000
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  .include include/set_code.spice
+  sp lin 3 2.3G 2.5G
+  let sdd11 = (S_1_1 - S_1_2 - S_2_1 + S_2_2)/2
+  let loss = vecmin(-db(sdd11))
+  if loss < $worst
+    set worst = "$&loss"
+  end
+  destroy all
+end
+echo "return_loss_min_db = $worst"
+.endc
+.end

@@ -1,0 +1,1 @@
+"""ammvec: vector-sum phase shifter, trim procedure and measurements."""

@@ -1,0 +1,171 @@
+"""Trim procedure as a tester runs it: cardinal states, solve, confirm, then all 32 states."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ammvec import measure, table, trim
+
+ROOT = Path(__file__).resolve().parents[2]
+BAND_HZ = (2.3e9, 2.4e9, 2.5e9)
+SOLVE_VDD = 1.8
+SOLVE_TEMP = 27.0
+SPARAMETERS = " ".join(f"S_{row}_{column}" for row in range(1, 5) for column in range(1, 5))
+CELLS = ("qaf", "dac", "bias", "ammvec_core")
+
+PORTS = """
+* 50 ohm ports, outputs DC-blocked
+vp1 in_p 0 dc 0 ac 1 portnum 1 z0 50
+vp2 in_n 0 dc 0 ac 1 portnum 2 z0 50
+cblk_p out_p o_p 100p
+cblk_n out_n o_n 100p
+vp3 o_p 0 dc 0 ac 1 portnum 3 z0 50
+vp4 o_n 0 dc 0 ac 1 portnum 4 z0 50
+"""
+
+
+class ProcedureError(RuntimeError):
+    """A simulation that the procedure ran did not give its data."""
+
+
+def at_conditions(header, vdd, temp):
+    """The corner's header with its supply and temperature replaced; models and seed stay."""
+    lines = header.splitlines()
+    temps = [n for n, line in enumerate(lines) if re.match(r"(?i)\.temp\s", line)]
+    supplies = [n for n, line in enumerate(lines) if re.match(r"(?i)\.param\s+vdd\s*=", line)]
+    if len(temps) != 1 or len(supplies) != 1:
+        raise ProcedureError("the header needs exactly one .temp line and one .param vdd line")
+    lines[temps[0]] = f".temp {temp:g}"
+    lines[supplies[0]] = f".param vdd={vdd:g}"
+    return "\n".join(lines) + "\n"
+
+
+def state_lines(code, qtrim, gtrim_i, gtrim_q, vdd):
+    levels = {name: vdd * on for name, on in table.enables(code).items()}
+    for name, value in (("qtrim", qtrim), ("gtrim_i", gtrim_i), ("gtrim_q", gtrim_q)):
+        levels |= {f"{name}{bit}": vdd * (value >> bit & 1) for bit in range(3)}
+    return [f"alter v{name} dc = {level:g}" for name, level in levels.items()]
+
+
+def check_log(log, returncode, name):
+    text = log.read_text(errors="replace")
+    trouble = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I)
+               or "Timestep too small" in line or "simulation(s) aborted" in line]
+    if returncode or trouble:
+        raise ProcedureError(f"ngspice run {name} failed (exit {returncode}): {' | '.join(trouble[:2])}; see {log}")
+
+
+def run_states(folder, name, header, netlist, states, vdd):
+    """Sdd21 and Sdd11 over the band for each (code, qtrim, gtrim_i, gtrim_q), from one ngspice run."""
+    folder.mkdir(parents=True, exist_ok=True)
+    control = ["setplot const", "op", "set wr_singlescale", "set wr_vecnames"]
+    for number, state in enumerate(states):
+        control += state_lines(*state, vdd)
+        control += [f"sp lin {len(BAND_HZ)} {BAND_HZ[0]:g} {BAND_HZ[-1]:g}",
+                    f"wrdata {name}_{number}.txt {SPARAMETERS}", "destroy all"]
+    deck = [f"* {name}: {len(states)} states", header.rstrip(), f'.include "{netlist}"',
+            f'.include "{ROOT / "spice" / "ammvec.spice"}"', f'.include "{ROOT / "benches" / "include" / "rig.spice"}"',
+            PORTS, ".control", *control, ".endc", ".end", ""]
+    path = folder / f"{name}.spice"
+    path.write_text("\n".join(deck))
+    log = folder / f"{name}.log"
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    check_log(log, done.returncode, name)
+
+    results = {}
+    for number, state in enumerate(states):
+        frequency, s = measure.read_sparameters(folder / f"{name}_{number}.txt")
+        if not np.allclose(frequency, BAND_HZ):
+            raise ProcedureError(f"{name}_{number}.txt holds {frequency}, not the band")
+        results[state] = measure.mixed_mode(frequency, s)
+    return results
+
+
+def standalone():
+    """Header and cell netlist at tt for a run outside sign-off."""
+    header = (f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+              f".option seed=1\n.temp {SOLVE_TEMP:g}\n.param vdd={SOLVE_VDD:g}\n")
+    return header, "\n".join(f'.include "{ROOT / "spice" / cell}.spice"' for cell in CELLS) + "\n"
+
+
+def run(folder, header, netlist, vdd, temp):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    solve_header = at_conditions(header, SOLVE_VDD, SOLVE_TEMP)
+
+    # cardinal states at 1.8 V and 27 C
+    cardinal = run_states(folder, "solve", solve_header, netlist, trim.plan(), SOLVE_VDD)
+    solved = trim.solve(BAND_HZ, {state: sdd21 for state, (sdd21, _) in cardinal.items()})
+    codes = (solved.qtrim, solved.gtrim_i, solved.gtrim_q)
+
+    # confirm at the solve conditions
+    confirm_states = [(code, *codes) for code in (0, 8, 16, 24)]
+    confirmed = run_states(folder, "confirm", solve_header, netlist, confirm_states, SOLVE_VDD)
+    quadrature, imbalance = trim.confirm({state[0]: sdd21 for state, (sdd21, _) in confirmed.items()})
+
+    # every state at the row's supply and temperature, trimmed and at mid codes
+    trimmed = [(code, *codes) for code in range(table.STATES)]
+    untrimmed = [(code, trim.MID, trim.MID, trim.MID) for code in range(table.STATES)]
+    everything = run_states(folder, "verify", at_conditions(header, vdd, temp), netlist,
+                            trimmed + untrimmed, vdd)
+    states = {state[0]: everything[state][0] for state in trimmed}
+    mid = {state[0]: everything[state][0] for state in untrimmed}
+
+    write_table(folder / "states.csv", states)
+    return {
+        "qtrim": solved.qtrim, "gtrim_i": solved.gtrim_i, "gtrim_q": solved.gtrim_q,
+        "quadrature_mid_deg": solved.quadrature_deg, "imbalance_mid_db": solved.imbalance_db,
+        "predicted_phase_rms_deg": solved.phase_rms_deg,
+        "confirm_quadrature_max_deg": float(np.max(np.abs(quadrature))),
+        "confirm_imbalance_max_db": float(np.max(np.abs(imbalance))),
+        "phase_rms_deg": float(measure.phase_rms_deg(states).max()),
+        "gain_rms_db": float(measure.gain_rms_db(states).max()),
+        "gain_mean_db": float(measure.gain_mean_db(states).min()),
+        "phase_rms_untrimmed_deg": float(measure.phase_rms_deg(mid).max()),
+    }
+
+
+def write_table(path, states):
+    errors = measure.phase_errors_deg(states)
+    gains = measure.gains_db(states)
+    rows = ["code,target_deg," + ",".join(f"phase_error_{f / 1e9:.1f}ghz_deg,gain_{f / 1e9:.1f}ghz_db" for f in BAND_HZ)]
+    for code in range(table.STATES):
+        cells = [f"{errors[code][n]:.3f},{gains[code][n]:.3f}" for n in range(len(BAND_HZ))]
+        rows.append(f"{code},{table.target_deg(code):.2f}," + ",".join(cells))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", help="run folder when not under sign-off (tt, 1.8 V, 27 C)")
+    args = parser.parse_args(argv)
+    if args.out:
+        header, cells = standalone()
+        folder = Path(args.out).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        netlist = folder / "cells.spice"
+        netlist.write_text(cells)
+        vdd, temp = SOLVE_VDD, SOLVE_TEMP
+    else:
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    try:
+        figures = run(folder, header, netlist, vdd, temp)
+    except (ProcedureError, trim.TrimError, measure.DataError) as problem:
+        print(f"trim procedure stopped: {problem}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,27 @@
+* ammvec bias: reference mirror, DAC currents, follower gate and input common mode
+
+.subckt bias iref vg vsf ibias_i ibias_q vdd vss
+
+* reference diode
+xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 100 uA, the follower sinks are 20 copies of it
+
+* follower sink gate
+* An RC filter keeps follower-sink kickback off the reference node. No DC current flows in it.
+xr_vsf iref vsf vss sky130_fd_pr__res_high_po w=1 l=30  $ about 10 kohm
+xc_vsf vsf vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25  $ about 1 pF
+
+* pfet mirror
+xmir_n pgate iref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.5 ad=1.856 as=1.856 pd=13.38 ps=13.38  $ 50 uA, a little wide for its lower drain voltage
+xmir_p pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ wide to keep vsg low at ss cold, for the vg output and the mirror
+
+* DAC currents, sourced out of ibias_i and ibias_q into the DAC reference diodes
+xsrc_i ibias_i pgate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 100 uA
+xsrc_q ibias_q pgate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* input common mode
+* vg is one input device's gate-source voltage above a resistor level that sets the tail voltage.
+xsrc_vg vg pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 50 uA
+xrep vg vg lvl vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ 50 uA on 2.4 um is the unit input density
+xr_lvl lvl vss vss sky130_fd_pr__res_high_po w=1 l=21  $ about 7 kohm, sets the tails near 0.33 V at tt and 0.31 V at ss cold
+xc_vg vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ about 1.9 pF, vg feeds the gates through the network resistors
+.ends bias

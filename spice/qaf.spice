@@ -1,0 +1,63 @@
+* Quadrature all-pass network with 3-bit Q trim
+
+.include ind_q10.spice
+
+.subckt qaf in_p in_n i_p i_n q_p q_n vg qtrim0 qtrim1 qtrim2 vss
+
+* input coupling, 11 ohm at 2.4 GHz
+xcac_p in_p n_p sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
+xcac_n in_n n_n sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
+
+* input bias from vg; 20 kohm keeps it off the 50 ohm match
+xrb_p n_p vg vss sky130_fd_pr__res_high_po w=0.35 l=20.5
+xrb_n n_n vg vss sky130_fd_pr__res_high_po w=0.35 l=20.5
+
+* I arm: series C, shunt R + L to the vg centre tap
+* each 100 ohm is two 200 ohm segments in parallel, because the head alone is 59 ohm
+xci_p n_p ci_p sky130_fd_pr__cap_mim_m3_1 w=23.81 l=23.81
+xci_n n_n ci_n sky130_fd_pr__cap_mim_m3_1 w=23.81 l=23.81
+* 10 ohm in the lower-loss I arm levels I and Q, three wide segments because the head dominates
+xre_pa ci_p i_p vss sky130_fd_pr__res_high_po w=20 l=0.5
+xre_pb ci_p i_p vss sky130_fd_pr__res_high_po w=20 l=0.5
+xre_pc ci_p i_p vss sky130_fd_pr__res_high_po w=20 l=0.5
+xre_na ci_n i_n vss sky130_fd_pr__res_high_po w=20 l=0.5
+xre_nb ci_n i_n vss sky130_fd_pr__res_high_po w=20 l=0.5
+xre_nc ci_n i_n vss sky130_fd_pr__res_high_po w=20 l=0.5
+xri_pa i_p ri_p vss sky130_fd_pr__res_high_po w=5.73 l=2.24
+xri_pb i_p ri_p vss sky130_fd_pr__res_high_po w=5.73 l=2.24
+xri_na i_n ri_n vss sky130_fd_pr__res_high_po w=5.73 l=2.24
+xri_nb i_n ri_n vss sky130_fd_pr__res_high_po w=5.73 l=2.24
+xli_p ri_p vg ind_q10 l=4.965n
+xli_n ri_n vg ind_q10 l=4.965n
+* stands in for the Q bank at mid code, so both arms carry the same load
+xcfix i_p i_n sky130_fd_pr__cap_mim_m3_1 w=7.466 l=7.466
+
+* Q arm: series L, shunt R + C across the pair
+xlq_p n_p q_p ind_q10 l=6.86n
+xlq_n n_n q_n ind_q10 l=6.86n
+xrq_pa q_p rq_p vss sky130_fd_pr__res_high_po w=5.73 l=2.24
+xrq_pb q_p rq_p vss sky130_fd_pr__res_high_po w=5.73 l=2.24
+xrq_na q_n rq_n vss sky130_fd_pr__res_high_po w=5.73 l=2.24
+xrq_nb q_n rq_n vss sky130_fd_pr__res_high_po w=5.73 l=2.24
+xcq rq_p rq_n sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13
+
+* Q trim bank, 58, 116 and 232 fF, so steps stay near 4 degrees and the ff side reaches about 15
+xct0_p q_p t0_p sky130_fd_pr__cap_mim_m3_1 w=5.235 l=5.235
+xct0_n q_n t0_n sky130_fd_pr__cap_mim_m3_1 w=5.235 l=5.235
+xsw0 t0_p qtrim0 t0_n vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xct1_p q_p t1_p sky130_fd_pr__cap_mim_m3_1 w=7.466 l=7.466
+xct1_n q_n t1_n sky130_fd_pr__cap_mim_m3_1 w=7.466 l=7.466
+xsw1 t1_p qtrim1 t1_n vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xct2_p q_p t2_p sky130_fd_pr__cap_mim_m3_1 w=10.62 l=10.62
+xct2_n q_n t2_n sky130_fd_pr__cap_mim_m3_1 w=10.62 l=10.62
+xsw2 t2_p qtrim2 t2_n vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+
+* switch channels held at 0 V, so an off switch sees Vgs = 0
+xrt0_p t0_p vss vss sky130_fd_pr__res_high_po w=0.35 l=20.5
+xrt0_n t0_n vss vss sky130_fd_pr__res_high_po w=0.35 l=20.5
+xrt1_p t1_p vss vss sky130_fd_pr__res_high_po w=0.35 l=20.5
+xrt1_n t1_n vss vss sky130_fd_pr__res_high_po w=0.35 l=20.5
+xrt2_p t2_p vss vss sky130_fd_pr__res_high_po w=0.35 l=20.5
+xrt2_n t2_n vss vss sky130_fd_pr__res_high_po w=0.35 l=20.5
+
+.ends qaf
