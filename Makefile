@@ -25,7 +25,7 @@ include mk/rtl.mk
 main: venv rtl
 	$(PYTHON) -m ammvec.main --out $(BUILD)/main
 
-generated: venv
+generated: venv rtl-table-check
 	$(PYTHON) -m ammvec.table > $(BUILD)/codes.spice
 	cmp $(BUILD)/codes.spice benches/include/codes.spice
 
@@ -35,7 +35,7 @@ pytest: venv rtl
 signoff: venv rtl
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
-test: generated pytest signoff
+test: generated rtl-lint pytest signoff
 
 clean:
 	rm -rf $(BUILD)

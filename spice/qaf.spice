@@ -39,7 +39,7 @@ xrq_pa q_p rq_p vss sky130_fd_pr__res_high_po w=5.73 l=2.24
 xrq_pb q_p rq_p vss sky130_fd_pr__res_high_po w=5.73 l=2.24
 xrq_na q_n rq_n vss sky130_fd_pr__res_high_po w=5.73 l=2.24
 xrq_nb q_n rq_n vss sky130_fd_pr__res_high_po w=5.73 l=2.24
-xcq rq_p rq_n sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13
+xcq rq_p rq_n sky130_fd_pr__cap_mim_m3_1 w=31.67 l=31.67
 
 * Q trim bank, 58, 116 and 232 fF, so steps stay near 4 degrees and the ff side reaches about 15
 xct0_p q_p t0_p sky130_fd_pr__cap_mim_m3_1 w=5.235 l=5.235

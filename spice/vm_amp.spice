@@ -2,18 +2,18 @@
 
 * unit cell
 .subckt vm_unit in_p in_n sum_p sum_n tail g_st g_cr g_bl vdd vss
-xin_p d_p in_p tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 83 uA at gm/Id near 11, 15 units give 14 mS per side
-xin_n d_n in_n tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin_p d_p in_p tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ 83 uA at gm/Id near 12, low overdrive leaves the tail sinks room at ss
+xin_n d_n in_n tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 
 * plus side cascodes
-xcas_st_p sum_p g_st d_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twice the input current density, lower vgs leaves the input pair room at ss cold
-xcas_cr_p sum_n g_cr d_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcas_bl_p vdd g_bl d_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcas_st_p sum_p g_st d_p vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 1.3 times the input current density, for a low vgs that leaves the input pair room at ss
+xcas_cr_p sum_n g_cr d_p vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcas_bl_p vdd g_bl d_p vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * minus side cascodes
-xcas_st_n sum_n g_st d_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcas_cr_n sum_p g_cr d_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcas_bl_n vdd g_bl d_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcas_st_n sum_n g_st d_n vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcas_cr_n sum_p g_cr d_n vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcas_bl_n vdd g_bl d_n vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends vm_unit
 
 .subckt vm_amp in_p in_n sum_p sum_n tail0 tail1 tail2 tail3 g_st0 g_st1 g_st2 g_st3 g_cr0 g_cr1 g_cr2 g_cr3 g_bl0 g_bl1 g_bl2 g_bl3 vdd vss

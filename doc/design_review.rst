@@ -1,0 +1,111 @@
+Design review of the ammvec plan
+================================
+
+The plan was checked before any circuit was drawn by working concrete cases through
+it: headroom and range at the slow cold corner, the trim arithmetic, the decoder's
+timing against the register, and the CPU time of the longest bench. Each row below
+is a case that failed on the plan as first written, with the change that was made
+and the run that now shows it. The status column says what the first-cut schematic
+runs showed; rows marked *open* are still listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The network was re-centred for the amplifier load alone. The Q trim only adds
+       capacitance, so at mid code each Q output carried about 140 fF more than I and
+       codes 8 and 24 landed about 16 degrees off at tt.
+     - blocking
+     - Re-centred with the Q bank at mid code and its off switches on Q, and an equal
+       fixed MIM across the I outputs. The null sits at code 4 at tt.
+     - ``qaf_trim`` prints ``null_code`` (project row ``quad_null_code``, 3 to 5 at tt);
+       ``tran``
+   * - Rollett K with ports on the bare gates reads about 0.08 at 0.1 GHz, because the
+       gate port is lossless apart from Cgd. The amplifier with its network is stable.
+     - blocking for the stability rows
+     - Port 1 at in_p/in_n through the whole network, port 2 at sum_p/sum_n with the
+       combiner attached, the other amplifier all bleed.
+     - ``kstab`` (``stability_i``, ``stability_q``)
+   * - Single-inverter drivers give one-cold gates. At code 0 each I cell splits between
+       cross and bleed, so the phases look right and only the gain, 6 dB low, shows it.
+     - blocking for gain_mean
+     - Two inverters on VDD per gate, enables active high, exactly one per cell.
+     - ``steer`` (project row ``steering``) and the planted fault
+       ``tests/faults/driver_polarity.patch``
+   * - The gain trim was sized in tail current. gm grows about as I^0.6, so three 0.6 dB
+       current steps give far less gain reach than planned, and the I/Q imbalance after
+       the Q trim can reach 2.5 dB.
+     - costs margin
+     - The trim is judged in channel gain (codes 0 and 8 against gtrim) and each
+       correction is split between both DACs.
+     - ``dac_trim`` (``gain_trim_span``); ``trim``
+   * - A code launched on the capture edge races the register in Icarus. The leading arm
+       was not stated, so a table built the other way round puts code 8 at -90 degrees
+       and the solver reads 180 degrees of quadrature error.
+     - blocking
+     - Codes are presented half a clock before their capture edge and windows are
+       referred to capture edges. I leads Q, and code 8 is Q through the cross path.
+     - ``tran``; ``tests/test_procedure.py``; ``tests/test_table.py``
+   * - A transient with mid trims at every corner leaves the whole corner quadrature error
+       in the Q windows, up to about 17 degrees at ff_cold against 11.25.
+     - blocking for function
+     - ``tran`` is a command bench that solves the trim first and loads the codes after
+       reset. Phase changes never clear the trim registers.
+     - ``tran`` at every corner (``function``, ``function_typical``)
+   * - Taking quadrature as the difference of wrapped angles returns -360 degrees when the
+       I angle is 150 degrees. A dead Q channel or a correction past the end codes was
+       taken as a valid trim.
+     - blocking
+     - Every phase difference is the angle of a product with a conjugate. A missing or
+       non-finite state, an imbalance beyond 3 dB, or a correction more than one step past
+       an end code is an error.
+     - ``tests/test_trim.py`` (planted +4 and -4 degrees, set rotated to 0, 90, -90 and
+       170 degrees, and each refusal)
+   * - A binary MIM bank has steps that grow with the switched capacitance, and the units
+       follow the cap corner, so the reach on the fast side shrinks at cap low.
+     - costs margin
+     - Bank sized from its per-code curve at the corners (58, 116 and 232 fF), with the
+       trim solved on measured per-code tables.
+     - ``qaf_trim`` at every corner (``quad_trim_span``, and ``step_max_deg`` printed)
+   * - Gate drivers fed from a bias rail drew about 180 fC per code step and drooped the
+       cascode bias by about 70 mV over the transient.
+     - costs margin
+     - Drivers are inverters on VDD and the on cascode gate sits at VDD, so there is no
+       cascode bias rail.
+     - ``tran`` prints ``bias_droop_mv`` (the vg node)
+   * - The gain chain assumed 100 fF on each sum node and an ideal network, which puts the
+       mean gain at ss_hot about 3 dB above what sized devices give.
+     - could block gain_mean
+     - Budget from sized devices (about 186 fF per sum node at tt), cascodes at twice
+       the input current density, 2.5 mA per amplifier.
+     - ``trim`` at ss_hot (``gain_mean``)
+   * - The loaded network is not in quadrature at 2.3 and 2.5 GHz once it is trimmed off
+       mid code, and this adds to the trim residual.
+     - costs margin
+     - The cardinal states are measured at 2.3, 2.4 and 2.5 GHz and the codes that
+       minimise the worst-frequency rms are chosen.
+     - ``trim`` (``phase_rms_trimmed``)
+   * - The shunt resistors' noise adds on one diagonal and cancels on the other, and a
+       source resistor at 85 C reads the noise figure about 0.8 dB low.
+     - cosmetic for the row
+     - The noise bench holds its source resistors at 290 K and prints the noisy diagonal
+       beside the figure of code 4.
+     - ``noise`` (``nf_db``, ``nf_diagonal_max_db``)
+   * - Changing states with ``alterparam`` and ``reset`` reloads the SKY130 models in every
+       state and takes the trim bench far past the CI budget.
+     - costs CI time
+     - States change by ``alter`` on the enable and trim sources within one run.
+     - CI wall time in the README
+   * - The rows that the specification states on the extracted core (rms phase error, rms
+       gain error, mean gain) sit in a configuration of kind models, which simulates
+       schematics and asks for no DRC, LVS or extraction, so they can pass on the
+       schematic alone.
+     - blocking for a release
+     - A configuration of kind analog for ammvec_core, with qaf and dac as schematic,
+       must judge these rows on the extracted core. Until it passes, the row
+       ``core_layout`` in ``signoff/pending`` says that these figures are schematic ones.
+     - *open*: the core is not drawn yet
