@@ -1,6 +1,5 @@
 """2.4 GHz transient through the decoder: eight codes 45 degrees apart, each held 3 ns."""
 
-import argparse
 import os
 import subprocess
 import sys
@@ -75,7 +74,7 @@ def deck(header, netlist, codes, vdd, model):
     return "\n".join(lines)
 
 
-def run(folder, header, netlist, vdd):
+def run(folder, header, netlist, vdd, temp):
     folder = Path(folder)
     solve_header = procedure.at_conditions(header, procedure.SOLVE_VDD, procedure.SOLVE_TEMP)
     cardinal = procedure.run_states(folder, "solve", solve_header, netlist, trim.plan(), procedure.SOLVE_VDD)
@@ -118,29 +117,7 @@ def run(folder, header, netlist, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", help="run folder when not under sign-off (tt, 1.8 V, 27 C)")
-    args = parser.parse_args(argv)
-    if args.out:
-        header, cells = procedure.standalone()
-        folder = Path(args.out).resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        netlist = folder / "cells.spice"
-        netlist.write_text(cells)
-        vdd = procedure.SOLVE_VDD
-    else:
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    try:
-        figures = run(folder, header, netlist, vdd)
-    except (procedure.ProcedureError, trim.TrimError, measure.DataError) as problem:
-        print(f"function bench stopped: {problem}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return procedure.command(run, __doc__, argv)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ammvec import procedure, table
+from ammvec import procedure
 
 
 def polar_plot(states_csv, path):

@@ -87,11 +87,15 @@ def run_states(folder, name, header, netlist, states, vdd):
     return results
 
 
-def standalone():
-    """Header and cell netlist at tt for a run outside sign-off."""
+def standalone(folder):
+    """Header, cell netlist and ngspice start-up file at tt for a run outside sign-off."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join(f'.include "{ROOT / "spice" / cell}.spice"' for cell in CELLS) + "\n")
     header = (f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
               f".option seed=1\n.temp {SOLVE_TEMP:g}\n.param vdd={SOLVE_VDD:g}\n")
-    return header, "\n".join(f'.include "{ROOT / "spice" / cell}.spice"' for cell in CELLS) + "\n"
+    return header, netlist
 
 
 def run(folder, header, netlist, vdd, temp):
@@ -141,16 +145,14 @@ def write_table(path, states):
     path.write_text("\n".join(rows) + "\n")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+def command(run, description, argv=None):
+    """Run a bench under sign-off (its corner, from the environment) or, with --out, at tt."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--out", help="run folder when not under sign-off (tt, 1.8 V, 27 C)")
     args = parser.parse_args(argv)
     if args.out:
-        header, cells = standalone()
         folder = Path(args.out).resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        netlist = folder / "cells.spice"
-        netlist.write_text(cells)
+        header, netlist = standalone(folder)
         vdd, temp = SOLVE_VDD, SOLVE_TEMP
     else:
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -160,11 +162,15 @@ def main(argv=None):
     try:
         figures = run(folder, header, netlist, vdd, temp)
     except (ProcedureError, trim.TrimError, measure.DataError) as problem:
-        print(f"trim procedure stopped: {problem}", file=sys.stderr)
+        print(f"bench stopped: {problem}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    return command(run, __doc__, argv)
 
 
 if __name__ == "__main__":

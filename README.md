@@ -1,0 +1,126 @@
+# ammvec
+
+ammvec is a 5-bit vector-sum phase shifter hard macro for one receive element of a
+2.4 GHz phased-array radio on SKY130, running from 1.8 V (1.62 to 1.98 V, -40 to 85 C).
+A differential RLC quadrature all-pass network splits the 100 ohm input into I and Q.
+Two current-steering cascode amplifiers weight I and Q with signed 4-bit codes and sum
+their drain currents into one shared resistive load, and source followers drive a
+100 ohm differential next stage. A 3-bit MIM trim on the Q arm and a 3-bit gain trim in
+each current DAC are set once per part by a trim procedure that measures the four
+cardinal states, as a tester with a network analyser would. A registered decoder
+(SystemVerilog) turns the 5-bit phase code into the per-cell enables.
+
+```
+ in_p/in_n --|C|--+------- qaf -------+-- i_p/i_n --> vm_amp I --+
+ 100 ohm      AC  | RLC all-pass,     |                          +-- sum_p/sum_n --> combiner --> out_p/out_n
+              vg -+ qtrim[2:0] on Q   +-- q_p/q_n --> vm_amp Q --+   (R_D loads,      (source     100 ohm diff
+                                                        ^    ^        shared)          followers)
+ iref --> bias --> vg, vsf, ibias --> dac I, dac Q: binary tails, cascode gate drivers, gtrim[2:0] each
+ phase[4:0], trims --> ammvec_ctrl (SystemVerilog) --> per-cell enables, trim lines
+```
+
+What sets the design apart is the amplifier. Each binary cell has its own input pair,
+and each side of it splits into three cascodes that share the input drain: straight to
+the load, cross to the other load (the commutating pair for sign) and bleed to VDD.
+Exactly one is on. The input devices carry their full current in every state, so the
+load that the quadrature network sees does not move with the phase code, and a passive
+network that is centred once stays centred for all 32 states.
+
+The phase convention: Sdd21 advances by 11.25 degrees per code. I leads Q by 90
+degrees, so code 0 is I through the straight path, code 8 is Q through the cross path,
+code 16 is I through cross and code 24 is Q through straight.
+
+## Results
+
+All figures come from one whole run of `signoff run signoff/ammvec.toml` on the
+schematic (transistors, res_high_po and MIM from the kit, lumped Q = 10 inductors,
+estimated wire loads), with the circuits and benches of commit 22687c0. The core is not drawn yet, so no figure here
+is from an extracted layout, and the model does not exist yet.
+
+| Row | Limit | Worst figure | Where | From |
+|---|---|---|---|---|
+| rms phase error over 32 states after trim, -40 to 85 C, 1.62 to 1.98 V | at most 5.6 deg | 3.87 deg | ss_hot, -40 C, 1.62 V | schematic |
+| rms gain error over 32 states after trim | at most 1.0 dB | 0.42 dB | ss_hot, -40 C, 1.62 V | schematic |
+| rms phase error after trim, 8 mismatch samples | at most 5.6 deg | 2.71 deg | tt, -40 C, 1.62 V, sample 2 | schematic |
+| rms gain error after trim, 8 mismatch samples | at most 1.0 dB | 0.35 dB | tt, -40 C, 1.62 V, sample 2 | schematic |
+| mean gain over 32 states | at least -4 dB | -0.15 dB | ss_hot | schematic |
+| input return loss, every state, 2.3 to 2.5 GHz | at least 10 dB | 13.5 dB | ss_hot | schematic |
+| noise figure at 2.4 GHz, 45 degree state | at most 15 dB | 14.7 dB | ss_hot | schematic |
+| supply current, highest-current state (both gain trims at 7) | at most 14 mA | 11.4 mA | tt | schematic |
+| quadrature trim reach each side of mid code | at least 8 deg | 9.7 deg | ff_cold | schematic |
+| gain trim reach each side of mid code | at least 1.0 dB | 1.21 dB | ss_hot | schematic |
+| Rollett K, I and Q cascodes, 0.1 to 10 GHz, every state | above 1 | 36.8 (I), 347 (Q) | ff_cold | schematic |
+| transient with the decoder, 8 codes 45 degrees apart, worst phase error | at most 11.25 deg | 1.25 deg at tt, 3.50 deg worst | ss_cold | schematic |
+| model rms phase error against the transistors | within 1.0 deg | not built |  | model |
+| rms phase error before trim under mismatch (stretch) | at most 9 deg | 2.13 deg | tt, sample 2 | schematic |
+| output 1 dB compression (stretch) | above -10 dBm | -10.15 dBm, missed | tt | schematic |
+| steering, DC branch currents against binary weight (project row) | at most 5 % | 0.024 % | ss_hot | schematic |
+| qtrim code that nulls quadrature (project row) | 3 to 5 | 4 | tt | schematic |
+
+Corners: tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, R and C high), ss_cold
+(ss, 1.62 V, -40 C, R and C high), ff_cold (ff, 1.98 V, -40 C, R and C low). The
+trim rows are run at each of -40 and 85 C with 1.62 and 1.98 V after a solve at 1.8 V
+and 27 C, and the mismatch rows trim each of 8 fixed-seed samples on its own.
+
+Two project rows sit beside the specification's. `steering` holds the DC current of
+every straight, cross and bleed branch at codes 0, 4, 8 and 16 within 5 % of its
+binary weight, and a driver of the wrong polarity fails it by 100 %. `quad_null_code`
+holds the qtrim code that nulls quadrature at tt between 3 and 5.
+
+The polar plot below is from `make` (the trim procedure at tt, then all 32 states).
+
+![Sdd21 of the 32 states after trim at tt](doc/polar_tt.png)
+
+## Open items
+
+Every row that is not met, and every part of the specification that is not built yet,
+stands in `signoff/pending` with its reason, and CI prints that list. Not built yet:
+the Python model and its agreement row, the decoder's self-checking bench, reset test
+and OpenROAD flow, the drawn and extracted core, and three of the four planted faults.
+
+## Using it
+
+Two commands do all set-up on a machine with the tools below:
+
+| Command | What it does |
+|---|---|
+| `make` | The main job: builds the decoder for co-simulation, runs the trim procedure at tt, measures all 32 states, prints the per-state table and writes `build/main/polar_tt.png` |
+| `make test` | What CI runs: table checks, decoder lint, pytest, then `signoff run` on each configuration in `signoff/` |
+
+`make` creates `build/venv` and installs numpy, scipy, scikit-rf, matplotlib and pytest
+from PyPI into it. The machine must provide ngspice 45 (with XSPICE and its Icarus
+interface for `d_cosim`), Icarus Verilog, GNU make, the SKY130 kit under `$PDK_ROOT`
+and the `signoff` command.
+
+`signoff` is the project's sign-off tool and is needed for `make test`. It runs the
+benches in `signoff/ammvec.toml` at every corner and judges each row against the
+limits in `signoff/ammvec.limits.toml`. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the verdict is at
+best `SIGNOFF OPEN`. One bench at one corner is run with
+`signoff sim signoff/ammvec.toml BENCH --corner tt`.
+
+CI (`.ci/run`) took CI_TIME on 8 cores, most of it in the 53 runs of the trim bench.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| in_p, in_n | in | RF input, 100 ohm differential, AC-coupled |
+| out_p, out_n | out | RF output into 100 ohm differential |
+| sum_p, sum_n | probe | Shared load nodes, for S-parameter benches |
+| iref | in | Reference current, 100 uA sunk into the IP |
+| vdd, vss | supply | 1.62 to 1.98 V |
+| en_st_i[3:0], en_cr_i[3:0], en_bl_i[3:0], and the same for q | in | Per-cell straight, cross and bleed enables, active high, exactly one per cell |
+| qtrim[2:0], gtrim_i[2:0], gtrim_q[2:0] | in | Trim codes, mid code 4 |
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `spice/` | One block a file: qaf, ind_q10, vm_amp, dac, bias, combiner, ammvec_core, and the top level ammvec |
+| `benches/` | ngspice decks, with shared sources in `benches/include/` |
+| `python/ammvec/` | Decoder table, measurements, trim solver, trim procedure and the transient bench |
+| `rtl/` | ammvec_ctrl and its co-simulation wrapper |
+| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest cases, and planted faults in `tests/faults/` |
+| `doc/` | Design review table and notes on each design failure met |
