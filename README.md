@@ -99,7 +99,7 @@ limits in `signoff/ammvec.limits.toml`. Its last line is the verdict, and only
 best `SIGNOFF OPEN`. One bench at one corner is run with
 `signoff sim signoff/ammvec.toml BENCH --corner tt`.
 
-CI (`.ci/run`) took CI_TIME on 8 cores, most of it in the 53 runs of the trim bench.
+CI (`.ci/run`) took 951 s on a clean clone on 8 cores with an empty HOME, most of it in the 53 runs of the trim bench. The figures of that run are the ones in the table above.
 
 ## Ports
 
