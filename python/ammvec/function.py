@@ -7,14 +7,15 @@ from pathlib import Path
 
 import numpy as np
 
-from ammvec import measure, procedure, trim
+from ammvec import measure, procedure
 
 ROOT = procedure.ROOT
 FREQUENCY = 2.4e9
 PERIOD = 3e-9
 FIRST_EDGE = 1.55e-9
 CODES = (0, 4, 8, 12, 16, 20, 24, 28)
-# the DAC and follower bias settle for about 18 ns after the trims load, so the first code is captured at edge 8
+# the first code is captured at edge 8, 18 ns after the trims load, to leave the bias nodes time to settle
+# from the operating point at time zero
 FIRST_CODE = 8
 FIT = 1.25e-9
 SOURCE_PEAK = 0.05
@@ -76,9 +77,7 @@ def deck(header, netlist, codes, vdd, model):
 
 def run(folder, header, netlist, vdd, temp):
     folder = Path(folder)
-    solve_header = procedure.at_conditions(header, procedure.SOLVE_VDD, procedure.SOLVE_TEMP)
-    cardinal = procedure.run_states(folder, "solve", solve_header, netlist, trim.plan(), procedure.SOLVE_VDD)
-    solved = trim.solve(procedure.BAND_HZ, {state: sdd21 for state, (sdd21, _) in cardinal.items()})
+    solved = procedure.solve(folder, header, netlist)
     codes = (solved.qtrim, solved.gtrim_i, solved.gtrim_q)
 
     # ngspice lowers the case of sim_args, so the model is reached through a plain local name

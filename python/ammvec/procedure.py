@@ -98,14 +98,18 @@ def standalone(folder):
     return header, netlist
 
 
+def solve(folder, header, netlist):
+    """Trim codes from the cardinal states measured at 1.8 V and 27 C."""
+    cardinal = run_states(folder, "solve", at_conditions(header, SOLVE_VDD, SOLVE_TEMP), netlist,
+                          trim.plan(), SOLVE_VDD)
+    return trim.solve(BAND_HZ, {state: sdd21 for state, (sdd21, _) in cardinal.items()})
+
+
 def run(folder, header, netlist, vdd, temp):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     solve_header = at_conditions(header, SOLVE_VDD, SOLVE_TEMP)
-
-    # cardinal states at 1.8 V and 27 C
-    cardinal = run_states(folder, "solve", solve_header, netlist, trim.plan(), SOLVE_VDD)
-    solved = trim.solve(BAND_HZ, {state: sdd21 for state, (sdd21, _) in cardinal.items()})
+    solved = solve(folder, header, netlist)
     codes = (solved.qtrim, solved.gtrim_i, solved.gtrim_q)
 
     # confirm at the solve conditions
