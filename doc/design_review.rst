@@ -5,8 +5,8 @@ The plan was checked before any circuit was drawn by working concrete cases thro
 it: headroom and range at the slow cold corner, the trim arithmetic, the decoder's
 timing against the register, and the CPU time of the longest bench. Each row below
 is a case that failed on the plan as first written, with the change that was made
-and the run that now shows it. The status column says what the first-cut schematic
-runs showed; rows marked *open* are still listed in ``signoff/pending``.
+and the run or test that now shows it. A row marked *open* is still listed in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
