@@ -228,6 +228,14 @@ def test_window_phase_needs_periods_and_samples():
     sparse = np.arange(40) * 100e-12
     with pytest.raises(DataError, match="samples"):
         measure.window_phase(sparse, tone(sparse, 0), FREQUENCY, 0, 4e-9)
+    with pytest.raises(DataError, match="cover"):
+        measure.window_phase(t, tone(t, 0), FREQUENCY, 0, 3e-9)
+
+
+def test_window_of_exactly_three_periods_is_taken():
+    t = np.arange(0, 2000) * 10e-12
+    amplitude, fitted = measure.window_phase(t, tone(t, 25.0), FREQUENCY, 10e-9 - 1.25e-9, 10e-9)
+    assert fitted == pytest.approx(25.0, abs=0.5)
 
 
 @pytest.mark.parametrize("planted", [(0, 2, -5, 1, 0, 0, 0, 3), (0, 5, -2, 1, 0, 0, 0, 3)])

@@ -9,7 +9,7 @@ import skrf
 from ammvec.table import STATES, STEP_DEG
 
 Z0 = 50.0
-MIN_PERIODS = 2.5
+MIN_PERIODS = 3
 SAMPLES_PER_PERIOD = 8
 
 
@@ -145,9 +145,13 @@ def window_phase(t, v, frequency, start, stop):
     v = np.asarray(v, dtype=float)
     inside = (t >= start) & (t <= stop)
     t, v = t[inside], v[inside]
-    periods = (t[-1] - t[0]) * frequency if len(t) > 1 else 0.0
-    if periods < MIN_PERIODS:
+    periods = (stop - start) * frequency
+    if periods < MIN_PERIODS * (1 - 1e-9):
         raise DataError(f"window holds {periods:.2f} periods, needs {MIN_PERIODS}")
+    # the samples must reach both ends of the window, to within one sample slot
+    slot = 1 / (frequency * SAMPLES_PER_PERIOD)
+    if len(t) < 2 or t[0] - start > slot or stop - t[-1] > slot:
+        raise DataError("the samples do not cover the window")
     if len(t) < SAMPLES_PER_PERIOD * periods:
         raise DataError(f"window holds {len(t)} samples for {periods:.1f} periods")
     if not np.all(np.isfinite(v)):

@@ -6,10 +6,13 @@ Operating points of the amplifier chain at ss, 1.62 V, -40 C in the 45 degree st
 1. The input pair keeps 0.14 V above its saturation voltage, not about 0.3 V. The
    cascode keeps 0.46 V. Cause: at twice the input current density and with body
    effect the cascode's gate-source voltage reaches about 1.06 V, so its source sits
-   at 0.56 V rather than 0.7 V. Planned fix: wider cascodes (about 1.3 times the input
-   density), which costs about 50 fF per sum node and 0.5 to 1 dB of gain.
+   at 0.56 V rather than 0.7 V. Fix: the cascodes were widened to 1.3 times the input
+   density, the tail sinks widened and the input pair widened, for the same cause at
+   ss_hot (see the note on the gain trim and noise figure at ss_hot).
 2. With both gain trims at code 7 the sum node falls to 0.95 V and the follower sinks
    leave saturation. The trim solver no longer raises both trims together (see the
    note on the gain split), which removes this case from normal use.
 
-Status: item 1 is open and is checked again when the corners are closed.
+Status: the operating point at ss_cold has not been printed again since the fixes.
+The rows at ss_cold are met in the whole run quoted in the README, and the margins are
+checked again when the corners are closed.
