@@ -19,13 +19,13 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 * reference diode, fixed part
 * A set gtrim bit opens its segment, so code 7 has the narrowest diode and the largest unit current.
 * Every segment sits behind an equally loaded switch so that the drain drops match.
-xsw_fix ibias vdd dfix vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ about 15 mV at 75 uA
+xsw_fix ibias vdd dfix vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ same width ratio to its diode as every segment switch
 xref_fix dfix ibias vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58  $ 18 + 3 x 3 um at code 4 gives 100 uA to 167 uA per unit
 
 * trim segments
 xinv_trim0 gtrim0 gtrim_b0 vdd vss dac_inv
 xsw_trim0 ibias gtrim_b0 dtrim0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xref_trim0 dtrim0 ibias vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ one step is a sixth of the fixed width, 0.35 to 0.55 dB of gain
+xref_trim0 dtrim0 ibias vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ one step is a sixth of the fixed width, 0.5 to 0.6 dB of channel gain at tt
 xinv_trim1 gtrim1 gtrim_b1 vdd vss dac_inv
 xsw_trim1 ibias gtrim_b1 dtrim1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xref_trim1 dtrim1 ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
