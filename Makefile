@@ -20,6 +20,7 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 include mk/rtl.mk
+include mk/layout.mk
 
 # trim at tt, then all 32 states, with a table and a polar plot
 main: venv rtl
@@ -32,10 +33,10 @@ generated: venv rtl-table-check
 pytest: venv rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv rtl
+signoff: venv rtl layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
-test: generated rtl-lint pytest signoff
+test: generated rtl-lint pytest layout signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -12,7 +12,4 @@ xamp_q q_p q_n sum_p sum_n tail_q0 tail_q1 tail_q2 tail_q3 g_st_q0 g_st_q1 g_st_
 * load and followers
 xcomb sum_p sum_n out_p out_n vsf vdd vss combiner
 
-* sum bus between the amplifiers, estimates
-cw_sum_p sum_p vss 15f
-cw_sum_n sum_n vss 15f
 .ends ammvec_core

@@ -20,7 +20,4 @@ xsf_n vdd sum_n out_n vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd
 xsink_p out_p vsf vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58  $ 2 mA, 20 times the reference diode, wide for a low vdsat
 xsink_n out_n vsf vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58
 
-* output routing, estimates
-cw_out_p out_p vss 10f
-cw_out_n out_n vss 10f
 .ends combiner

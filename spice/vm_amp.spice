@@ -2,8 +2,8 @@
 
 * unit cell
 .subckt vm_unit in_p in_n sum_p sum_n tail g_st g_cr g_bl vdd vss
-xin_p d_p in_p tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ 83 uA at gm/Id near 12, low overdrive leaves the tail sinks room at ss
-xin_n d_n in_n tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xin_p d_p in_p tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74  $ 83 uA at gm/Id near 15, low overdrive leaves the tail sinks room at ss
+xin_n d_n in_n tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 
 * plus side cascodes
 xcas_st_p sum_p g_st d_p vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 1.3 times the input current density, for a low vgs that leaves the input pair room at ss
@@ -41,11 +41,4 @@ xcell3_5 in_p in_n sum_p sum_n tail3 g_st3 g_cr3 g_bl3 vdd vss vm_unit
 xcell3_6 in_p in_n sum_p sum_n tail3 g_st3 g_cr3 g_bl3 vdd vss vm_unit
 xcell3_7 in_p in_n sum_p sum_n tail3 g_st3 g_cr3 g_bl3 vdd vss vm_unit
 
-* gate and tail routing, estimates
-cw_in_p in_p vss 4f
-cw_in_n in_n vss 4f
-cw_tail0 tail0 vss 2f
-cw_tail1 tail1 vss 4f
-cw_tail2 tail2 vss 6f
-cw_tail3 tail3 vss 8f
 .ends vm_amp

@@ -34,8 +34,11 @@ code 16 is I through cross and code 24 is Q through straight.
 
 All figures come from one whole run of `signoff run signoff/ammvec.toml` on the
 schematic (transistors, res_high_po and MIM from the kit, lumped Q = 10 inductors,
-estimated wire loads), with the circuits and benches of commit 22687c0. The core is not drawn yet, so no figure here
-is from an extracted layout, and the model does not exist yet.
+estimated wire loads), with the circuits and benches of commit 22687c0. That run came
+before the core was drawn and before the input pair was widened to four fingers of
+3 um, so no figure here is from an extracted layout, and the table has not been run
+again since. The model does not exist yet. The drawn core has its own figures in the
+layout section below.
 
 | Row | Limit | Worst figure | Where | From |
 |---|---|---|---|---|
@@ -76,7 +79,73 @@ The polar plot below is from `make` (the trim procedure at tt, then all 32 state
 Every row that is not met, and every part of the specification that is not built yet,
 stands in `signoff/pending` with its reason, and CI prints that list. Not built yet:
 the Python model and its agreement row, the decoder's self-checking bench, reset test
-and OpenROAD flow, the drawn and extracted core, and three of the four planted faults.
+and OpenROAD flow, the top-level benches on the extracted core, and two of the four
+planted faults.
+
+## Drawn core
+
+ammvec_core is drawn by `layout/ammvec_core.py`, a klayout.db script that writes
+`build/gds/ammvec_core.gds` (`make layout`). Every device size is a constant at the top
+of the script. The devices are drawn from boxes on the kit's layers, and
+`signoff/ammvec_core.toml` checks the result: DRC in Magic's full rules and in the kit's
+KLayout deck, LVS in Magic and netgen, capacitance extraction, and the core's gain on the
+extracted netlist at the four corners.
+
+![ammvec_core as drawn](doc/ammvec_core_layout.png)
+
+The picture is from `make layout-png`, which writes `build/ammvec_core_layout.png`.
+
+The 30 amplifier units stand in two rows of 15 with a dummy unit at each end. The
+bottom row is the top row turned through 180 degrees, so every binary cell is made of
+point-symmetric pairs about the array centre, and the two single units of cell 0 sit in
+the middle column, I above and Q below. I and Q alternate along each row, and a mirror
+about the middle column swaps them. Odd columns are mirrored, so that neighbouring units
+face each other with the same sum net. Each unit has its input pair (in_p fingers on one
+side, in_n on the other) on the outer side and its three cascode strips (straight and
+cross of one side, the bleeds, then the other side) facing the channel between the rows.
+
+The channel holds the cascode gate and tail buses in the middle on m2, and next to each
+row that row's sum_p, supply and sum_n buses on m4. The two rows are mirror images of each
+other with p and n swapped, so each sum net has one bus next to a row and one a step
+away, and the two sum nodes carry 94.9 and 94.4 fF of wiring. The gate lines run along
+the outer edge of each row between grounded shields and are joined at the left. The load segments, four
+per side, are interleaved p, n, p, n from the top, and the followers with their sinks are
+drawn once and mirrored about the channel axis.
+
+| Figure (extracted, capacitance only) | Value |
+|---|---|
+| area (`ammvec_core.area_um2`) | 8932 um² |
+| wiring capacitance, all nets (`ammvec_core.wiring_fF`) | 1469 fF |
+| sum_p, sum_n | 94.9 fF, 94.4 fF |
+| i_p, i_n, q_p, q_n | 53.8, 58.1, 62.6, 68.0 fF |
+
+The project row `core_gain_i` is the I channel's voltage gain from its gates into 100 ohm
+differential at 2.4 GHz, code 0 with mid gain trims, with the DACs and bias as schematic
+(`benches/core_gain.spice`). It must lie between -0.5 and 4.7 dB.
+
+| Corner | Schematic, no wiring | Drawn core |
+|---|---|---|
+| tt | 3.56 dB | 2.09 dB |
+| ss_hot | 2.13 dB | 0.34 dB |
+| ss_cold | 4.31 dB | 2.48 dB |
+| ff_cold | 5.91 dB | 4.44 dB |
+
+One missing load segment raises the drawn core's gain at ff_cold to 4.94 dB, and the
+planted fault `tests/faults/open_tail_finger.patch` (an open source on one finger of
+every unit) is caught by LVS.
+
+With the extracted core in place of the schematic one, and qaf, dac and bias as
+schematic, the top-level benches at tt give the figures below. The schematic core now
+carries no wire estimates of its own, since the drawn core brings its wiring.
+
+| Bench | Schematic core | Extracted core |
+|---|---|---|
+| s11, worst return loss over 32 states | 13.10 dB | 12.76 dB |
+| noise, NF at code 4 | 11.40 dB | 11.45 dB |
+| noise, worst NF of the diagonals | 12.86 dB | 13.52 dB |
+
+`signoff/ammvec.toml` does not carry the core's layout key yet, because the steer bench
+reads devices by their schematic names, which the extracted netlist renumbers.
 
 ## Using it
 
@@ -85,11 +154,12 @@ Two commands do all set-up on a machine with the tools below:
 | Command | What it does |
 |---|---|
 | `make` | The main job: builds the decoder for co-simulation, runs the trim procedure at tt, measures all 32 states, prints the per-state table and writes `build/main/polar_tt.png` |
-| `make test` | What CI runs: table checks, decoder lint, pytest, then `signoff run` on each configuration in `signoff/` |
+| `make test` | What CI runs: table checks, decoder lint, pytest, the layout, then `signoff run` on each configuration in `signoff/` |
 
 `make` creates `build/venv` and installs numpy, scipy, scikit-rf, matplotlib and pytest
 from PyPI into it. The machine must provide ngspice 45 (with XSPICE and its Icarus
-interface for `d_cosim`), Icarus Verilog, GNU make, the SKY130 kit under `$PDK_ROOT`
+interface for `d_cosim`), Icarus Verilog, GNU make, the SKY130 kit under `$PDK_ROOT`,
+a Python with the klayout module in `$PYTHON_EXE` (or `KLAYOUT_PYTHON`) for the layout,
 and the `signoff` command.
 
 `signoff` is the project's sign-off tool and is needed for `make test`. It runs the
@@ -120,7 +190,8 @@ CI (`.ci/run`) took 951 s on a clean clone on 8 cores with an empty HOME, most o
 | `spice/` | One block a file: qaf, ind_q10, vm_amp, dac, bias, combiner, ammvec_core, and the top level ammvec |
 | `benches/` | ngspice decks, with shared sources in `benches/include/` |
 | `python/ammvec/` | Decoder table, measurements, trim solver, trim procedure and the transient bench |
+| `layout/` | The layout script of ammvec_core and the script that draws its picture |
 | `rtl/` | ammvec_ctrl and its co-simulation wrapper |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `signoff/` | The sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest cases, and planted faults in `tests/faults/` |
-| `doc/` | Design review table and notes on each design failure met |
+| `doc/` | Design review table, notes on each design failure met, and the picture of the drawn core |
