@@ -376,7 +376,7 @@ def channel_tracks():
 
     The middle carries the cascode gate and tail buses on m2. Each row keeps its own sum and
     supply buses on m4 next to it, so that the straps to the middle pass under them on m2 and
-    the sum columns reach them from below without crossing the other sum net.
+    the columns to the far sum bus pass three layers below the near one.
     """
     middle = []
     for chan in ("i", "q"):
