@@ -20,6 +20,7 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 include mk/rtl.mk
+include mk/crossings.mk
 
 # trim at tt, then all 32 states, with a table and a polar plot
 main: venv rtl

@@ -80,12 +80,17 @@ and OpenROAD flow, the drawn and extracted core, and three of the four planted f
 
 ## Using it
 
-Two commands do all set-up on a machine with the tools below:
+Each command does all set-up on a machine with the tools below:
 
 | Command | What it does |
 |---|---|
 | `make` | The main job: builds the decoder for co-simulation, runs the trim procedure at tt, measures all 32 states, prints the per-state table and writes `build/main/polar_tt.png` |
 | `make test` | What CI runs: table checks, decoder lint, pytest, then `signoff run` on each configuration in `signoff/` |
+| `make crossings` | Outside CI: runs each block's shortest bench and the trim and transient benches once at the four crossings of `crossings/crossings.toml`, two runs at a time, and writes `doc/crossings.rst` (about 30 CPU minutes) |
+| `make mismatch` | Outside CI: runs the mismatch rows with CI's eight samples and sweep at ss_hot and ff_cold (`crossings/mismatch.toml`) and writes `doc/mismatch.rst` (64 trim runs, about 1.4 CPU hours) |
+
+Both targets outside CI make again only the runs whose circuits, benches or configuration
+changed, and exit non-zero while any binding result in their table is not met.
 
 `make` creates `build/venv` and installs numpy, scipy, scikit-rf, matplotlib and pytest
 from PyPI into it. The machine must provide ngspice 45 (with XSPICE and its Icarus
@@ -119,8 +124,9 @@ CI (`.ci/run`) took 951 s on a clean clone on 8 cores with an empty HOME, most o
 |---|---|
 | `spice/` | One block a file: qaf, ind_q10, vm_amp, dac, bias, combiner, ammvec_core, and the top level ammvec |
 | `benches/` | ngspice decks, with shared sources in `benches/include/` |
-| `python/ammvec/` | Decoder table, measurements, trim solver, trim procedure and the transient bench |
+| `python/ammvec/` | Decoder table, measurements, trim solver, trim procedure, the transient bench and the tables of the runs outside CI |
 | `rtl/` | ammvec_ctrl and its co-simulation wrapper |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `crossings/` | Configurations of the runs outside CI (crossings, mismatch at ss_hot and ff_cold) and the text of their pages |
 | `tests/` | pytest cases, and planted faults in `tests/faults/` |
-| `doc/` | Design review table and notes on each design failure met |
+| `doc/` | Design review table, the crossings page and notes on each design failure met |
