@@ -198,8 +198,8 @@ def table(header, lines):
 
 def cell(outcome, corner, notes):
     if outcome.status == "failed":
-        notes.append(outcome)
-        return f"failed, see note {len(notes)}"
+        number = notes.setdefault(outcome.text, len(notes) + 1)
+        return f"failed, see note {number}"
     text = f"{outcome.value:.4g} {outcome.status}"
     if outcome.count > 1:
         where = outcome.where.removeprefix(corner).strip()
@@ -216,7 +216,7 @@ def render(corners, rows, runs, intro, made_by):
                    [[corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
                      corner.get("res", "typical"), corner.get("reason", "")] for corner in corners])
 
-    notes = []
+    notes = {}
     lines += ["Results", "-------", ""]
     body = []
     for row in rows:
@@ -226,8 +226,8 @@ def render(corners, rows, runs, intro, made_by):
     lines += table(["Row", "Limit", *names], body)
     if notes:
         lines += ["Notes", "-----", ""]
-        for number, outcome in enumerate(notes, 1):
-            lines += [f"{number}. {outcome.row}: {outcome.text}", ""]
+        for text, number in notes.items():
+            lines += [f"{number}. {text}", ""]
 
     lines += ["Runs", "----", ""]
     with_options = any(run.options for run in runs.values())
