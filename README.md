@@ -86,8 +86,8 @@ Each command does all set-up on a machine with the tools below:
 |---|---|
 | `make` | The main job: builds the decoder for co-simulation, runs the trim procedure at tt, measures all 32 states, prints the per-state table and writes `build/main/polar_tt.png` |
 | `make test` | What CI runs: table checks, decoder lint, pytest, then `signoff run` on each configuration in `signoff/` |
-| `make crossings` | Outside CI: runs each block's shortest bench and the trim and transient benches once at the four crossings of `crossings/crossings.toml`, two runs at a time, and writes `doc/crossings.rst` (about 30 CPU minutes) |
-| `make mismatch` | Outside CI: runs the mismatch rows with CI's eight samples and sweep at ss_hot and ff_cold (`crossings/mismatch.toml`) and writes `doc/mismatch.rst` (64 trim runs, about 1.4 CPU hours) |
+| `make crossings` | Outside CI: runs each block's shortest bench and the trim and transient benches once at the four crossings of `crossings/crossings.toml`, two runs at a time, and writes `doc/crossings.rst` (36 runs, about 25 CPU minutes) |
+| `make mismatch` | Outside CI: runs the mismatch rows with CI's eight samples and sweep at ss_hot and ff_cold (`crossings/mismatch.toml`) and writes `doc/mismatch.rst` (64 trim runs two at a time, about 1.5 CPU hours) |
 
 Both targets outside CI make again only the runs whose circuits, benches or configuration
 changed, and exit non-zero while any binding result in their table is not met.
