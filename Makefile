@@ -21,6 +21,7 @@ $(VENV)/.installed: requirements.txt
 
 include mk/rtl.mk
 include mk/layout.mk
+include mk/crossings.mk
 
 # trim at tt, then all 32 states, with a table and a polar plot
 main: venv rtl
