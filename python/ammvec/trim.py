@@ -13,7 +13,7 @@ MID = 4
 CENTRE_HZ = 2.4e9
 IMBALANCE_LIMIT_DB = 3.0
 TIE_DEG = 0.05
-SPLIT_SLACK = 1
+SPLIT_SLACK = 1  # supported gain-trim pairs: gtrim_i + gtrim_q from 7 to 9, checked by the headroom bench
 
 
 class TrimError(ValueError):

@@ -30,6 +30,12 @@ The phase convention: Sdd21 advances by 11.25 degrees per code. I leads Q by 90
 degrees, so code 0 is I through the straight path, code 8 is Q through the cross path,
 code 16 is I through cross and code 24 is Q through straight.
 
+The trim procedure splits every I/Q gain correction between the two DACs, so the
+supported gain-trim pairs are those with gtrim_i + gtrim_q from 7 to 9 (21 pairs, 4/4
+among them). Two high codes together are not supported, because the 45 degree states
+route 22 of 30 units into the loads and would then run out of headroom. The headroom
+bench checks every supported pair in code 4.
+
 ## Results
 
 All figures come from one whole run of `signoff run signoff/ammvec.toml` on the
@@ -62,10 +68,16 @@ Corners: tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, R and C high), ss_cold
 trim rows are run at each of -40 and 85 C with 1.62 and 1.98 V after a solve at 1.8 V
 and 27 C, and the mismatch rows trim each of 8 fixed-seed samples on its own.
 
-Two project rows sit beside the specification's. `steering` holds the DC current of
+Three project rows sit beside the specification's. `steering` holds the DC current of
 every straight, cross and bleed branch at codes 0, 4, 8 and 16 within 5 % of its
-binary weight, and a driver of the wrong polarity fails it by 100 %. `quad_null_code`
-holds the qtrim code that nulls quadrature at tt between 3 and 5.
+binary weight, and a driver of the wrong polarity fails it by 100 %. `headroom` holds
+the smallest vds - vdsat of the input pairs, the cascodes that are on, the tail sinks,
+the followers and the follower sinks at 50 mV or more in code 4, over every supported
+gain-trim pair. `quad_null_code` holds the qtrim code that nulls quadrature at tt
+between 3 and 5. The steering and headroom benches read devices by their schematic
+names, which the extracted core does not keep, so they and the driver fault run in a
+second configuration, `signoff/ammvec_schematic.toml`, that always simulates the
+schematic.
 
 The polar plot below is from `make` (the trim procedure at tt, then all 32 states).
 
@@ -94,10 +106,12 @@ and the `signoff` command.
 
 `signoff` is the project's sign-off tool and is needed for `make test`. It runs the
 benches in `signoff/ammvec.toml` at every corner and judges each row against the
-limits in `signoff/ammvec.limits.toml`. Its last line is the verdict, and only
-`SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the verdict is at
-best `SIGNOFF OPEN`. One bench at one corner is run with
-`signoff sim signoff/ammvec.toml BENCH --corner tt`.
+limits in `signoff/ammvec.limits.toml`, and does the same for
+`signoff/ammvec_schematic.toml` against `signoff/ammvec_schematic.limits.toml`. Its
+last line is the verdict, and only `SIGNOFF PASS` is signed off. While items stand in
+`signoff/pending` the verdict is at best `SIGNOFF OPEN`. One bench at one corner is run
+with `signoff sim signoff/ammvec.toml BENCH --corner tt`, and a bench that reads device
+names with `signoff sim signoff/ammvec_schematic.toml BENCH --corner tt --schematic`.
 
 CI (`.ci/run`) took 951 s on a clean clone on 8 cores with an empty HOME, most of it in the 53 runs of the trim bench. The figures of that run are the ones in the table above.
 

@@ -13,6 +13,9 @@ Operating points of the amplifier chain at ss, 1.62 V, -40 C in the 45 degree st
    leave saturation. The trim solver no longer raises both trims together (see the
    note on the gain split), which removes this case from normal use.
 
-Status: the operating point at ss_cold has not been printed again since the fixes.
-The rows at ss_cold are met in the whole run quoted in the README, and the margins are
-checked again when the corners are closed.
+Status: the headroom bench (project row `headroom`) now prints these margins at every
+corner, in code 4 over every supported gain-trim pair. At ss_cold, with the input
+devices at w = 12 um and nf = 4, the smallest margins are 229 mV for the input pairs,
+383 mV for the cascodes that are on, 122 mV for the tail sinks and 92 mV for the
+follower sinks (gain trims 7/2). The tightest corner is now ss_hot, where the follower
+sinks keep 15 mV, and that row stands in the pending list.
