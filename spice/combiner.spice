@@ -13,8 +13,8 @@ xrd_n2 vdd sum_n vss sky130_fd_pr__res_high_po w=2.85 l=7.5
 xrd_n3 vdd sum_n vss sky130_fd_pr__res_high_po w=2.85 l=7.5
 
 * source followers
-xsf_p vdd sum_p out_p vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ wide for a low vgs, the sum node sits near 1.15 V at ss cold
-xsf_n vdd sum_n out_n vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xsf_p vdd sum_p out_p vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=320.58 ps=320.58  $ wide for a low vgs, which keeps the sinks in saturation at ss_hot in the 45 degree states
+xsf_n vdd sum_n out_n vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * follower sinks
 xsink_p out_p vsf vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58  $ 2 mA, 20 times the reference diode, wide for a low vdsat

@@ -13,35 +13,41 @@ xrb_p n_p vg vss sky130_fd_pr__res_high_po w=0.35 l=20.5
 xrb_n n_n vg vss sky130_fd_pr__res_high_po w=0.35 l=20.5
 
 * I arm: series C, shunt R + L to the vg centre tap
-* each 100 ohm is two 200 ohm segments in parallel, because the head alone is 59 ohm
-xci_p n_p ci_p sky130_fd_pr__cap_mim_m3_1 w=23.81 l=23.81
-xci_n n_n ci_n sky130_fd_pr__cap_mim_m3_1 w=23.81 l=23.81
-* 10 ohm in the lower-loss I arm levels I and Q, three wide segments because the head dominates
-xre_pa ci_p i_p vss sky130_fd_pr__res_high_po w=20 l=0.5
-xre_pb ci_p i_p vss sky130_fd_pr__res_high_po w=20 l=0.5
-xre_pc ci_p i_p vss sky130_fd_pr__res_high_po w=20 l=0.5
-xre_na ci_n i_n vss sky130_fd_pr__res_high_po w=20 l=0.5
-xre_nb ci_n i_n vss sky130_fd_pr__res_high_po w=20 l=0.5
-xre_nc ci_n i_n vss sky130_fd_pr__res_high_po w=20 l=0.5
-xri_pa i_p ri_p vss sky130_fd_pr__res_high_po w=5.73 l=2.24
-xri_pb i_p ri_p vss sky130_fd_pr__res_high_po w=5.73 l=2.24
-xri_na i_n ri_n vss sky130_fd_pr__res_high_po w=5.73 l=2.24
-xri_nb i_n ri_n vss sky130_fd_pr__res_high_po w=5.73 l=2.24
-xli_p ri_p vg ind_q10 l=4.965n
-xli_n ri_n vg ind_q10 l=4.965n
+* The shunt is 48 ohm (four 192 ohm segments) and 6 nH rather than 100 ohm, because it is
+* centred with the gate, wiring and fixed-cap load in parallel, as drawn and extracted.
+xci_p n_p ci_p sky130_fd_pr__cap_mim_m3_1 w=31.46 l=31.46
+xci_n n_n ci_n sky130_fd_pr__cap_mim_m3_1 w=31.46 l=31.46
+* 3.3 ohm in the I line levels I and Q, wide segments because the head dominates
+xre_pa ci_p i_p vss sky130_fd_pr__res_high_po w=60 l=0.5
+xre_pb ci_p i_p vss sky130_fd_pr__res_high_po w=60 l=0.5
+xre_pc ci_p i_p vss sky130_fd_pr__res_high_po w=60 l=0.5
+xre_na ci_n i_n vss sky130_fd_pr__res_high_po w=60 l=0.5
+xre_nb ci_n i_n vss sky130_fd_pr__res_high_po w=60 l=0.5
+xre_nc ci_n i_n vss sky130_fd_pr__res_high_po w=60 l=0.5
+xri_pa i_p ri_p vss sky130_fd_pr__res_high_po w=5.73 l=2.1
+xri_pb i_p ri_p vss sky130_fd_pr__res_high_po w=5.73 l=2.1
+xri_pc i_p ri_p vss sky130_fd_pr__res_high_po w=5.73 l=2.1
+xri_pd i_p ri_p vss sky130_fd_pr__res_high_po w=5.73 l=2.1
+xri_na i_n ri_n vss sky130_fd_pr__res_high_po w=5.73 l=2.1
+xri_nb i_n ri_n vss sky130_fd_pr__res_high_po w=5.73 l=2.1
+xri_nc i_n ri_n vss sky130_fd_pr__res_high_po w=5.73 l=2.1
+xri_nd i_n ri_n vss sky130_fd_pr__res_high_po w=5.73 l=2.1
+xli_p ri_p vg ind_q10 l=6.0n
+xli_n ri_n vg ind_q10 l=6.0n
 * stands in for the Q bank at mid code, so both arms carry the same load
 xcfix i_p i_n sky130_fd_pr__cap_mim_m3_1 w=7.466 l=7.466
 
 * Q arm: series L, shunt R + C across the pair
-xlq_p n_p q_p ind_q10 l=6.86n
-xlq_n n_n q_n ind_q10 l=6.86n
-xrq_pa q_p rq_p vss sky130_fd_pr__res_high_po w=5.73 l=2.24
-xrq_pb q_p rq_p vss sky130_fd_pr__res_high_po w=5.73 l=2.24
-xrq_na q_n rq_n vss sky130_fd_pr__res_high_po w=5.73 l=2.24
-xrq_nb q_n rq_n vss sky130_fd_pr__res_high_po w=5.73 l=2.24
-xcq rq_p rq_n sky130_fd_pr__cap_mim_m3_1 w=31.67 l=31.67
+* 110 ohm shunt, two 220 ohm segments
+xlq_p n_p q_p ind_q10 l=6.3n
+xlq_n n_n q_n ind_q10 l=6.3n
+xrq_pa q_p rq_p vss sky130_fd_pr__res_high_po w=5.73 l=2.6
+xrq_pb q_p rq_p vss sky130_fd_pr__res_high_po w=5.73 l=2.6
+xrq_na q_n rq_n vss sky130_fd_pr__res_high_po w=5.73 l=2.6
+xrq_nb q_n rq_n vss sky130_fd_pr__res_high_po w=5.73 l=2.6
+xcq rq_p rq_n sky130_fd_pr__cap_mim_m3_1 w=37.84 l=37.84
 
-* Q trim bank, 58, 116 and 232 fF, so steps stay near 4 degrees and the ff side reaches about 15
+* Q trim bank, 58, 116 and 232 fF, so steps stay under 5.5 degrees and each side reaches 10 at every corner
 xct0_p q_p t0_p sky130_fd_pr__cap_mim_m3_1 w=5.235 l=5.235
 xct0_n q_n t0_n sky130_fd_pr__cap_mim_m3_1 w=5.235 l=5.235
 xsw0 t0_p qtrim0 t0_n vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
