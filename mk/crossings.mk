@@ -7,7 +7,10 @@ CROSSINGS_CONFIG := crossings/crossings.toml
 CROSSINGS_OUT := $(BUILD)/crossings
 CROSSINGS_DOC := doc/crossings.rst
 CROSSINGS_CORNERS := ss_cold_high ff_hot_low ss_rc_low ff_rc_high
-CROSSINGS_BENCHES := tran trim idd kstab s11 qaf_trim dac_trim noise steer
+CROSSINGS_BENCHES := tran trim idd kstab s11 qaf_trim dac_trim noise steer headroom
+# steer and headroom read devices by their schematic names, which the extracted core renumbers
+CROSSINGS_SCHEMATIC := steer headroom
+CROSSINGS_JOBS ?= 2
 CROSSINGS_RUNS := $(foreach corner,$(CROSSINGS_CORNERS),\
 	$(foreach bench,$(CROSSINGS_BENCHES),$(CROSSINGS_OUT)/$(bench).$(corner).txt))
 
@@ -16,6 +19,7 @@ MISMATCH_OUT := $(BUILD)/mismatch
 MISMATCH_DOC := doc/mismatch.rst
 MISMATCH_CORNERS := ss_hot ff_cold
 MISMATCH_OPTIONS :=
+MISMATCH_CORES ?= 2
 MISMATCH_RUNS := $(MISMATCH_CORNERS:%=$(MISMATCH_OUT)/trim.%.txt)
 
 # A run is made again when its circuit, bench, command or configuration changes.
@@ -24,8 +28,8 @@ SIMULATED := $(wildcard spice/*.spice benches/*.spice benches/include/*.spice) \
 
 .PHONY: crossings crossings-runs mismatch mismatch-runs
 
-crossings: venv rtl
-	$(MAKE) --no-print-directory -j2 crossings-runs
+crossings: venv rtl layout
+	$(MAKE) --no-print-directory -j$(CROSSINGS_JOBS) crossings-runs
 	$(PYTHON) -m ammvec.report --config $(CROSSINGS_CONFIG) --runs $(CROSSINGS_OUT) \
 		--corners $(CROSSINGS_CORNERS) --intro crossings/crossings.intro.rst \
 		--made-by "make crossings" --out $(CROSSINGS_DOC)
@@ -33,7 +37,7 @@ crossings: venv rtl
 crossings-runs: $(CROSSINGS_RUNS)
 
 # Each trim run takes two cores, so the corners go one after the other.
-mismatch: venv rtl
+mismatch: venv rtl layout
 	$(MAKE) --no-print-directory -j1 mismatch-runs
 	$(PYTHON) -m ammvec.report --config $(MISMATCH_CONFIG) --runs $(MISMATCH_OUT) \
 		--corners $(MISMATCH_CORNERS) --intro crossings/mismatch.intro.rst \
@@ -59,15 +63,17 @@ define sim_run
 	@mv $@.part $@
 endef
 
-$(CROSSINGS_OUT)/%.txt: $(CROSSINGS_CONFIG) $(SIMULATED)
-	$(call sim_run,$(CROSSINGS_CONFIG),1,)
+$(foreach bench,$(CROSSINGS_SCHEMATIC),$(CROSSINGS_OUT)/$(bench).%.txt): CROSSINGS_OPTIONS := --schematic
+
+$(CROSSINGS_OUT)/%.txt: $(CROSSINGS_CONFIG) $(SIMULATED) layout/ammvec_core.py
+	$(call sim_run,$(CROSSINGS_CONFIG),1,$(CROSSINGS_OPTIONS))
 
 # The options are kept in a file, so that a run made with other options is made again.
 $(MISMATCH_OUT)/options: FORCE
 	@mkdir -p $(@D)
 	@echo '$(MISMATCH_OPTIONS)' | cmp -s - $@ || echo '$(MISMATCH_OPTIONS)' > $@
 
-$(MISMATCH_OUT)/%.txt: $(MISMATCH_CONFIG) $(SIMULATED) $(MISMATCH_OUT)/options
-	$(call sim_run,$(MISMATCH_CONFIG),2,$(MISMATCH_OPTIONS))
+$(MISMATCH_OUT)/%.txt: $(MISMATCH_CONFIG) $(SIMULATED) layout/ammvec_core.py $(MISMATCH_OUT)/options
+	$(call sim_run,$(MISMATCH_CONFIG),$(MISMATCH_CORES),$(MISMATCH_OPTIONS))
 
 FORCE:
