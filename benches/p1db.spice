@@ -55,6 +55,10 @@ foreach code 0 4
     set previous_out = "$&out_dbm"
     set previous_drop = "$&drop"
     destroy all
+    * higher drive levels add nothing once the point is found
+    if $compressed = 1
+      break
+    end
   end
   if $compressed = 0
     echo "no 1 dB compression at code $code up to the last drive level"
