@@ -41,5 +41,5 @@ the Q shunt 110 ohm with 2.86 pF. The fit itself was a one-off script and is not
 
 All from `signoff sim signoff/ammvec.toml qaf_trim` on the extracted core. The corner
 spread of the quadrature error is now much smaller than before (it was +10.5 degrees
-at ss and -12.4 at ff at 27 C), because the I arm's series C is larger and its
-reactance is a smaller part of the arm.
+at ss and -12.4 at ff at 27 C). This was not studied further; the larger I series C,
+whose reactance is now a smaller part of the arm, is the likely reason.
