@@ -105,7 +105,84 @@ and the run or test that now shows it. A row marked *open* is still listed in
        schematics and asks for no DRC, LVS or extraction, so they can pass on the
        schematic alone.
      - blocking for a release
-     - A configuration of kind analog for ammvec_core, with qaf and dac as schematic,
-       must judge these rows on the extracted core. Until it passes, the row
-       ``core_layout`` in ``signoff/pending`` says that these figures are schematic ones.
-     - *open*: the core is not drawn yet
+     - ammvec_core is drawn, and its layout key in ``signoff/ammvec.toml`` makes every
+       bench there simulate the extracted core, with qaf, dac and bias as schematic.
+       ``signoff/ammvec_core.toml`` (kind analog) adds DRC, LVS and one row on the core
+       alone.
+     - ``signoff/ammvec.toml`` (every row on the extracted core);
+       ``signoff/ammvec_core.toml`` (``core_gain_i``, DRC, LVS)
+
+Review of the first cut and of the plan for the corners and the drawn core
+---------------------------------------------------------------------------
+
+The first cut was measured at the corners of the limits file with the project's own
+benches and short review decks, and the plan for closing the corners and drawing the
+core was checked against the sign-off manual. The rows below are what failed, with the
+change and the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Noise figure 14.71 dB at ss_hot against 15 dB, with the input pairs at gm/Id near
+       12 making 61 % of the output noise, and extraction still to come.
+     - costs margin
+     - Input devices doubled in width at the same current, and the network re-centred on
+       the extracted core with its shunt resistors free (48 ohm on I, 110 ohm on Q).
+       13.20 dB at ss_hot on the extracted core.
+     - ``noise`` at every corner (``noise_figure``); the note on the noise margin
+   * - Nothing said which gain-trim pairs the procedure may choose, and with both at 7 the
+       follower sinks sat inside the triode region at ss_cold. Once the supported pairs
+       were run, the follower sinks kept 15 mV at ss_hot.
+     - blocking for the 45 degree states
+     - Supported pairs are those with gtrim_i + gtrim_q within one of 8, as the solver
+       picks them. The followers were doubled, which lifts the outputs; 65.6 mV at
+       ss_hot.
+     - ``headroom`` in ``signoff/ammvec_schematic.toml`` (project row ``headroom``, at
+       least 50 mV, every supported pair, every corner)
+   * - The 45 degree states route 22 of 30 units into the loads, the sum nodes drop by
+       about 150 mV and those states land late, which the trim cannot see.
+     - costs margin
+     - Measured and split by mechanism. The follower sinks' drain capacitance and the
+       cascode drains' common mode make most of it. No design change.
+     - ``headroom`` prints ``cm_spread_mv``; the note on the state-dependent phase
+   * - The steer bench wrote out every state by hand (721 lines) beside the generated
+       code table that the other decks use.
+     - cosmetic
+     - steer sets its states from ``benches/include/codes.spice``.
+     - ``steer`` (project row ``steering``), same figure as before
+   * - The compression bench drove code 0 only, where the fewest units flow into the
+       loads.
+     - could hide a miss of the stretch row
+     - ``p1db`` drives codes 0 and 4 and prints the worse.
+     - ``p1db`` (``output_p1db``, stretch)
+   * - With the core's layout key in the main configuration, every deck gets the
+       extracted core, whose devices are renumbered, so steer and any bench reading
+       device operating points stop with no such vector, and the driver fault can no
+       longer be caught.
+     - blocking for CI
+     - ``signoff/ammvec_schematic.toml`` holds steer, headroom, their rows and the
+       driver polarity fault on the schematic, with its own locked limits (corners).
+     - ``signoff run signoff/ammvec_schematic.toml``
+   * - A crossings configuration in ``signoff/`` would be run whole by CI, and its rows
+       would fail CI where the specification lets a crossing be listed.
+     - blocking for CI
+     - The crossings and the mismatch runs at ss_hot and ff_cold live in ``crossings/``
+       and run from ``make crossings`` and ``make mismatch``.
+     - ``doc/crossings.rst``, ``doc/mismatch.rst``
+   * - The analog configuration cannot include the main limits file, which is of kind
+       models, so its corners would have been typed by the project and not locked.
+     - breaks a requirement
+     - ``signoff/ammvec_core.limits.toml`` is a locked copy with kind analog, the kit and
+       the four corners; the project's configuration includes it.
+     - ``signoff lock``
+   * - The first drawing of the core carried 142 fF of wiring on each sum node against an
+       estimate of 15 fF, and the core lost 2.4 dB of gain.
+     - costs margin
+     - Buses moved to m4, straps passed under them, neighbouring units face each other
+       with the same sum net. 95 fF per sum node.
+     - ``core_gain`` (project row ``core_gain_i``); the note on the sum-node wiring
