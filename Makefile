@@ -24,7 +24,7 @@ include mk/layout.mk
 include mk/crossings.mk
 
 # trim at tt, then all 32 states, with a table and a polar plot
-main: venv rtl
+main: venv rtl extract
 	$(PYTHON) -m ammvec.main --out $(BUILD)/main
 
 generated: venv rtl-table-check

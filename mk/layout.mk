@@ -5,7 +5,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 LAYOUT_GDS := $(BUILD)/gds/ammvec_core.gds
 LAYOUT_PNG := $(BUILD)/ammvec_core_layout.png
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png extract
 
 # Always redrawn, so that a changed script or a planted fault reaches the GDS.
 layout:
@@ -15,3 +15,7 @@ layout:
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/picture.py $(LAYOUT_GDS) $(LAYOUT_PNG)
+
+# the extracted core for runs outside sign-off (make main)
+extract: layout
+	signoff extract signoff/ammvec_core.toml ammvec_core

@@ -16,7 +16,8 @@ BAND_HZ = (2.3e9, 2.4e9, 2.5e9)
 SOLVE_VDD = 1.8
 SOLVE_TEMP = 27.0
 SPARAMETERS = " ".join(f"S_{row}_{column}" for row in range(1, 5) for column in range(1, 5))
-CELLS = ("qaf", "dac", "bias", "ammvec_core")
+SCHEMATIC_CELLS = ("qaf", "dac", "bias")
+EXTRACTED_CORE = ROOT / "build" / "extracted" / "ammvec_core.spice"
 
 PORTS = """
 * 50 ohm ports, outputs DC-blocked
@@ -88,11 +89,17 @@ def run_states(folder, name, header, netlist, states, vdd):
 
 
 def standalone(folder):
-    """Header, cell netlist and ngspice start-up file at tt for a run outside sign-off."""
+    """Header, cell netlist and ngspice start-up file at tt for a run outside sign-off.
+
+    The core is the drawn one, from `signoff extract`, as in the sign-off runs.
+    """
     folder.mkdir(parents=True, exist_ok=True)
+    if not EXTRACTED_CORE.exists():
+        raise ProcedureError(f"{EXTRACTED_CORE} is missing: run make extract")
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     netlist = folder / "cells.spice"
-    netlist.write_text("\n".join(f'.include "{ROOT / "spice" / cell}.spice"' for cell in CELLS) + "\n")
+    includes = [ROOT / "spice" / f"{cell}.spice" for cell in SCHEMATIC_CELLS] + [EXTRACTED_CORE]
+    netlist.write_text("\n".join(f'.include "{path}"' for path in includes) + "\n")
     header = (f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
               f".option seed=1\n.temp {SOLVE_TEMP:g}\n.param vdd={SOLVE_VDD:g}\n")
     return header, netlist
@@ -154,16 +161,16 @@ def command(run, description, argv=None):
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--out", help="run folder when not under sign-off (tt, 1.8 V, 27 C)")
     args = parser.parse_args(argv)
-    if args.out:
-        folder = Path(args.out).resolve()
-        header, netlist = standalone(folder)
-        vdd, temp = SOLVE_VDD, SOLVE_TEMP
-    else:
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     try:
+        if args.out:
+            folder = Path(args.out).resolve()
+            header, netlist = standalone(folder)
+            vdd, temp = SOLVE_VDD, SOLVE_TEMP
+        else:
+            header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            folder = Path(os.environ["SIGNOFF_DIR"])
+            vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
         figures = run(folder, header, netlist, vdd, temp)
     except (ProcedureError, trim.TrimError, measure.DataError) as problem:
         print(f"bench stopped: {problem}", file=sys.stderr)
