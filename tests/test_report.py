@@ -198,3 +198,16 @@ def test_exit_status_that_disagrees_fails(case, name, old, new):
     edit(case / "runs" / name, old, new)
     with pytest.raises(ReportError, match="exited with"):
         collect(case)
+
+
+def test_netlist_names_the_extracted_cell():
+    library = ["qaf", "dac", "bias", "ammvec_core"]
+    assert report.netlist_text("schematic of ammvec_core, bias, dac, qaf", library) == "schematic"
+    assert (report.netlist_text("schematic of bias, dac, qaf", library)
+            == "ammvec_core extracted, the rest schematic")
+    assert report.netlist_text("extracted", library) == "extracted"
+
+
+def test_netlist_with_an_unknown_cell_fails():
+    with pytest.raises(report.ReportError, match="stray_cell"):
+        report.netlist_text("schematic of stray_cell, qaf", ["qaf"])

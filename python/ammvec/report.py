@@ -151,10 +151,14 @@ def read_run(folder, bench, corner, rows):
                 raise ReportError(f"{printout}: unexpected line {line!r}")
             outcomes[name] = parse_outcome(line, wanted[name], printout)
         elif line.startswith(SIGNED := "Not a sign-off. "):
-            found = [word for start, word in NETLISTS.items() if line.removeprefix(SIGNED).startswith(start)]
+            said = line.removeprefix(SIGNED)
+            found = [word for start, word in NETLISTS.items() if said.startswith(start)]
             if len(found) != 1:
                 raise ReportError(f"{printout}: cannot read {line!r}")
             netlist = found[0]
+            if netlist == "schematic":
+                listed = said.removeprefix("Schematic of").partition(";")[0]
+                netlist = "schematic of " + ", ".join(sorted(cell.strip() for cell in listed.split(",")))
     if missing := [name for name in wanted if name not in outcomes]:
         raise ReportError(f"{printout} gives no figure for {', '.join(missing)}")
     if not netlist:
@@ -179,7 +183,21 @@ def collect(config, folder, corners=None):
         raise ReportError(f"{config} has no corner {', '.join(unknown)}")
     benches = list(dict.fromkeys(row["bench"] for row in rows))
     runs = {(bench, corner): read_run(folder, bench, corner, rows) for corner in chosen for bench in benches}
+    library = tomllib.loads(Path(config).read_text()).get("library", {}).get("cells", [])
+    for run in runs.values():
+        run.netlist = netlist_text(run.netlist, library)
     return [corner for corner in known if corner["name"] in chosen], rows, runs
+
+
+def netlist_text(netlist, library):
+    """'schematic', or which listed cells were simulated from their layout."""
+    if not netlist.startswith("schematic of "):
+        return netlist
+    listed = netlist.removeprefix("schematic of ").split(", ")
+    if unknown := [cell for cell in listed if cell not in library]:
+        raise ReportError(f"signoff simulated {', '.join(unknown)}, which the configuration does not list")
+    drawn = [cell for cell in library if cell not in listed]
+    return f"{', '.join(drawn)} extracted, the rest schematic" if drawn else "schematic"
 
 
 def limit_text(row):

@@ -38,33 +38,54 @@ bench checks every supported pair in code 4.
 
 ## Results
 
-All figures come from one whole run of `signoff run signoff/ammvec.toml` on the
-schematic (transistors, res_high_po and MIM from the kit, lumped Q = 10 inductors,
-estimated wire loads), with the circuits and benches of commit 22687c0. That run came
-before the core was drawn and before the input pair was widened to four fingers of
-3 um, so no figure here is from an extracted layout, and the table has not been run
-again since. The model does not exist yet. The drawn core has its own figures in the
-layout section below.
+The extracted figures below come from one whole `signoff run signoff/ammvec.toml` in
+`.ci/run` on a clean clone of commit 462dacb. In it, the drawn core is simulated from
+its extraction (Magic, capacitance only), with the network, the DACs and the bias as
+schematic and lumped Q = 10 inductors, as the specification asks. signoff labels these
+rows "on the schematic" because part of the circuit is schematic. The schematic column
+comes from `signoff sim --schematic` runs of the same circuits (commit 7a6a46b), in
+which the core is its schematic with no wiring at all, since the wire estimates were
+dropped when the core was drawn. Only the benches named there were run that way. The
+model does not exist yet.
 
-| Row | Limit | Worst figure | Where | From |
+| Row | Limit | Extracted core, worst | Where | Schematic core, worst |
 |---|---|---|---|---|
-| rms phase error over 32 states after trim, -40 to 85 C, 1.62 to 1.98 V | at most 5.6 deg | 3.87 deg | ss_hot, -40 C, 1.62 V | schematic |
-| rms gain error over 32 states after trim | at most 1.0 dB | 0.42 dB | ss_hot, -40 C, 1.62 V | schematic |
-| rms phase error after trim, 8 mismatch samples | at most 5.6 deg | 2.71 deg | tt, -40 C, 1.62 V, sample 2 | schematic |
-| rms gain error after trim, 8 mismatch samples | at most 1.0 dB | 0.35 dB | tt, -40 C, 1.62 V, sample 2 | schematic |
-| mean gain over 32 states | at least -4 dB | -0.15 dB | ss_hot | schematic |
-| input return loss, every state, 2.3 to 2.5 GHz | at least 10 dB | 13.5 dB | ss_hot | schematic |
-| noise figure at 2.4 GHz, 45 degree state | at most 15 dB | 14.7 dB | ss_hot | schematic |
-| supply current, highest-current state (both gain trims at 7) | at most 14 mA | 11.4 mA | tt | schematic |
-| quadrature trim reach each side of mid code | at least 8 deg | 9.7 deg | ff_cold | schematic |
-| gain trim reach each side of mid code | at least 1.0 dB | 1.21 dB | ss_hot | schematic |
-| Rollett K, I and Q cascodes, 0.1 to 10 GHz, every state | above 1 | 36.8 (I), 347 (Q) | ff_cold | schematic |
-| transient with the decoder, 8 codes 45 degrees apart, worst phase error | at most 11.25 deg | 1.25 deg at tt, 3.50 deg worst | ss_cold | schematic |
-| model rms phase error against the transistors | within 1.0 deg | not built |  | model |
-| rms phase error before trim under mismatch (stretch) | at most 9 deg | 2.13 deg | tt, sample 2 | schematic |
-| output 1 dB compression (stretch) | above -10 dBm | -10.15 dBm, missed | tt | schematic |
-| steering, DC branch currents against binary weight (project row) | at most 5 % | 0.024 % | ss_hot | schematic |
-| qtrim code that nulls quadrature (project row) | 3 to 5 | 4 | tt | schematic |
+| rms phase error over 32 states after trim, -40 to 85 C, 1.62 to 1.98 V | at most 5.6 deg | 3.24 deg | ss_hot, -40 C, 1.98 V | 3.77 deg (ss_hot only, -40 C, 1.62 V) |
+| rms gain error over 32 states after trim | at most 1.0 dB | 0.45 dB | ss_hot, 85 C, 1.62 V | 0.44 dB (ss_hot only) |
+| rms phase error after trim, 8 mismatch samples | at most 5.6 deg | 3.39 deg | tt, -40 C, 1.62 V, sample 3 | not run |
+| rms gain error after trim, 8 mismatch samples | at most 1.0 dB | 0.41 dB | tt, 85 C, 1.98 V, sample 5 | not run |
+| mean gain over 32 states, ss_hot at 85 C and 1.62 V | at least -4 dB | -0.19 dB | ss_hot | 2.12 dB |
+| input return loss, every state, 2.3 to 2.5 GHz | at least 10 dB | 14.3 dB | ff_cold | 14.4 dB |
+| noise figure at 2.4 GHz, 45 degree state | at most 15 dB | 13.24 dB | ss_hot | 13.28 dB |
+| supply current, highest-current state (both gain trims at 7) | at most 14 mA | 11.5 mA | tt | not run |
+| quadrature trim reach each side of mid code | at least 8 deg | 10.0 deg | ff_cold | 10.1 deg |
+| gain trim reach each side of mid code | at least 1.0 dB | 1.57 dB | ss_hot | 1.58 dB |
+| Rollett K, I and Q cascodes, 0.1 to 10 GHz, every state | above 1 | 19.4 (I), 155 (Q) | ff_cold | 16.7 (I), 157 (Q) |
+| transient with the decoder, 8 codes 45 degrees apart, worst phase error | at most 11.25 deg | 1.98 deg at tt, 2.41 deg worst | ss_hot | not run |
+| model rms phase error against the transistors | within 1.0 deg | not built |  |  |
+| rms phase error before trim under mismatch (stretch) | at most 9 deg | 2.41 deg | tt, sample 6 | not run |
+| output 1 dB compression (stretch) | above -10 dBm | -11.17 dBm, missed | tt | not run |
+| qtrim code that nulls quadrature (project row) | 3 to 5 | 4 | tt | 5 |
+| I channel gain of the core alone, code 0 (project row, `signoff/ammvec_core.toml`) | -0.5 to 4.7 dB | 0.14 to 4.44 dB | ss_hot, ff_cold | 2.05 to 5.88 dB |
+| steering, DC branch currents against binary weight (project row) | at most 5 % | runs on the schematic only | | 0.018 % at ss_hot (CI) |
+| saturation margin, code 4, every supported trim pair (project row) | at least 50 mV | runs on the schematic only | | 60.0 mV at ss_hot (CI) |
+
+The schematic core reads lower quadrature at mid code (+5.4 degrees at tt, so its null
+sits at code 5), because the network is centred for the drawn core's gate lines. Its
+mean gain is higher because its sum nodes carry no wiring.
+
+The mismatch rows were also run once outside CI at ss_hot and ff_cold with CI's eight
+samples and sweep (`make mismatch`, commits 7a6a46b and f2e8c1a, which differ only in
+the main job's netlist, on the extracted core). The worst figures are 3.91 deg of rms
+phase error after trim (ss_hot, -40 C, 1.62 V, sample 8) and 0.47 dB of rms gain error
+(ss_hot, 85 C, 1.62 V, sample 6); the untrimmed stretch row reads 4.88 deg at worst.
+`doc/mismatch.rst` has the table.
+
+Every block's shortest bench, with the trim and the transient, was run once at the four
+crossings of the specification's ranges (`make crossings`, `doc/crossings.rst`). Every
+row is met there. Two earlier runs missed, and both were mended: the trim refused to
+trim with low res and cap before the network was re-centred, and the tail sinks kept
+only 12.9 mV with res low at 85 C before the tail level was raised.
 
 Corners: tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, R and C high), ss_cold
 (ss, 1.62 V, -40 C, R and C high), ff_cold (ff, 1.98 V, -40 C, R and C low). The
@@ -91,8 +112,8 @@ The polar plot below is from `make` (the trim procedure at tt, then all 32 state
 Every row that is not met, and every part of the specification that is not built yet,
 stands in `signoff/pending` with its reason, and CI prints that list. Not built yet:
 the Python model and its agreement row, the decoder's self-checking bench, reset test
-and OpenROAD flow, the top-level benches on the extracted core, and two of the four
-planted faults.
+and OpenROAD flow, and two of the four planted faults (the one that must move a figure
+of the model, and the logic fault). The stretch row for output compression is missed.
 
 ## Drawn core
 
@@ -126,38 +147,32 @@ drawn once and mirrored about the channel axis.
 
 | Figure (extracted, capacitance only) | Value |
 |---|---|
-| area (`ammvec_core.area_um2`) | 8932 um² |
-| wiring capacitance, all nets (`ammvec_core.wiring_fF`) | 1469 fF |
-| sum_p, sum_n | 94.9 fF, 94.4 fF |
+| area (`ammvec_core.area_um2`) | 9435 um² |
+| wiring capacitance, all nets (`ammvec_core.wiring_fF`) | 1508 fF |
+| sum_p, sum_n | 100.1 fF, 99.6 fF |
 | i_p, i_n, q_p, q_n | 53.8, 58.1, 62.6, 68.0 fF |
+| out_p, out_n | 66.7 fF, 66.8 fF |
+
+These come from `signoff run signoff/ammvec_core.toml` and its extracted netlist, on
+the layout of commit 7a6a46b (followers at 32 fingers of 5 um).
 
 The project row `core_gain_i` is the I channel's voltage gain from its gates into 100 ohm
 differential at 2.4 GHz, code 0 with mid gain trims, with the DACs and bias as schematic
 (`benches/core_gain.spice`). It must lie between -0.5 and 4.7 dB.
 
-| Corner | Schematic, no wiring | Drawn core |
+| Corner | Schematic, no wiring | Drawn core, extracted |
 |---|---|---|
-| tt | 3.56 dB | 2.09 dB |
-| ss_hot | 2.13 dB | 0.34 dB |
-| ss_cold | 4.31 dB | 2.48 dB |
-| ff_cold | 5.91 dB | 4.44 dB |
+| tt | 3.58 dB | 2.08 dB |
+| ss_hot | 2.05 dB | 0.14 dB |
+| ss_cold | 4.23 dB | 2.47 dB |
+| ff_cold | 5.88 dB | 4.44 dB |
 
-One missing load segment raises the drawn core's gain at ff_cold to 4.94 dB, and the
-planted fault `tests/faults/open_tail_finger.patch` (an open source on one finger of
-every unit) is caught by LVS.
-
-With the extracted core in place of the schematic one, and qaf, dac and bias as
-schematic, the top-level benches at tt give the figures below. The schematic core now
-carries no wire estimates of its own, since the drawn core brings its wiring.
-
-| Bench | Schematic core | Extracted core |
-|---|---|---|
-| s11, worst return loss over 32 states | 13.10 dB | 12.76 dB |
-| noise, NF at code 4 | 11.40 dB | 11.45 dB |
-| noise, worst NF of the diagonals | 12.86 dB | 13.52 dB |
-
-`signoff/ammvec.toml` does not carry the core's layout key yet, because the steer bench
-reads devices by their schematic names, which the extracted netlist renumbers.
+Both columns are from commit 7a6a46b, the first from `signoff sim --schematic` and the
+second from `signoff run signoff/ammvec_core.toml`. One missing load segment raised the
+drawn core's gain at ff_cold to 4.94 dB when the window was chosen (followers at 16
+fingers), and the planted fault `tests/faults/open_tail_finger.patch` (an open source on
+one finger of every unit) is caught by LVS. The schematic core carries no wire estimates
+of its own, since the drawn core brings its wiring.
 
 ## Using it
 
@@ -188,7 +203,11 @@ last line is the verdict, and only `SIGNOFF PASS` is signed off. While items sta
 with `signoff sim signoff/ammvec.toml BENCH --corner tt`, and a bench that reads device
 names with `signoff sim signoff/ammvec_schematic.toml BENCH --corner tt --schematic`.
 
-CI (`.ci/run`) took 951 s on a clean clone on 8 cores with an empty HOME, most of it in the 53 runs of the trim bench. The figures of that run are the ones in the table above.
+CI (`.ci/run`) passed on a clean clone of commit 462dacb with an empty HOME in 3176 s
+on 8 cores, most of it in the 53 runs of the trim bench on the extracted core. For its
+first 40 minutes or so the same cores also ran a one-off `make mismatch` on 4 of them,
+so that figure is longer than CI alone takes; CI alone was not timed, and the 30 minute
+aim is not shown. The extracted figures in the table above are from that run.
 
 ## Ports
 

@@ -60,11 +60,14 @@ before the fit of attempt 4, so its figures include them.
 
 | Corner | NF, code 4 | Worst diagonal (codes 4, 12, 20, 28) |
 |---|---|---|
-| tt | 11.30 dB | 11.56 dB |
-| ss_hot | 13.20 dB | 13.27 dB |
-| ss_cold | 10.17 dB | 10.37 dB |
-| ff_cold | 8.90 dB | 9.66 dB |
+| tt | 11.31 dB | 11.58 dB |
+| ss_hot | 13.24 dB | 13.31 dB |
+| ss_cold | 10.19 dB | 10.39 dB |
+| ff_cold | 8.91 dB | 9.68 dB |
 
-All four from `signoff sim signoff/ammvec.toml noise` on the extracted core. The supply
-current in the highest-current state is 11.44 mA at tt (`idd`), unchanged in practice,
-because the tail currents were not raised.
+All four from the `noise` bench in the CI run of commit 462dacb, on the extracted core,
+after the tail level was raised (see the note on the tail level with res low, which
+moved ss_hot from 13.20 to 13.24 dB). The target of 13.5 dB is met at every corner on
+the extracted core, and on the schematic core with no wiring (13.28 dB at ss_hot,
+`signoff sim --schematic`, commit 7a6a46b). The supply current in the highest-current state is 11.5 mA at tt
+in the same run (`idd`); the tail currents were not raised.
