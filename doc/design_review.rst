@@ -186,3 +186,17 @@ change and the run that now covers it.
      - Buses moved to m4, straps passed under them, neighbouring units face each other
        with the same sum net. 95 fF per sum node.
      - ``core_gain`` (project row ``core_gain_i``); the note on the sum-node wiring
+   * - Crossings ff_hot_low and ss_rc_low (res and cap low at 85 C), on the schematic with
+       the wider input pairs before the network was re-centred: the trim refused, with
+       the quadrature null about two steps below code 0.
+     - blocking at those crossings
+     - The network was re-centred on the extracted core; the null sits at code 4 at tt
+       and every crossing now trims.
+     - ``make crossings`` (``doc/crossings.rst``); ``qaf_trim`` (``quad_null_code``)
+   * - Crossings ss_rc_low and ff_hot_low on the drawn core: the tail sinks kept 12.9 and
+       32.7 mV against the 50 mV headroom row, because the tail level follows a
+       res_high_po while the sinks' saturation voltage follows the devices.
+     - costs margin at those crossings
+     - Tail level resistor from 6.2 to 7.7 kohm; 59.0 and 81.2 mV.
+     - ``make crossings`` (``headroom`` at the crossings); ``headroom`` in CI at the
+       four corners; the note on the tail level with res low
