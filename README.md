@@ -203,11 +203,11 @@ last line is the verdict, and only `SIGNOFF PASS` is signed off. While items sta
 with `signoff sim signoff/ammvec.toml BENCH --corner tt`, and a bench that reads device
 names with `signoff sim signoff/ammvec_schematic.toml BENCH --corner tt --schematic`.
 
-CI (`.ci/run`) passed on a clean clone of commit 462dacb with an empty HOME in 3176 s
-on 8 cores, most of it in the 53 runs of the trim bench on the extracted core. For its
-first 40 minutes or so the same cores also ran a one-off `make mismatch` on 4 of them,
-so that figure is longer than CI alone takes; CI alone was not timed, and the 30 minute
-aim is not shown. The extracted figures in the table above are from that run.
+CI (`.ci/run`) passed on a clean clone of commit b5d9478 with an empty HOME in 2092 s on
+8 cores with nothing else running, most of it in the 53 runs of the trim bench on the
+extracted core (about 3 CPU minutes each). That is over the 30 minute aim. An earlier
+CI run on commit 462dacb, which shared the cores with a one-off `make mismatch`, took
+3176 s and gave the same figures, which are the extracted ones in the table above.
 
 ## Ports
 
