@@ -36,7 +36,7 @@ crossings: venv rtl layout
 
 crossings-runs: $(CROSSINGS_RUNS)
 
-# Each trim run takes two cores, so the corners go one after the other.
+# Each corner's trim runs share MISMATCH_CORES cores, so the corners go one after the other.
 mismatch: venv rtl layout
 	$(MAKE) --no-print-directory -j1 mismatch-runs
 	$(PYTHON) -m ammvec.report --config $(MISMATCH_CONFIG) --runs $(MISMATCH_OUT) \
