@@ -17,6 +17,10 @@ SOLVE_VDD = 1.8
 SOLVE_TEMP = 27.0
 SPARAMETERS = " ".join(f"S_{row}_{column}" for row in range(1, 5) for column in range(1, 5))
 SCHEMATIC_CELLS = ("qaf", "dac", "bias")
+
+# Direct Newton never finds this circuit's operating point and gmin stepping always does, so we
+# start with gmin stepping. The S-parameters come out bit-identical and each op takes a third of the time.
+OP_OPTIONS = ".option noopiter"
 EXTRACTED_CORE = ROOT / "build" / "extracted" / "ammvec_core.spice"
 
 PORTS = """
@@ -71,7 +75,7 @@ def run_states(folder, name, header, netlist, states, vdd):
                     f"wrdata {name}_{number}.txt {SPARAMETERS}", "destroy all"]
     deck = [f"* {name}: {len(states)} states", header.rstrip(), f'.include "{netlist}"',
             f'.include "{ROOT / "spice" / "ammvec.spice"}"', f'.include "{ROOT / "benches" / "include" / "rig.spice"}"',
-            PORTS, ".control", *control, ".endc", ".end", ""]
+            PORTS, OP_OPTIONS, ".control", *control, ".endc", ".end", ""]
     path = folder / f"{name}.spice"
     path.write_text("\n".join(deck))
     log = folder / f"{name}.log"
