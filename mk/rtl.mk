@@ -1,4 +1,4 @@
-# ammvec_ctrl: table generation, lint and the Icarus build for ngspice d_cosim
+# ammvec_ctrl: table generation, lint, benches and the Icarus build for ngspice d_cosim
 
 BUILD ?= build
 PYTHON ?= python3
@@ -10,7 +10,7 @@ RTL_SOURCES := $(RTL_DIR)/ammvec_ctrl.sv $(RTL_TABLE)
 RTL_COSIM := $(RTL_BUILD)/ammvec_ctrl_cosim.vvp
 IVERILOG ?= iverilog
 
-.PHONY: rtl rtl-lint rtl-table rtl-table-check
+.PHONY: rtl rtl-lint rtl-table rtl-table-check logic
 
 rtl: $(RTL_COSIM)
 
@@ -19,6 +19,10 @@ $(RTL_COSIM): $(RTL_DIR)/ammvec_ctrl_cosim.sv $(RTL_SOURCES)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -I $(RTL_DIR) -s ammvec_ctrl_cosim -o $@ \
 		$(RTL_DIR)/ammvec_ctrl_cosim.sv $(RTL_DIR)/ammvec_ctrl.sv
+
+# the logic bench of sign-off, failing on a mismatch or an unknown output
+logic: $(RTL_SOURCES)
+	PYTHONPATH=python $(PYTHON) -m ammvec.logic --out $(BUILD)/logic --check
 
 rtl-lint: $(RTL_SOURCES)
 	$(IVERILOG) -g2012 -Wall -t null -I $(RTL_DIR) -s ammvec_ctrl $(RTL_DIR)/ammvec_ctrl.sv
