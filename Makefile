@@ -22,6 +22,7 @@ $(VENV)/.installed: requirements.txt
 include mk/rtl.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/model.mk
 
 # trim at tt, then all 32 states, with a table and a polar plot
 main: venv rtl extract

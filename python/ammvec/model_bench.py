@@ -1,0 +1,117 @@
+"""Model bench: fit the model from block runs, trim it, and hold it against the transistors."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ammvec import characterise, measure, model, procedure, table, trim
+
+BAND_HZ = procedure.BAND_HZ
+POINTS = 17  # 2.2 to 2.6 GHz in 25 MHz steps, which lands on 2.3, 2.4 and 2.5 GHz
+RECORD = "record.csv"
+
+
+def band_index(frequency):
+    index = [np.flatnonzero(np.isclose(frequency, f, rtol=1e-6)) for f in BAND_HZ]
+    if any(found.size == 0 for found in index):
+        raise model.ModelError(f"the block runs miss a band point of {BAND_HZ}")
+    return np.array([int(found[0]) for found in index])
+
+
+def model_trim(parameters):
+    """The trim procedure run on the model's cardinal states."""
+    band = band_index(parameters.frequency)
+    measured = {state: model.sdd21(parameters, *state)[band] for state in trim.plan()}
+    return trim.solve(BAND_HZ, measured)
+
+
+def write_record(path, corner, frequency, states):
+    phase = measure.phase_rms_deg(states)
+    gain = measure.gain_rms_db(states)
+    rows = ["corner,frequency_hz,phase_rms_deg,gain_rms_db"]
+    rows += [f"{corner},{f:.6g},{p:.4f},{g:.4f}" for f, p, g in zip(frequency, phase, gain)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def run(folder, header, netlist, vdd, temp, corner, points):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    row_header = procedure.at_conditions(header, vdd, temp)
+    row, echoes = characterise.run(folder, "blocks", row_header, netlist, vdd, points, with_noise=True)
+    if (vdd, temp) == (procedure.SOLVE_VDD, procedure.SOLVE_TEMP):
+        solve = row
+    else:
+        solve_header = procedure.at_conditions(header, procedure.SOLVE_VDD, procedure.SOLVE_TEMP)
+        solve, _ = characterise.run(folder, "blocks_solve", solve_header, netlist, procedure.SOLVE_VDD,
+                                    points, with_noise=False)
+
+    # the model trimmed as a tester would trim the part
+    solved = model_trim(solve)
+    codes = (solved.qtrim, solved.gtrim_i, solved.gtrim_q)
+    predicted = model.states(row, *codes)
+    write_record(folder / RECORD, corner, row.frequency, predicted)
+    band = band_index(row.frequency)
+    predicted = {code: value[band] for code, value in predicted.items()}
+
+    # the transistors at the same codes
+    simulated = procedure.run_states(folder, "verify", row_header, netlist,
+                                     [(code, *codes) for code in range(table.STATES)], vdd)
+    simulated = {state[0]: sdd21 for state, (sdd21, _) in simulated.items()}
+
+    model_rms = measure.phase_rms_deg(predicted)
+    transistor_rms = measure.phase_rms_deg(simulated)
+    state_delta = measure.phase_errors_deg(predicted) - measure.phase_errors_deg(simulated)
+    gain_delta = measure.gains_db(predicted) - measure.gains_db(simulated)
+    centre = int(np.flatnonzero(np.isclose(row.frequency, characterise.NOISE_HZ, rtol=1e-6))[0])
+    steps = model.dac_step_error_lsb(row, centre)
+
+    return {
+        "qtrim": solved.qtrim, "gtrim_i": solved.gtrim_i, "gtrim_q": solved.gtrim_q,
+        "phase_rms_delta_deg": float(np.max(np.abs(model_rms - transistor_rms))),
+        "phase_state_delta_rms_deg": float(np.sqrt(np.mean(state_delta ** 2, axis=0)).max()),
+        "gain_state_delta_rms_db": float(np.sqrt(np.mean(gain_delta ** 2, axis=0)).max()),
+        "model_phase_rms_deg": float(model_rms.max()),
+        "transistor_phase_rms_deg": float(transistor_rms.max()),
+        "model_gain_rms_db": float(measure.gain_rms_db(predicted).max()),
+        "transistor_gain_rms_db": float(measure.gain_rms_db(simulated).max()),
+        "model_gain_mean_db": float(measure.gain_mean_db(predicted).min()),
+        "transistor_gain_mean_db": float(measure.gain_mean_db(simulated).min()),
+        "model_nf_code4_db": model.noise_figure_db(row, 4),
+        "transistor_nf_code4_db": characterise.transistor_nf_db(echoes),
+        "model_dac_step_error_i_lsb": float(steps[0]),
+        "model_dac_step_error_q_lsb": float(steps[1]),
+        "dac_step_error_lsb": float(steps.max()),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", help="run folder when not under sign-off (tt, 1.8 V, 27 C)")
+    parser.add_argument("--points", type=int, default=int(os.environ.get("AMMVEC_MODEL_POINTS", POINTS)),
+                        help="frequency points of the block runs from 2.2 to 2.6 GHz")
+    args = parser.parse_args(argv)
+    try:
+        if args.out:
+            folder = Path(args.out).resolve()
+            header, netlist = procedure.standalone(folder)
+            vdd, temp, corner = procedure.SOLVE_VDD, procedure.SOLVE_TEMP, "tt"
+        else:
+            header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            folder = Path(os.environ["SIGNOFF_DIR"])
+            vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+            corner = os.environ["SIGNOFF_CORNER"]
+        figures = run(folder, header, netlist, vdd, temp, corner, args.points)
+    except (procedure.ProcedureError, trim.TrimError, measure.DataError, model.ModelError) as problem:
+        print(f"bench stopped: {problem}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
