@@ -23,6 +23,7 @@ include mk/rtl.mk
 include mk/layout.mk
 include mk/crossings.mk
 include mk/model.mk
+include mk/flow.mk
 
 # trim at tt, then all 32 states, with a table and a polar plot
 main: venv rtl extract
