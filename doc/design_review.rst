@@ -200,3 +200,70 @@ change and the run that now covers it.
      - Tail level resistor from 6.2 to 7.7 kohm; 59.0 and 81.2 mV.
      - ``make crossings`` (``headroom`` at the crossings); ``headroom`` in CI at the
        four corners; the note on the tail level with res low
+
+Review of the plan for the model, the decoder's bench and its flow
+------------------------------------------------------------------
+
+The plan for the model, the rest of the decoder's verification, its flow and the
+planted faults that were still listed was checked against the specification and the
+sign-off manual before they were built. The first two rows are the faults found in that
+plan. The others are cases that the model, the logic bench and the flow must catch, with
+the run that now shows each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Block runs over the band alone (2.3 to 2.5 GHz) would leave the model's record at
+       2.2 and 2.6 GHz, and a mismatch Monte Carlo of the model, with parameters that no
+       CI simulation makes, because benches share no results.
+     - breaks a requirement
+     - The model bench sweeps every block run from 2.2 to 2.6 GHz (17 points in CI, 81
+       for the record). The Monte Carlo was dropped.
+     - ``model`` at every corner; ``make model-record``
+   * - Each cell measured alone routes 1 to 8 units, 0.3 to 0.45 V of common mode away
+       from any real state. The 45 degree states' common-mode phase would then land in
+       cell 3 as about 0.35 LSB of false step error, and the state-dependent term could
+       not be fitted.
+     - risks model_agreement and the DAC step row
+     - Each cell is measured by difference inside a real state (the whole channel routed,
+       only cell k turned from straight to cross, half the change) at 15 and 22 routed
+       units, and the model is linear in routed units between them.
+     - ``model`` (``model_agreement`` at tt, project row ``dac_step_error`` at every
+       corner)
+   * - A DAC cell that is short of its binary weight (one tail unit left out of cell 3)
+       moves every state by a fraction of a degree and is easily lost in the rms phase
+       error.
+     - could pass unseen
+     - The model prints the worst DAC step against the mean step, complex, from the cell
+       gains, with a project row at 0.25 LSB. Clean figures are 0.02 to 0.05 LSB and the
+       fault reads 0.80 LSB at tt.
+     - ``model`` (``dac_step_error``); the planted fault
+       ``tests/faults/missing_tail_unit.patch``
+   * - A decoder that reloads or clears the trims on a phase change passes any bench that
+       checks only the enables, and every part would then lose its trim at the first
+       phase step.
+     - blocking for the function in a system
+     - The logic bench checks the trim outputs on every cycle, with phase changes while
+       the trim inputs move and trim_load is low. Expected enables come from a file that
+       the table generator writes, so the table is never typed twice.
+     - ``logic`` (``logic_failures``, ``logic_vectors``); the planted fault
+       ``tests/faults/phase_reloads_trims.patch``
+   * - An output that resets to no defined value, or an input that reaches an output
+       unregistered, is not seen by a bench that drives known inputs.
+     - blocking for start-up in a system
+     - The reset test drives every input unknown, asserts reset and counts every unknown
+       or floating output bit, before and after a clock edge with reset held.
+     - ``logic`` (``logic_reset_unknowns``)
+   * - The stock flow repairs one corner, and its first run missed setup by 0.19 ns at the
+       slow corner, where Yosys had mapped parts of the decode table into half adders, and
+       reset removal at the reset flops by up to 0.57 ns.
+     - blocking for the flow rows
+     - CORNERS = slow fast with both Liberty views, no adder map, synthesis given the 3.0 ns
+       period, port budgets counted from the built clock tree, and a 0.3 ns slew limit
+       that shortens the removal time. The 5 % derate and the 3.0 ns clock are kept.
+     - ``flow`` (``flow_setup_slack``, ``flow_hold_slack``, ``flow_route_violations``)
