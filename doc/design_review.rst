@@ -92,8 +92,9 @@ and the run or test that now shows it. A row marked *open* is still listed in
    * - The shunt resistors' noise adds on one diagonal and cancels on the other, and a
        source resistor at 85 C reads the noise figure about 0.8 dB low.
      - cosmetic for the row
-     - The noise bench holds its source resistors at 290 K and prints the noisy diagonal
-       beside the figure of code 4.
+     - The noise bench refers the noise figure to a source at 290 K (its resistors are
+       quiet and kT0 is added from the gain) and prints the noisy diagonal beside the
+       figure of code 4.
      - ``noise`` (``nf_db``, ``nf_diagonal_max_db``)
    * - Changing states with ``alterparam`` and ``reset`` reloads the SKY130 models in every
        state and takes the trim bench far past the CI budget.

@@ -18,7 +18,7 @@ grouping was done by a one-off script that is not kept in the project.
 | follower sinks | 6.8 % | 7.6 % | 6.2 % | 7.8 % |
 | Q shunt resistors | 7.6 % | 6.3 % | 8.9 % | 7.0 % |
 | followers | 4.7 % | 6.1 % | 5.8 % | 8.1 % |
-| source (held at 290 K) | 5.9 % | 3.7 % | 8.1 % | 5.2 % |
+| source (at 317 K, see the note on the source temperature) | 5.9 % | 3.7 % | 8.1 % | 5.2 % |
 | cascodes | 2.2 % | 3.3 % | 4.5 % | 6.0 % |
 | Q inductor loss | 1.8 % | 1.5 % | 2.5 % | 2.1 % |
 | I line and I shunt resistors | 2.6 % | 2.0 % | 1.2 % | 1.1 % |
