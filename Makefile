@@ -24,6 +24,7 @@ include mk/layout.mk
 include mk/crossings.mk
 include mk/model.mk
 include mk/flow.mk
+include mk/datasheet.mk
 
 # trim at tt, then all 32 states, with a table and a polar plot
 main: venv rtl extract

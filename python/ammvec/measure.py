@@ -9,6 +9,8 @@ import skrf
 from ammvec.table import STATES, STEP_DEG
 
 Z0 = 50.0
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
 MIN_PERIODS = 3
 SAMPLES_PER_PERIOD = 8
 
@@ -35,19 +37,29 @@ def mixed_mode(frequency, s):
 
 # ngspice wrdata reader
 
-def read_wrdata(path):
-    """Frequency and complex vectors written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, complex_values=True):
+    """Frequency and vectors written with wr_singlescale and wr_vecnames.
+
+    Complex vectors take two columns each, real ones (a noise spectrum) one.
+    """
     path = Path(path)
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
     if not lines:
         raise DataError(f"{path}: empty file")
 
     header = lines[0]
-    if header[0] != "frequency" or len(header) % 2 == 0:
-        raise DataError(f"{path}: header must be frequency then real and imaginary pairs")
-    names = header[1::2]
-    if names != header[2::2]:
-        raise DataError(f"{path}: header columns are not in name pairs")
+    if complex_values:
+        if header[0] != "frequency" or len(header) % 2 == 0:
+            raise DataError(f"{path}: header must be frequency then real and imaginary pairs")
+        names = header[1::2]
+        if names != header[2::2]:
+            raise DataError(f"{path}: header columns are not in name pairs")
+    else:
+        if header[0] != "frequency" or len(header) < 2:
+            raise DataError(f"{path}: header must be frequency then vector names")
+        names = header[1:]
+        if len(set(names)) != len(names):
+            raise DataError(f"{path}: a vector name appears twice")
     if len(lines) < 2:
         raise DataError(f"{path}: no data rows")
 
@@ -63,7 +75,10 @@ def read_wrdata(path):
     if not np.all(np.isfinite(data)):
         raise DataError(f"{path}: non-finite values")
 
-    vectors = {name: data[:, 1 + 2 * n] + 1j * data[:, 2 + 2 * n] for n, name in enumerate(names)}
+    if complex_values:
+        vectors = {name: data[:, 1 + 2 * n] + 1j * data[:, 2 + 2 * n] for n, name in enumerate(names)}
+    else:
+        vectors = {name: data[:, 1 + n] for n, name in enumerate(names)}
     return data[:, 0], vectors
 
 
@@ -126,11 +141,36 @@ def return_loss_min_db(sdd11):
     return float(np.min(-20 * np.log10(values)))
 
 
+def return_loss_db(sdd11):
+    """Return loss of each value given."""
+    values = np.abs(np.asarray(sdd11, dtype=complex))
+    if values.size == 0 or not np.all(np.isfinite(values)) or np.any(values == 0):
+        raise DataError("Sdd11 must be finite, nonzero and not empty")
+    return -20 * np.log10(values)
+
+
 def worst(frequency, values, lowest=False):
     """(frequency, value) where a per-frequency figure is worst."""
     values = np.atleast_1d(values)
     index = int(np.argmin(values) if lowest else np.argmax(values))
     return float(np.atleast_1d(frequency)[index]), float(values[index])
+
+
+# Noise
+
+def noise_figure_db(input_noise, source_ohms=100.0):
+    """Noise figure referred to T0 from the input-referred noise density in V/sqrt(Hz).
+
+    The drive is taken as half the source EMF, as in the noise benches, where vin drives
+    both sides of the differential source. The source's own noise referred to vin is then
+    kT0 R rather than 4kT0 R, and a source held at T0 into a noiseless load reads 0 dB.
+    """
+    values = np.asarray(input_noise, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise DataError("input noise must be finite, positive and not empty")
+    if not source_ohms > 0:
+        raise DataError(f"source resistance {source_ohms} must be positive")
+    return 10 * np.log10(values ** 2 / (BOLTZMANN * T0 * source_ohms))
 
 
 # Transient
