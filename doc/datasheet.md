@@ -1,0 +1,320 @@
+# ammvec datasheet
+
+ammvec is a 5-bit phase shifter for one receive element of a 2.4 GHz phased-array radio.
+It is an analog hard macro on SKY130 that runs from 1.8 V. It takes a 100 ohm
+differential signal, turns its phase in 32 steps of 11.25 degrees and drives a 100 ohm
+differential next stage with about 2 dB of gain at tt.
+
+It works by vector sum. A passive RLC all-pass network splits the input into two arms
+90 degrees apart, I and Q. Two current-steering amplifiers weight I and Q with signed
+4-bit codes, and their drain currents add in one shared resistive load. Source followers
+buffer that load to the output.
+
+The amplifier is what makes this work. Each binary cell has its own input pair, and each
+side of the pair feeds three cascodes that share its drain: straight to the load on the
+same side, cross to the other load (which flips the sign) and bleed to VDD. Exactly one of
+them is on. The input devices carry their full current in every state, so the load that
+the network sees does not move with the phase code, and a network that is centred once
+stays centred for all 32 states.
+
+Process spread leaves the network out of quadrature and the two arms unequal, so every
+part is trimmed once in test. A 3-bit MIM bank on the Q arm trims quadrature, and a 3-bit
+gain trim in each current DAC trims the I/Q balance. The codes are solved at 1.8 V and
+27 C from the four cardinal states, measured as a tester with a network analyser would,
+and then hold the phase error from -40 to 85 C and 1.62 to 1.98 V. A registered decoder,
+ammvec_ctrl, turns the 5-bit phase code into the per-cell enables and holds the trim codes.
+
+## Block diagram
+
+```
+ in_p/in_n --|C|--+------- qaf -------+-- i_p/i_n --> vm_amp I --+
+ 100 ohm      AC  | RLC all-pass,     |                          +-- sum_p/sum_n --> combiner --> out_p/out_n
+              vg -+ qtrim[2:0] on Q   +-- q_p/q_n --> vm_amp Q --+   (R_D loads,      (source     100 ohm diff
+                                                        ^    ^        shared)          followers)
+ iref --> bias --> vg, vsf, ibias --> dac I, dac Q: binary tails, cascode gate drivers, gtrim[2:0] each
+ phase[4:0], trims --> ammvec_ctrl (SystemVerilog) --> per-cell enables, trim lines
+```
+
+| Block | Function |
+|---|---|
+| qaf | Quadrature all-pass network. Series C and shunt R and L on the I arm, series L and shunt R and C on the Q arm, with the 3-bit trim bank (58, 116 and 232 fF) across the Q outputs. The inductors are lumped, with a Q of 10, and sit outside the drawn core. |
+| vm_amp I, vm_amp Q | Four binary cells of 1, 2, 4 and 8 units, each with its own input pair and split straight, cross and bleed cascodes. |
+| dac I, dac Q | Binary tail sinks of the cells, the gate drivers of the cascodes, and the 3-bit gain trim of the unit current. |
+| combiner | The shared R_D loads from VDD to sum_p and sum_n, and the source followers with their sinks. |
+| bias | Mirrors iref to the DACs and the follower sinks, and sets the input gate level vg. |
+| ammvec_ctrl | Registered decoder from phase code to enables, and the trim registers. |
+
+The drawn core (ammvec_core) holds both amplifiers and the combiner. The network, the DACs
+and the bias are simulated as schematic beside it.
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply, vdd to vss | 1.62 to 1.98 V, 1.8 V nominal |
+| Temperature | -40 to 85 C |
+| Band | 2.3 to 2.5 GHz |
+| Source and load | 100 ohm differential |
+| Reference current | 100 uA sunk into iref |
+| Decoder clock | 3.0 ns period |
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| in_p, in_n | in | RF input, 100 ohm differential, AC-coupled |
+| out_p, out_n | out | RF output into 100 ohm differential |
+| sum_p, sum_n | probe | Shared load nodes, brought out for S-parameter testbenches and left unconnected in use |
+| iref | in | Reference current, 100 uA sunk into the IP |
+| vdd, vss | supply | 1.62 to 1.98 V |
+| en_st_i[3:0], en_cr_i[3:0], en_bl_i[3:0], and the same for q | in | Per-cell straight, cross and bleed enables, active high, exactly one per cell |
+| qtrim[2:0], gtrim_i[2:0], gtrim_q[2:0] | in | Trim codes, mid code 4 |
+
+Bit n of each enable bus belongs to the cell of 2^n units. In normal use every enable and
+trim input is driven by ammvec_ctrl.
+
+## Phase code
+
+Code k turns Sdd21 by k x 11.25 degrees from code 0. The I arm leads the Q arm by
+90 degrees, so code 0 is I through the straight path, code 8 is Q through the cross path,
+code 16 is I through the cross path and code 24 is Q through the straight path.
+
+Each code sets a signed weight for each arm, in units of one cell, and the state's Sdd21
+is close to (w_i A_I - w_q A_Q) / 15, where A_I and A_Q are the arm vectors at full
+scale. A positive weight routes its cells through the straight cascodes and a negative one
+through the cross cascodes. Cell n is on when bit n of the magnitude is set, and bleeds
+otherwise. For example, code 4 has w_i = +11 (binary 1011) and w_q = -11, so
+en_st_i = 1011, en_bl_i = 0100, en_cr_q = 1011 and en_bl_q = 0100, with every other
+enable low.
+
+| Code | w_i | w_q | Code | w_i | w_q | Code | w_i | w_q | Code | w_i | w_q |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | +15 | 0 | 8 | 0 | -15 | 16 | -15 | 0 | 24 | 0 | +15 |
+| 1 | +15 | -3 | 9 | -3 | -15 | 17 | -15 | +3 | 25 | +3 | +15 |
+| 2 | +14 | -6 | 10 | -6 | -14 | 18 | -14 | +6 | 26 | +6 | +14 |
+| 3 | +12 | -8 | 11 | -8 | -12 | 19 | -12 | +8 | 27 | +8 | +12 |
+| 4 | +11 | -11 | 12 | -11 | -11 | 20 | -11 | +11 | 28 | +11 | +11 |
+| 5 | +8 | -12 | 13 | -12 | -8 | 21 | -8 | +12 | 29 | +12 | +8 |
+| 6 | +6 | -14 | 14 | -14 | -6 | 22 | -6 | +14 | 30 | +14 | +6 |
+| 7 | +3 | -15 | 15 | -15 | -3 | 23 | -3 | +15 | 31 | +15 | +3 |
+
+The cardinal states route 15 of the 30 units into the loads and the 45 degree states
+(codes 4, 12, 20 and 28) route 22. The bleed current goes to VDD, so the supply current
+does not depend on the code.
+
+## Decoder and trim registers
+
+ammvec_ctrl is a small synchronous block beside the macro. It decodes the phase code
+through the weight table above and holds the three trim codes. Every output comes from a
+flip-flop, so the cells see one clean step per code change and never a decoding glitch.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | in | Clock, 3.0 ns period |
+| rst_n | in | Reset, active low, asynchronous |
+| phase[4:0] | in | Phase code, taken on every rising edge of clk |
+| trim_load | in | When high at a rising edge of clk, the three trim codes are loaded |
+| qtrim_in[2:0], gtrim_i_in[2:0], gtrim_q_in[2:0] | in | Trim codes to load |
+| en_st_i[3:0] to en_bl_q[3:0] | out | The 24 per-cell enables of the macro |
+| qtrim[2:0], gtrim_i[2:0], gtrim_q[2:0] | out | Trim codes of the macro |
+
+| Register | Bits | Loaded | Value after reset |
+|---|---|---|---|
+| enables | 24 | every rising edge of clk, decoded from phase[4:0] | code 0 (I cells straight, Q cells bleed) |
+| qtrim | 3 | rising edge of clk with trim_load high | 4 |
+| gtrim_i | 3 | rising edge of clk with trim_load high | 4 |
+| gtrim_q | 3 | rising edge of clk with trim_load high | 4 |
+
+A new phase code must be set up at phase[4:0] before the rising edge that takes it. The
+enables change one clock-to-output delay after that edge, and the cascode gate drivers in
+the DACs follow. In the transient
+testbench each code is presented half a clock (1.5 ns) before its edge and held for one
+clock, and the output phase is fitted over the last 1.25 ns of each 3.0 ns window. Eight
+codes 45 degrees apart land within 1.98 degrees of their targets at tt and within
+2.41 degrees at every corner (run CI, extracted core).
+
+Phase changes never touch the trim registers. Reset is asynchronous. While rst_n is low,
+the macro is held at code 0 with every trim at mid code 4. The trim codes of the part must
+therefore be loaded again with trim_load after every reset.
+
+## Electrical characteristics
+
+Every figure below names its run. The circuits, the layout and the benches are the same at
+every commit named here, from 7a6a46b onwards. The runs are:
+
+| Run | What was run | Commit | Circuit |
+|---|---|---|---|
+| CI | `signoff run signoff/ammvec.toml` in `.ci/run` on a clean clone, with every corner, the trim at -40 and 85 C and 1.62 and 1.98 V, and 8 mismatch samples at tt | 462dacb, with the same figures on b5d9478 | extracted core, with the network, DACs and bias as schematic |
+| CI schematic | `signoff run signoff/ammvec_schematic.toml` in the same CI runs | 462dacb, b5d9478 | schematic |
+| CI core | `signoff run signoff/ammvec_core.toml` | 7a6a46b | extracted core alone, DACs and bias as schematic |
+| mismatch | `make mismatch`, the mismatch rows at ss_hot and ff_cold with the 8 samples of CI | 7a6a46b, f2e8c1a | extracted core |
+| sim | `signoff sim signoff/ammvec.toml BENCH --corner CORNER --samples 0 -j 1`, one bench at one corner | aae8e04, 050b855 | extracted core |
+| sim schematic | `signoff sim signoff/ammvec_schematic.toml headroom --corner CORNER --samples 0 -j 1` | aae8e04 | schematic |
+| plots | `make datasheet-plots` at tt, 1.8 V and 27 C: the main job (`python -m ammvec.main`) and the sweeps of `python -m ammvec.sweeps` | 050b855 | extracted core |
+
+The least and greatest figures are over the four corners of sign-off: tt (tt, 1.8 V, 27 C),
+ss_hot (ss, 1.62 V, 85 C, R and C high), ss_cold (ss, 1.62 V, -40 C, R and C high) and
+ff_cold (ff, 1.98 V, -40 C, R and C low). Rows that the specification states at one corner
+are given there. Phase and gain come from Sdd21 at 2.3, 2.4 and 2.5 GHz, and each rms
+figure is that of the worst frequency. The typical column is tt at 1.8 V and 27 C. The
+limits are the specification's unless the row is marked as a project row.
+
+| Parameter | Conditions | Least | Typical | Greatest | Limit |
+|---|---|---|---|---|---|
+| Mean gain over the 32 states after trim | -40 and 85 C, 1.62 and 1.98 V, worst frequency | -0.19 dB at ss_hot, 85 C, 1.62 V (CI) | 2.22 dB (plots) | 4.21 dB at ff_cold, -40 C, 1.98 V (sim) | at least -4 dB at ss_hot |
+| rms phase error over the 32 states after trim | -40 and 85 C, 1.62 and 1.98 V | 1.96 deg at ff_cold, 85 C, 1.62 V (sim) | 2.32 deg at 1.8 V, 27 C (plots) | 3.24 deg at ss_hot, -40 C, 1.98 V (CI) | at most 5.6 deg |
+| rms gain error over the 32 states after trim | -40 and 85 C, 1.62 and 1.98 V | 0.28 dB at ff_cold, 85 C, 1.62 V (sim) | 0.35 dB at 1.8 V, 27 C (plots) | 0.45 dB at ss_hot, 85 C, 1.62 V (CI) | at most 1.0 dB |
+| rms phase error after trim, 8 mismatch samples | tt, -40 and 85 C, 1.62 and 1.98 V | | | 3.39 deg at -40 C, 1.62 V, sample 3 (CI) | at most 5.6 deg |
+| | ss_hot and ff_cold, same points | | | 3.91 deg at ss_hot, -40 C, 1.62 V, sample 8 (mismatch) | |
+| rms gain error after trim, 8 mismatch samples | tt, -40 and 85 C, 1.62 and 1.98 V | | | 0.41 dB at 85 C, 1.98 V, sample 5 (CI) | at most 1.0 dB |
+| | ss_hot and ff_cold, same points | | | 0.47 dB at ss_hot, 85 C, 1.62 V, sample 6 (mismatch) | |
+| rms phase error before trim, 8 mismatch samples | tt | | | 2.41 deg, sample 6 (CI) | at most 9 deg (stretch) |
+| | ss_hot and ff_cold | | | 4.88 deg (mismatch) | |
+| Worst phase error in the transient through the decoder | 8 codes 45 degrees apart, 3.0 ns each | | 1.98 deg (CI) | 2.41 deg at ss_hot (CI) | at most 11.25 deg |
+| Input return loss, every state | 2.3 to 2.5 GHz | 14.3 dB at ff_cold (CI) | 16.4 dB (sim) | 18.2 dB at ss_hot (sim) | at least 10 dB |
+| Noise figure, code 4 | 2.4 GHz | 8.91 dB at ff_cold (CI) | 11.31 dB (CI) | 13.24 dB at ss_hot (CI) | at most 15 dB |
+| Noise figure, worst of codes 4, 12, 20 and 28 | 2.4 GHz | 9.68 dB at ff_cold (CI) | 11.58 dB (CI) | 13.31 dB at ss_hot (CI) | none |
+| Supply current, highest-current state | both gain trims at 7 | | 11.5 mA (CI) | | at most 14 mA at tt |
+| Output 1 dB compression point | codes 0 and 4, into 100 ohm differential | | -11.17 dBm (CI) | | above -10 dBm (stretch, missed) |
+| Quadrature trim reach each side of mid code | 2.4 GHz | 10.0 deg at ff_cold (CI) | 12.8 deg (sim) | 15.6 deg at ss_cold (sim) | at least 8 deg |
+| Largest quadrature step of one qtrim code | 2.4 GHz | 3.68 deg at ff_cold (sim) | 4.57 deg (sim) | 5.42 deg at ss_cold (sim) | none |
+| qtrim code that nulls quadrature | 2.4 GHz | 3 at ff_cold (sim) | 4 (CI) | 4 at ss_hot and ss_cold (sim) | 3 to 5 at tt (project row) |
+| Gain trim reach each side of mid code, smaller of both DACs | 2.4 GHz | 1.57 dB at ss_hot (CI) | 2.16 dB (sim) | 2.24 dB at ff_cold (sim) | at least 1.0 dB |
+| Rollett K of the I cascode, every state | 0.1 to 10 GHz | 19.4 at ff_cold (CI) | 28.4 (sim) | 40.4 at ss_hot (sim) | above 1 |
+| Rollett K of the Q cascode, every state | 0.1 to 10 GHz | 155 at ff_cold (CI) | 174 (sim) | 199 at ss_hot (sim) | above 1 |
+| I channel gain of the core alone, code 0 | 2.4 GHz, into 100 ohm differential | 0.14 dB at ss_hot (CI core) | 2.08 dB (CI core) | 4.44 dB at ff_cold (CI core) | -0.5 to 4.7 dB (project row) |
+| Smallest saturation margin in code 4, every supported gain-trim pair | DC | 60.0 mV at ss_hot (CI schematic) | 152.7 mV (sim schematic) | 156.6 mV at ff_cold (sim schematic) | at least 50 mV (project row) |
+| DC branch current against binary weight, codes 0, 4, 8 and 16 | DC | | | 0.018 % at ss_hot (CI schematic) | at most 5 % (project row) |
+| Area of the drawn core | | | 9435 um² (CI core) | | none |
+
+The noise figures come from the noise testbench, whose source resistors sit at 317 K
+rather than 290 K (see the noise plot below), so they read 0.02 to 0.05 dB high.
+
+The model of the IP and the decoder's place-and-route flow are not built yet, so the
+model's agreement with the transistors, the decoder's setup and hold slack and its area are
+not given here.
+
+## Output common mode
+
+The output common mode follows the current that the state routes into the shared loads.
+A 45 degree state routes 22 units against 15 in a cardinal state, so the outputs step down
+by 110 to 140 mV when the code moves from a cardinal state to a 45 degree one. The figures
+below are over the 32 states at mid trims, from the headroom testbench (run sim
+schematic). That testbench reads devices by their schematic names, so it runs on the
+schematic.
+
+| Corner | Highest (mV) | Lowest (mV) | Spread (mV) |
+|---|---|---|---|
+| tt | 666.5 | 541.7 | 124.8 |
+| ss_hot | 442.7 | 302.9 | 139.8 |
+| ss_cold | 426.8 | 303.4 | 123.4 |
+| ff_cold | 906.8 | 797.8 | 109.0 |
+
+The next stage should load the outputs with 100 ohm differential and no common-mode path,
+as every testbench here does. A common-mode termination behind a DC block sees the step on
+every code change. In an early transient testbench with 50 ohm to ground behind 100 pF,
+the step pushed about 3 mA into each follower, more than its 2 mA sink, and cut the
+followers off for about 5 ns (see the note "Transient load took the followers out of
+class A").
+
+## Trim
+
+### Supported gain-trim pairs
+
+Only pairs with gtrim_i + gtrim_q from 7 to 9 are supported. The 45 degree states route 22
+of the 30 units into the loads, and two high gain codes together would then run the
+followers and cascodes out of headroom. The trim procedure keeps to these pairs, and the
+headroom testbench checks every one of them in code 4.
+
+| gtrim_i + gtrim_q | Pairs (gtrim_i/gtrim_q) |
+|---|---|
+| 7 | 0/7, 1/6, 2/5, 3/4, 4/3, 5/2, 6/1, 7/0 |
+| 8 | 1/7, 2/6, 3/5, 4/4, 5/3, 6/2, 7/1 |
+| 9 | 2/7, 3/6, 4/5, 5/4, 6/3, 7/2 |
+
+A higher gtrim code gives a larger unit current and more gain in its channel. A higher
+qtrim code puts more capacitance across the Q outputs and moves the quadrature error
+down (at tt from +17.4 degrees at code 0 to -12.7 degrees at code 7, run sim).
+
+### Trim procedure
+
+The trim is run once per part at 1.8 V and 27 C, with the part driven by ammvec_ctrl and
+iref at 100 uA. A four-port network analyser with 50 ohm single-ended ports (100 ohm
+differential) is placed on in_p, in_n, out_p and out_n, with the outputs DC-blocked. Every
+state is measured at 2.3, 2.4 and 2.5 GHz and converted to Sdd21.
+
+1. Measure the cardinal states: codes 0 and 16 at every gtrim_i code, codes 8 and 24 at
+   every qtrim code and at every gtrim_q code, with the other trims at mid code 4. This is
+   46 states.
+2. For each trim code, form the arm vectors A_I = (S0 - S16)/2 and A_Q = (S8 - S24)/2.
+   The quadrature error is the angle of A_Q conj(A_I) e^(-j pi/2), and the imbalance is
+   20 log10 |A_Q/A_I|.
+3. Reject the part if the imbalance at mid codes is beyond 3 dB, or if the code that nulls
+   quadrature or imbalance lies more than one step past an end code.
+4. For every qtrim code and every supported gain-trim pair, predict all 32 states from the
+   measured arm vectors, and take the triple with the smallest rms phase error at the worst
+   frequency. Triples within 0.05 degree of the best are separated by the smaller rms gain
+   error.
+5. Load the three codes with trim_load and measure codes 0, 8, 16 and 24 once more to
+   confirm the quadrature error and imbalance.
+6. Store the codes, and load them after every reset.
+
+Every phase difference is taken as the angle of a product with a conjugate, so a wrap
+through 180 degrees never reads as a 360 degree error. `python -m ammvec.procedure --out
+DIR` runs these steps on the simulated part at tt, and the trim testbench runs them at each
+corner and mismatch sample.
+
+The trim testbench chose these codes (run sim). The solve is made at 1.8 V and 27 C, so
+ss_cold, which shares the process, R and C of ss_hot, gets the same codes as ss_hot.
+
+| Corner | Quadrature error at mid codes, 2.4 GHz | Imbalance at mid codes, 2.4 GHz | qtrim | gtrim_i | gtrim_q | Confirmed, worst over the band |
+|---|---|---|---|---|---|---|
+| tt | +0.16 deg | +0.34 dB | 4 | 4 | 4 | 3.21 deg, 0.53 dB |
+| ss_hot | +0.87 deg | +1.28 dB | 4 | 4 | 3 | 3.82 deg, 0.74 dB |
+| ff_cold | -1.81 deg | -0.89 dB | 4 | 3 | 4 | 3.01 deg, 0.36 dB |
+
+The quadrature error left after the trim is largest at the band edges, because the
+network is centred at 2.4 GHz.
+
+## Plots
+
+The plots are drawn by `make datasheet-plots`, which makes its own runs at tt on the
+extracted core and labels each plot with the run that made it.
+
+![Gain and phase error of the 32 states after trim at tt](datasheet/gain_tt.png)
+
+Gain and phase error of every state after trim at 2.3, 2.4 and 2.5 GHz, from the main job
+(`python -m ammvec.main`) in `make datasheet-plots` at commit 050b855, tt, extracted core.
+The trim chose qtrim 4 and gtrim 4/4 here. The gain ripple follows the magnitudes of the
+weight table, which run from 14.4 units (codes 3, 5, 11 and the like) to 15.6 units (the
+45 degree states). The phase error repeats every 16 codes, which is the pattern of the
+quadrature error and imbalance that the trim leaves at the band edges.
+
+![Sdd21 of the 32 states after trim at tt](datasheet/polar_tt.png)
+
+The same states on a polar plot, from the same run.
+
+![Input return loss at tt](datasheet/return_loss_tt.png)
+
+Input return loss from 2.0 to 2.8 GHz at mid trims for every fourth code, and the least over
+all 32 codes, from `python -m ammvec.sweeps s11` in `make datasheet-plots` at commit
+050b855, tt, extracted core. The band is shaded. Within the band the 32 codes lie within 0.7 dB
+of each other, because the input devices carry their full current in every state.
+
+![Noise figure against phase code at tt](datasheet/noise_figure_tt.png)
+
+Noise figure at 2.4 GHz of all 32 codes at mid trims, from `python -m ammvec.sweeps noise`
+in `make datasheet-plots` at commit 050b855, tt, extracted core. Code 4 reads 11.28 dB
+here against 11.31 dB in the noise testbench (runs CI and sim). The sweep holds its source
+resistors at 290 K with dtemp. The testbench gives them temp=16.85, which ngspice 45 takes
+as 16.85 degrees above tnom in a noise analysis, so they sit at 317 K whatever the corner.
+The testbench therefore reads 0.03 dB high at tt, and by the same excess noise 0.02 to
+0.05 dB high at the other corners. The quietest states are codes 0 and 16, where
+the Q amplifier bleeds every cell. The noisiest are codes 11 and 27 (11.86 dB), next to the
+noisy diagonal of codes 12 and 28.
+
+![ammvec_core as drawn](datasheet/ammvec_core.png)
+
+The drawn core, from `layout/picture.py` on the layout of commit 050b855 in
+`make datasheet-plots`. The two rows of 15 amplifier units sit left of the loads and the
+followers, with the cascode gate and tail buses in the channel between the rows.
