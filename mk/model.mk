@@ -14,6 +14,10 @@ model-record: venv rtl layout
 	$(MAKE) --no-print-directory -j$(MODEL_JOBS) model-record-runs
 	head -n 1 $(firstword $(MODEL_RUNS)) > $(MODEL_RECORD)/record.csv
 	tail -q -n +2 $(MODEL_RUNS) >> $(MODEL_RECORD)/record.csv
+	@commit=$$(git rev-parse --short HEAD); \
+	changes=$$(git --no-optional-locks status --porcelain -- spice benches python layout rtl signoff | cut -c4- | tr '\n' ' ' | sed 's/ $$//'); \
+	printf 'target = make model-record\ncommand = model bench, %s points from 2.2 to 2.6 GHz\ncommit = %s\nchanges = %s\ncorner = %s\ncircuit = model\n' \
+		"$(MODEL_POINTS)" "$$commit" "$${changes:-none}" "$(MODEL_CORNERS)" > $(MODEL_RECORD)/run.txt
 
 model-record-runs: $(MODEL_RUNS)
 
