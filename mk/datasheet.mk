@@ -6,7 +6,6 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 DATASHEET_RUNS := $(BUILD)/datasheet
 DATASHEET_PLOTS := doc/datasheet
-MODEL_RECORD ?= $(BUILD)/model_record/record.csv
 DATASHEET_CORNER := tt, 1.8 V, 27 C
 DATASHEET_CIRCUIT := extracted core
 
@@ -20,7 +19,7 @@ DATASHEET_RECORDS := $(foreach run,main s11 noise layout,$(DATASHEET_RUNS)/$(run
 
 datasheet-plots: venv extract
 	$(MAKE) --no-print-directory datasheet-runs
-	$(PYTHON) -m ammvec.plots --runs $(DATASHEET_RUNS) --out $(DATASHEET_PLOTS) --model-record $(MODEL_RECORD)
+	$(PYTHON) -m ammvec.plots --runs $(DATASHEET_RUNS) --out $(DATASHEET_PLOTS) --model-record $(MODEL_RECORD)/record.csv
 
 datasheet-runs: $(DATASHEET_RECORDS)
 
