@@ -39,14 +39,16 @@ bench checks every supported pair in code 4.
 ## Results
 
 The extracted figures below come from one whole `signoff run signoff/ammvec.toml` in
-`.ci/run` on a clean clone of commit 462dacb. In it, the drawn core is simulated from
+`.ci/run` on a clean clone of commit b8477bf. In it, the drawn core is simulated from
 its extraction (Magic, capacitance only), with the network, the DACs and the bias as
 schematic and lumped Q = 10 inductors, as the specification asks. signoff labels these
 rows "on the schematic" because part of the circuit is schematic. The schematic column
 comes from `signoff sim --schematic` runs of the same circuits (commit 7a6a46b), in
 which the core is its schematic with no wiring at all, since the wire estimates were
 dropped when the core was drawn. Only the benches named there were run that way. The
-model does not exist yet.
+model's rows compare the model, fitted at each corner from block runs on the same
+extracted core, with the transistor circuit. The decoder's rows come from its
+register-level benches in Icarus and from the routed decoder.
 
 | Row | Limit | Extracted core, worst | Where | Schematic core, worst |
 |---|---|---|---|---|
@@ -56,13 +58,18 @@ model does not exist yet.
 | rms gain error after trim, 8 mismatch samples | at most 1.0 dB | 0.41 dB | tt, 85 C, 1.98 V, sample 5 | not run |
 | mean gain over 32 states, ss_hot at 85 C and 1.62 V | at least -4 dB | -0.19 dB | ss_hot | 2.12 dB |
 | input return loss, every state, 2.3 to 2.5 GHz | at least 10 dB | 14.3 dB | ff_cold | 14.4 dB |
-| noise figure at 2.4 GHz, 45 degree state | at most 15 dB | 13.24 dB | ss_hot | 13.28 dB |
+| noise figure at 2.4 GHz, 45 degree state | at most 15 dB | 13.22 dB | ss_hot | 13.28 dB (source at 317 K) |
 | supply current, highest-current state (both gain trims at 7) | at most 14 mA | 11.5 mA | tt | not run |
 | quadrature trim reach each side of mid code | at least 8 deg | 10.0 deg | ff_cold | 10.1 deg |
 | gain trim reach each side of mid code | at least 1.0 dB | 1.57 dB | ss_hot | 1.58 dB |
 | Rollett K, I and Q cascodes, 0.1 to 10 GHz, every state | above 1 | 19.4 (I), 155 (Q) | ff_cold | 16.7 (I), 157 (Q) |
 | transient with the decoder, 8 codes 45 degrees apart, worst phase error | at most 11.25 deg | 1.98 deg at tt, 2.41 deg worst | ss_hot | not run |
-| model rms phase error against the transistors | within 1.0 deg | not built |  |  |
+| model rms phase error against the transistors (model against extracted core) | within 1.0 deg | 0.22 deg | tt | not run |
+| DAC step error from the model's cell gains (project row) | at most 0.25 LSB | 0.045 LSB | ff_cold | not run |
+| decoder bench mismatches against the table, vectors checked | 0, at least 32 | 0 of 479 | register level | |
+| unknown outputs after reset in Icarus | 0 | 0 | register level | |
+| routed decoder, worst setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.086 ns, 0.165 ns | slow corner | |
+| routed decoder, router and DRC violations | 0 | 0 | | |
 | rms phase error before trim under mismatch (stretch) | at most 9 deg | 2.41 deg | tt, sample 6 | not run |
 | output 1 dB compression (stretch) | above -10 dBm | -11.17 dBm, missed | tt | not run |
 | qtrim code that nulls quadrature (project row) | 3 to 5 | 4 | tt | 5 |
@@ -109,11 +116,93 @@ The polar plot below is from `make` (the trim procedure at tt, then all 32 state
 
 ## Open items
 
-Every row that is not met, and every part of the specification that is not built yet,
-stands in `signoff/pending` with its reason, and CI prints that list. Not built yet:
-the Python model and its agreement row, the decoder's self-checking bench, reset test
-and OpenROAD flow, and two of the four planted faults (the one that must move a figure
-of the model, and the logic fault). The stretch row for output compression is missed.
+Every row that is not met stands in `signoff/pending` with its reason, and CI prints
+that list. Every part of the specification is built, and the only item left is the
+stretch row for output compression, which is missed (-11.17 dBm against -10 dBm) and
+gates nothing.
+
+## Model
+
+`python/ammvec/model.py` predicts every state's Sdd21 as the sum of the I and Q paths
+through the output stage:
+
+    Sdd21 = H_out(n) [ H_I(qtrim) sum_k s_Ik G_Ik(n) r_I(gtrim_i) + H_Q(qtrim) sum_k s_Qk G_Qk(n) r_Q(gtrim_q) ]
+
+H_I and H_Q are the network's transfers to the gates against qtrim, G is each binary
+cell's gain from its gates to the sum nodes, s is +1, -1 or 0 for straight, cross or
+bleed, and H_out carries the sum nodes to the 100 ohm load. n is the number of units
+routed into the loads (15 in a cardinal state, 22 in a 45 degree one), and the model is
+linear in n between those two points, which is how it sees the 45 degree states land
+late. The gain trim scales a channel by the DAC's unit current to a complex power fitted
+from the channel's gain at gtrim 0 and 7. Noise at 2.4 GHz is the network's own noise at
+the gates, carried through both channels with its I/Q cross-spectrum, plus each channel's
+input-referred noise weighted by the units it routes, plus the output's own noise.
+
+The `model` bench (`python/ammvec/model_bench.py`) fits these parameters at its corner
+from block runs on the circuit that sign-off simulates (`python/ammvec/characterise.py`),
+every one from 2.2 to 2.6 GHz:
+
+| Parameter | Block run |
+|---|---|
+| H_I, H_Q against qtrim | the network loaded by the core, code 0, every qtrim code |
+| G at 15 and 22 routed units | the whole channel routed, only cell k turned from straight to cross, half the change at the sum nodes |
+| H_out at 15 and 22 routed units | sum nodes to the load in the same states |
+| unit current against gtrim | operating point of one tail unit of each DAC, every code |
+| trim exponent | each channel's gain at gtrim 0 and 7 |
+| noise | `.noise` at the gates (with probes for the cross-spectrum) and at the output with no unit, the I channel or the Q channel routed |
+
+The bench then runs the trim procedure on the model's cardinal states (block runs at
+1.8 V and 27 C), predicts the 32 states at its corner, simulates the 32 transistor
+states with the same codes, and prints both. These figures are from the CI run of
+commit b8477bf (model against the extracted core).
+
+| Corner | Codes (q, gi, gq) | rms phase, model | rms phase, transistors | Difference | NF code 4, model | NF code 4, transistors | DAC step error, model |
+|---|---|---|---|---|---|---|---|
+| tt | 4, 4, 4 | 2.22 deg | 2.32 deg | 0.22 deg | 11.20 dB | 11.28 dB | 0.030 LSB |
+| ss_hot | 4, 4, 3 | 3.00 deg | 2.72 deg | 0.37 deg | 13.19 dB | 13.22 dB | 0.021 LSB |
+| ss_cold | 4, 4, 3 | 3.25 deg | 3.23 deg | 0.23 deg | 10.08 dB | 10.15 dB | 0.024 LSB |
+| ff_cold | 4, 3, 4 | 2.72 deg | 2.98 deg | 0.30 deg | 8.77 dB | 8.86 dB | 0.045 LSB |
+
+The difference is the largest gap between the two rms figures over 2.3, 2.4 and 2.5 GHz.
+The bench also prints the rms of the state-by-state phase difference (0.38 to 0.49 deg)
+and gain difference (0.06 to 0.07 dB). The planted fault
+`tests/faults/missing_tail_unit.patch` leaves one tail unit out of cell 3 of the DAC,
+and the model's DAC step error reads 0.74 to 0.81 LSB with it at the four corners,
+against the project row's 0.25 LSB.
+
+`make model-record` runs the same bench at every corner on a 5 MHz grid and writes the
+rms phase and gain error after trim from 2.2 to 2.6 GHz to
+`build/model_record/record.csv`. Its run on commit ea77946 gives at worst 4.0 deg (tt),
+5.1 deg (ss_hot), 5.4 deg (ss_cold) and 4.2 deg (ff_cold) at the ends of that range,
+against 3.3 deg at worst inside the band. The datasheet plots it.
+
+## Decoder
+
+ammvec_ctrl (`rtl/ammvec_ctrl.sv`) registers the 24 enables decoded from the phase code
+and the three trim codes, which load only with trim_load. Its testbench
+(`tb/ammvec_ctrl_tb.sv`) walks every code in several orders, loads trims with and
+without trim_load, changes the phase while the trim inputs move, and resets in the
+middle of activity, checking every output on every cycle against the enables that the
+table generator writes from `python/ammvec/table.py`. The reset test
+(`tb/ammvec_ctrl_reset_tb.sv`) drives every input unknown, asserts reset and counts the
+unknown or floating output bits. Both run in Icarus from the `logic` bench. The planted
+fault `tests/faults/phase_reloads_trims.patch` (a phase change that reloads the trims)
+gives 329 failures.
+
+The `flow` bench takes the decoder through the stock OpenROAD flow on sky130_fd_sc_hd
+(`flow/ammvec_ctrl/`), with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+Liberty views, a 3.0 ns clock and a 5 % derate. These are the kit's nearest views to the
+specification's range. The slow one is harsher, and the fast one is 30 mV below the
+highest supply.
+
+| Figure (flow bench, CI run of commit b8477bf) | Value |
+|---|---|
+| worst setup slack | 0.086 ns (phase to en_cr_q[2], slow corner) |
+| worst hold slack | 0.165 ns (reset removal, slow corner) |
+| router and DRC violations | 0 |
+| standard cells, with 50 well taps and without fillers | 239 |
+| cell area | 2370 um² |
+| core area | 4086 um² |
 
 ## Drawn core
 
@@ -184,15 +273,20 @@ Each command does all set-up on a machine with the tools below:
 | `make test` | What CI runs: table checks, decoder lint, pytest, the layout, then `signoff run` on each configuration in `signoff/` |
 | `make crossings` | Outside CI: runs each block's shortest bench and the trim and transient benches once at the four crossings of `crossings/crossings.toml`, two runs at a time, and writes `doc/crossings.rst` (36 runs, about 25 CPU minutes) |
 | `make mismatch` | Outside CI: runs the mismatch rows with CI's eight samples and sweep at ss_hot and ff_cold (`crossings/mismatch.toml`) and writes `doc/mismatch.rst` (64 trim runs two at a time, about 1.5 CPU hours) |
+| `make model-record` | Outside CI: the model bench at every corner on a 5 MHz grid from 2.2 to 2.6 GHz, two corners at a time, into `build/model_record/record.csv` (about 12 CPU minutes) |
+| `make datasheet-plots` | Runs the main job and the return loss and noise sweeps at tt, draws the core, and writes the datasheet's plots to `doc/datasheet/`, with the model record's plot where `make model-record` has run |
+| `make logic` | The decoder's testbench and reset test in Icarus, as the `logic` bench runs them |
+| `make flow` | The decoder through the stock OpenROAD flow into `build/flow`, as the `flow` bench runs it (about 4 minutes) |
 
 Both targets outside CI make again only the runs whose circuits, benches or configuration
 changed, and exit non-zero while any binding result in their table is not met.
 
-`make` creates `build/venv` and installs numpy, scipy, scikit-rf, matplotlib and pytest
-from PyPI into it. The machine must provide ngspice 45 (with XSPICE and its Icarus
-interface for `d_cosim`), Icarus Verilog, GNU make, the SKY130 kit under `$PDK_ROOT`,
-a Python with the klayout module in `$PYTHON_EXE` (or `KLAYOUT_PYTHON`) for the layout,
-and the `signoff` command.
+`make` creates `build/venv` and installs numpy, scipy, scikit-rf, matplotlib, pillow
+and pytest from PyPI into it. The machine must provide ngspice 45 (with XSPICE and its
+Icarus interface for `d_cosim`), Icarus Verilog, GNU make, the SKY130 kit under
+`$PDK_ROOT`, a Python with the klayout module in `$PYTHON_EXE` (or `KLAYOUT_PYTHON`)
+for the layout, OpenROAD, Yosys (with read_slang) and OpenROAD-flow-scripts in
+`$FLOW_HOME` for the decoder's flow, and the `signoff` command.
 
 `signoff` is the project's sign-off tool and is needed for `make test`. It runs the
 benches in `signoff/ammvec.toml` at every corner and judges each row against the
@@ -203,11 +297,12 @@ last line is the verdict, and only `SIGNOFF PASS` is signed off. While items sta
 with `signoff sim signoff/ammvec.toml BENCH --corner tt`, and a bench that reads device
 names with `signoff sim signoff/ammvec_schematic.toml BENCH --corner tt --schematic`.
 
-CI (`.ci/run`) passed on a clean clone of commit b5d9478 with an empty HOME in 2092 s on
-8 cores with nothing else running, most of it in the 53 runs of the trim bench on the
-extracted core (about 3 CPU minutes each). That is over the 30 minute aim. An earlier
-CI run on commit 462dacb, which shared the cores with a one-off `make mismatch`, took
-3176 s and gave the same figures, which are the extracted ones in the table above.
+CI (`.ci/run`) passed on a clean clone of commit b8477bf with an empty HOME in 1505 s on
+8 cores with nothing else running, within the 30 minute aim. The three configurations
+signed off with SIGNOFF PASS, with the compression stretch row printed as missed. Most
+of the time goes to the 53 runs of the trim bench on the extracted core, about
+1.5 CPU minutes each since its operating points start with gmin stepping, and to the
+model bench at the four corners with its planted fault.
 
 ## Ports
 
@@ -227,10 +322,12 @@ CI run on commit 462dacb, which shared the cores with a one-off `make mismatch`,
 |---|---|
 | `spice/` | One block a file: qaf, ind_q10, vm_amp, dac, bias, combiner, ammvec_core, and the top level ammvec |
 | `benches/` | ngspice decks, with shared sources in `benches/include/` |
-| `python/ammvec/` | Decoder table, measurements, trim solver, trim procedure, the transient bench and the tables of the runs outside CI |
+| `python/ammvec/` | Decoder table, measurements, trim solver, trim procedure, the transient bench, the model with its block runs and bench, the logic and flow benches, the datasheet plots and the tables of the runs outside CI |
 | `layout/` | The layout script of ammvec_core and the script that draws its picture |
 | `rtl/` | ammvec_ctrl and its co-simulation wrapper |
+| `tb/` | The decoder's testbench and reset test |
+| `flow/` | The decoder's settings and constraints for the stock OpenROAD flow |
 | `signoff/` | The sign-off configurations, the locked limits and the pending list |
 | `crossings/` | Configurations of the runs outside CI (crossings, mismatch at ss_hot and ff_cold) and the text of their pages |
 | `tests/` | pytest cases, and planted faults in `tests/faults/` |
-| `doc/` | Design review table, the crossings page, notes on each design failure met, and the picture of the drawn core |
+| `doc/` | The datasheet with its plots, the design review table, the crossings and mismatch pages, notes on each design failure met, and the picture of the drawn core |

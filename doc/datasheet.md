@@ -139,18 +139,21 @@ therefore be loaded again with trim_load after every reset.
 
 ## Electrical characteristics
 
-Every figure below names its run. The circuits, the layout and the benches are the same at
-every commit named here, from 7a6a46b onwards. The runs are:
+Every figure below names its run. The circuits and the layout are the same at every commit
+named here, from 7a6a46b onwards, and so are the benches, except that the noise testbench
+referred its figures to a source at 317 K before commit e11eb31 (see the noise plot
+below). The runs are:
 
 | Run | What was run | Commit | Circuit |
 |---|---|---|---|
-| CI | `signoff run signoff/ammvec.toml` in `.ci/run` on a clean clone, with every corner, the trim at -40 and 85 C and 1.62 and 1.98 V, and 8 mismatch samples at tt | 462dacb, with the same figures on b5d9478 | extracted core, with the network, DACs and bias as schematic |
-| CI schematic | `signoff run signoff/ammvec_schematic.toml` in the same CI runs | 462dacb, b5d9478 | schematic |
-| CI core | `signoff run signoff/ammvec_core.toml` | 7a6a46b | extracted core alone, DACs and bias as schematic |
+| CI | `signoff run signoff/ammvec.toml` in `.ci/run` on a clean clone, with every corner, the trim at -40 and 85 C and 1.62 and 1.98 V, and 8 mismatch samples at tt | b8477bf | extracted core, with the network, DACs and bias as schematic; the model fitted from block runs on the same circuit |
+| CI schematic | `signoff run signoff/ammvec_schematic.toml` in the same CI run | b8477bf | schematic |
+| CI core | `signoff run signoff/ammvec_core.toml` in the same CI run | b8477bf | extracted core alone, DACs and bias as schematic |
+| record | `make model-record`, the model bench at every corner from 2.2 to 2.6 GHz in 5 MHz steps | ea77946 | model |
 | mismatch | `make mismatch`, the mismatch rows at ss_hot and ff_cold with the 8 samples of CI | 7a6a46b, f2e8c1a | extracted core |
 | sim | `signoff sim signoff/ammvec.toml BENCH --corner CORNER --samples 0 -j 1`, one bench at one corner | aae8e04, 050b855 | extracted core |
 | sim schematic | `signoff sim signoff/ammvec_schematic.toml headroom --corner CORNER --samples 0 -j 1` | aae8e04 | schematic |
-| plots | `make datasheet-plots` at tt, 1.8 V and 27 C: the main job (`python -m ammvec.main`) and the sweeps of `python -m ammvec.sweeps` | 050b855 | extracted core |
+| plots | `make datasheet-plots` at tt, 1.8 V and 27 C: the main job (`python -m ammvec.main`) and the sweeps of `python -m ammvec.sweeps` | ea77946 | extracted core |
 
 The least and greatest figures are over the four corners of sign-off: tt (tt, 1.8 V, 27 C),
 ss_hot (ss, 1.62 V, 85 C, R and C high), ss_cold (ss, 1.62 V, -40 C, R and C high) and
@@ -172,8 +175,8 @@ limits are the specification's unless the row is marked as a project row.
 | | ss_hot and ff_cold | | | 4.88 deg (mismatch) | |
 | Worst phase error in the transient through the decoder | 8 codes 45 degrees apart, 3.0 ns each | | 1.98 deg (CI) | 2.41 deg at ss_hot (CI) | at most 11.25 deg |
 | Input return loss, every state | 2.3 to 2.5 GHz | 14.3 dB at ff_cold (CI) | 16.4 dB (sim) | 18.2 dB at ss_hot (sim) | at least 10 dB |
-| Noise figure, code 4 | 2.4 GHz | 8.91 dB at ff_cold (CI) | 11.31 dB (CI) | 13.24 dB at ss_hot (CI) | at most 15 dB |
-| Noise figure, worst of codes 4, 12, 20 and 28 | 2.4 GHz | 9.68 dB at ff_cold (CI) | 11.58 dB (CI) | 13.31 dB at ss_hot (CI) | none |
+| Noise figure, code 4 | 2.4 GHz | 8.86 dB at ff_cold (CI) | 11.28 dB (CI) | 13.22 dB at ss_hot (CI) | at most 15 dB |
+| Noise figure, worst of codes 4, 12, 20 and 28 | 2.4 GHz | 9.63 dB at ff_cold (CI) | 11.55 dB (CI) | 13.29 dB at ss_hot (CI) | none |
 | Supply current, highest-current state | both gain trims at 7 | | 11.5 mA (CI) | | at most 14 mA at tt |
 | Output 1 dB compression point | codes 0 and 4, into 100 ohm differential | | -11.17 dBm (CI) | | above -10 dBm (stretch, missed) |
 | Quadrature trim reach each side of mid code | 2.4 GHz | 10.0 deg at ff_cold (CI) | 12.8 deg (sim) | 15.6 deg at ss_cold (sim) | at least 8 deg |
@@ -187,12 +190,34 @@ limits are the specification's unless the row is marked as a project row.
 | DC branch current against binary weight, codes 0, 4, 8 and 16 | DC | | | 0.018 % at ss_hot (CI schematic) | at most 5 % (project row) |
 | Area of the drawn core | | | 9435 um² (CI core) | | none |
 
-The noise figures come from the noise testbench, whose source resistors sit at 317 K
-rather than 290 K (see the noise plot below), so they read 0.02 to 0.05 dB high.
+### Model against transistors
 
-The model of the IP and the decoder's place-and-route flow are not built yet, so the
-model's agreement with the transistors, the decoder's setup and hold slack and its area are
-not given here.
+The model (`python/ammvec/model.py`) is fitted at each corner from block runs on the
+circuit above, trimmed by the same procedure on its own cardinal states, and compared
+with the 32 transistor states at the same trim codes. Every figure is from the CI run.
+
+| Parameter | Least | Typical | Greatest | Limit |
+|---|---|---|---|---|
+| Difference of rms phase error, model against transistors, worst of 2.3, 2.4 and 2.5 GHz | 0.22 deg at tt | 0.22 deg | 0.37 deg at ss_hot | within 1.0 deg at tt |
+| rms phase error after trim, model | 2.22 deg at tt | 2.22 deg | 3.25 deg at ss_cold | none |
+| rms gain error after trim, model | 0.34 dB at ff_cold | 0.36 dB | 0.48 dB at ss_hot | none |
+| Noise figure at code 4, model | 8.77 dB at ff_cold | 11.20 dB | 13.19 dB at ss_hot | none |
+| DAC step error, worst step of either DAC against its mean step | 0.021 LSB at ss_hot | 0.030 LSB | 0.045 LSB at ff_cold | at most 0.25 LSB (project row) |
+
+### Decoder
+
+| Parameter | Value | Run |
+|---|---|---|
+| Testbench mismatches against the table, vectors checked | 0 of 479 | CI, register level in Icarus |
+| Unknown output bits after reset with every input unknown | 0 | CI, register level in Icarus |
+| Worst setup slack, slow and fast Liberty, 5 % derate, 3.0 ns clock | 0.086 ns (slow corner) | CI, routed |
+| Worst hold slack, same conditions | 0.165 ns (slow corner, reset removal) | CI, routed |
+| Router and DRC violations | 0 | CI, routed |
+| Standard cells (with 50 well taps, without fillers), cell area, core area | 239, 2370 um², 4086 um² | CI, routed |
+
+The flow uses the kit's ss, 100 C, 1.60 V and ff, -40 C, 1.95 V views, the nearest to the
+specification's range. The slow view is harsher than 1.62 V, and the fast view is 30 mV
+below the highest supply, so hold at 1.98 V is not timed.
 
 ## Output common mode
 
@@ -284,7 +309,7 @@ extracted core and labels each plot with the run that made it.
 ![Gain and phase error of the 32 states after trim at tt](datasheet/gain_tt.png)
 
 Gain and phase error of every state after trim at 2.3, 2.4 and 2.5 GHz, from the main job
-(`python -m ammvec.main`) in `make datasheet-plots` at commit 050b855, tt, extracted core.
+(`python -m ammvec.main`) in `make datasheet-plots` at commit ea77946, tt, extracted core.
 The trim chose qtrim 4 and gtrim 4/4 here. The gain ripple follows the magnitudes of the
 weight table, which run from 14.4 units (codes 3, 5, 11 and the like) to 15.6 units (the
 45 degree states). The phase error repeats every 16 codes, which is the pattern of the
@@ -298,23 +323,32 @@ The same states on a polar plot, from the same run.
 
 Input return loss from 2.0 to 2.8 GHz at mid trims for every fourth code, and the least over
 all 32 codes, from `python -m ammvec.sweeps s11` in `make datasheet-plots` at commit
-050b855, tt, extracted core. The band is shaded. Within the band the 32 codes lie within 0.7 dB
+ea77946, tt, extracted core. The band is shaded. Within the band the 32 codes lie within 0.7 dB
 of each other, because the input devices carry their full current in every state.
 
 ![Noise figure against phase code at tt](datasheet/noise_figure_tt.png)
 
 Noise figure at 2.4 GHz of all 32 codes at mid trims, from `python -m ammvec.sweeps noise`
-in `make datasheet-plots` at commit 050b855, tt, extracted core. Code 4 reads 11.28 dB
-here against 11.31 dB in the noise testbench (runs CI and sim). The sweep holds its source
-resistors at 290 K with dtemp. The testbench gives them temp=16.85, which ngspice 45 takes
-as 16.85 degrees above tnom in a noise analysis, so they sit at 317 K whatever the corner.
-The testbench therefore reads 0.03 dB high at tt, and by the same excess noise 0.02 to
-0.05 dB high at the other corners. The quietest states are codes 0 and 16, where
+in `make datasheet-plots` at commit ea77946, tt, extracted core. Code 4 reads 11.28 dB
+here, as in the noise testbench (run CI). The sweep holds its source resistors at 290 K
+with dtemp. Before commit e11eb31 the testbench gave them temp=16.85, which ngspice 45
+takes as 16.85 degrees above the nominal 27 C, so they sat at 317 K at every corner and
+the testbench read 0.02 to 0.05 dB high. It now keeps them quiet and adds kT0 from the
+gain. The quietest states are codes 0 and 16, where
 the Q amplifier bleeds every cell. The noisiest are codes 11 and 27 (11.86 dB), next to the
 noisy diagonal of codes 12 and 28.
 
+![rms phase error after trim against frequency, model, every corner](datasheet/phase_rms_model.png)
+
+rms phase error over the 32 states after trim from 2.2 to 2.6 GHz at each corner, from the
+model (`make model-record` at commit ea77946, 81 points, model fitted from block runs on
+the extracted core). The trim is solved on 2.3, 2.4 and 2.5 GHz at 1.8 V and 27 C, and
+each corner is then predicted at its own supply and temperature. Inside the band the worst
+is 3.25 deg (ss_cold, 2.5 GHz). Outside it the error grows to 5.1 deg (ss_hot, 2.2 GHz)
+and 5.4 deg (ss_cold, 2.6 GHz), because the network's quadrature moves with frequency.
+
 ![ammvec_core as drawn](datasheet/ammvec_core.png)
 
-The drawn core, from `layout/picture.py` on the layout of commit 050b855 in
+The drawn core, from `layout/picture.py` on the layout of commit ea77946 in
 `make datasheet-plots`. The two rows of 15 amplifier units sit left of the loads and the
 followers, with the cascode gate and tail buses in the channel between the rows.
