@@ -68,33 +68,19 @@ def test_truncated_metrics(work):
         flow.figures(work)
 
 
-def test_missing_hold_slack(work):
-    edit(logs(work) / "6_report.json", '"finish__timing__hold__ws": 0.16527', '"finish__timing__hold__ws": "N/A"')
-    with pytest.raises(FlowError, match="finish__timing__hold__ws"):
-        flow.figures(work)
-
-
-def test_one_corner_only(work):
-    edit(logs(work) / "6_report.log", "read_liberty -corner fast", "read_liberty -corner typical")
-    with pytest.raises(FlowError, match="corners"):
-        flow.figures(work)
-
-
-def test_slack_differs_from_the_report(work):
-    edit(reports(work) / "6_finish.rpt", "worst slack max 0.09", "worst slack max -0.09")
-    with pytest.raises(FlowError, match="6_finish.rpt"):
-        flow.figures(work)
-
-
-def test_unparsed_slack_in_the_report(work):
-    edit(reports(work) / "6_finish.rpt", "worst slack max 0.09", "worst slack max INF0")
-    with pytest.raises(FlowError, match="worst setup slack"):
-        flow.figures(work)
-
-
-def test_markers_differ_from_the_metrics(work):
-    edit(logs(work) / "5_2_route.json", '"detailedroute__route__drc_errors": 2', '"detailedroute__route__drc_errors": 0')
-    with pytest.raises(FlowError, match="markers"):
+@pytest.mark.parametrize("folder, name, old, new, message", [
+    ("logs", "6_report.json", '"finish__timing__hold__ws": 0.16527', '"finish__timing__hold__ws": "N/A"',
+     "finish__timing__hold__ws"),
+    ("logs", "6_report.log", "read_liberty -corner fast", "read_liberty -corner typical", "corners"),
+    ("reports", "6_finish.rpt", "worst slack max 0.09", "worst slack max -0.09", "6_finish.rpt"),
+    ("reports", "6_finish.rpt", "worst slack max 0.09", "worst slack max INF0", "worst setup slack"),
+    ("logs", "5_2_route.json", '"detailedroute__route__drc_errors": 2', '"detailedroute__route__drc_errors": 0',
+     "markers"),
+], ids=["missing hold slack", "one corner only", "slack differs from the report", "unparsed slack",
+        "markers differ from the metrics"])
+def test_garbled_report(work, folder, name, old, new, message):
+    edit(flow.folder(work, folder) / name, old, new)
+    with pytest.raises(FlowError, match=message):
         flow.figures(work)
 
 

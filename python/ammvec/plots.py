@@ -213,12 +213,7 @@ def noise_figure(noise_csv, label, path):
               label="noise figure at 2.4 GHz")
     limit_line(axes, "noise_figure")
     axes.set_xticks(range(0, STATES, 4))
-    axes.set_xlabel("phase code")
-    axes.set_ylabel("noise figure (dB)")
-    axes.grid(linewidth=0.3)
-    axes.tick_params(labelsize=7)
-    axes.legend(fontsize=7)
-    axes.set_title("Noise figure at 2.4 GHz against phase code, mid trims, tt", fontsize=9)
+    finish(axes, "phase code", "noise figure (dB)", "Noise figure at 2.4 GHz against phase code, mid trims, tt")
     save(fig, path, label)
 
 
@@ -229,13 +224,18 @@ def phase_rms_against_frequency(record_csv, label, path):
         axes.plot([f / 1e9 for f in frequency], rms, marker=".", linewidth=0.8, label=corner)
     limit_line(axes, "phase_rms_trimmed")
     axes.axvspan(2.3, 2.5, color="0.9", zorder=0)
-    axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("rms phase error after trim (deg)")
+    finish(axes, "frequency (GHz)", "rms phase error after trim (deg)",
+           "rms phase error over 32 states after trim, by corner")
+    save(fig, path, label)
+
+
+def finish(axes, xlabel, ylabel, title):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
     axes.grid(linewidth=0.3)
     axes.tick_params(labelsize=7)
     axes.legend(fontsize=7)
-    axes.set_title("rms phase error over 32 states after trim, by corner", fontsize=9)
-    save(fig, path, label)
+    axes.set_title(title, fontsize=9)
 
 
 def copy_picture(source, label, path):
