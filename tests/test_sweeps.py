@@ -14,16 +14,17 @@ SOURCE_NOISE = np.sqrt(measure.BOLTZMANN * measure.T0 * 100)
 
 # Noise figure
 
-def test_source_alone_is_zero_db():
-    assert measure.noise_figure_db(SOURCE_NOISE) == pytest.approx(0.0, abs=1e-9)
+def test_noiseless_circuit_is_zero_db():
+    assert measure.noise_figure_db(0.0) == pytest.approx(0.0, abs=1e-12)
 
 
-def test_equal_added_noise_is_three_db():
-    assert measure.noise_figure_db(np.sqrt(2) * SOURCE_NOISE) == pytest.approx(3.0103, abs=1e-4)
-    assert measure.noise_figure_db([np.sqrt(2) * SOURCE_NOISE], source_ohms=200.0)[0] == pytest.approx(0.0, abs=1e-9)
+def test_noise_equal_to_the_source_is_three_db():
+    assert measure.noise_figure_db(SOURCE_NOISE) == pytest.approx(3.0103, abs=1e-4)
+    # the same noise against a 200 ohm source is half the source's
+    assert measure.noise_figure_db([SOURCE_NOISE], source_ohms=200.0)[0] == pytest.approx(1.7609, abs=1e-4)
 
 
-@pytest.mark.parametrize("values", [[0.0], [-1e-9], [np.nan], []])
+@pytest.mark.parametrize("values", [[-1e-9], [np.nan], []])
 def test_noise_figure_rejects_bad_noise(values):
     with pytest.raises(DataError):
         measure.noise_figure_db(values)
@@ -35,15 +36,14 @@ def test_reads_shunt_case():
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_live_shunt_behind_sweep_source(tmp_path):
-    deck = "* noise shunt\n" + sweeps.noise_deck_source(27.0) + (CASES / "noise_shunt.cir").read_text()
+    deck = "* noise shunt\n" + sweeps.NOISE_SOURCE + (CASES / "noise_shunt.cir").read_text()
     (tmp_path / "noise_shunt.cir").write_text(deck)
     subprocess.run(["ngspice", "-b", "noise_shunt.cir"], cwd=tmp_path, check=True, capture_output=True)
     assert sweeps.read_noise_figure(tmp_path / "noise_shunt.txt") == pytest.approx(3.0103, abs=0.005)
 
 
-def test_source_follows_circuit_temperature():
-    assert "dtemp=-10.15" in sweeps.noise_deck_source(27.0)
-    assert "dtemp=-68.15" in sweeps.noise_deck_source(85.0)
+def test_source_is_quiet():
+    assert sweeps.NOISE_SOURCE.count("noisy=0") == 4
 
 
 @pytest.mark.parametrize("text", [

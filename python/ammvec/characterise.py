@@ -1,7 +1,6 @@
 """Block simulations that give the model its parameters at one corner."""
 
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -157,15 +156,7 @@ def run(folder, name, header, netlist, vdd, points, with_noise):
     """Every block run at one supply and temperature, and the parameters fitted from them."""
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.spice"
-    deck.write_text("\n".join(deck_lines(header, netlist, vdd, points, with_noise)))
-    # ngspice's notes go to stderr and would break the printed lines, so they get their own file
-    log = folder / f"{name}.log"
-    notes = folder / f"{name}.err"
-    with open(log, "w") as output, open(notes, "w") as errors:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=errors)
-    procedure.check_log(log, done.returncode, name)
-    procedure.check_log(notes, done.returncode, name)
+    log = procedure.simulate(folder, name, deck_lines(header, netlist, vdd, points, with_noise))
     echoes = read_echoes(log)
 
     waves = {}
@@ -250,6 +241,6 @@ def fit_noise(parameters, echoes):
 
 def transistor_nf_db(echoes, label="code4"):
     """Noise figure of a state simulated whole, source at T0."""
-    total = echo(echoes, f"noise_output_{label}") ** 2
+    total = echo(echoes, f"noise_output_{label}")
     gain = echo(echoes, f"noise_gain_output_{label}")
-    return float(10 * np.log10(1 + total / (model.BOLTZMANN * model.T0 * model.SOURCE_OHM * gain ** 2)))
+    return float(measure.noise_figure_db(total / gain, model.SOURCE_OHM))

@@ -1,7 +1,6 @@
 """2.4 GHz transient through the decoder: eight codes 45 degrees apart, each held 3 ns."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -86,12 +85,7 @@ def run(folder, header, netlist, vdd, temp):
     model.symlink_to(ROOT / "build" / "rtl" / "ammvec_ctrl_cosim.vvp")
     if not model.exists():
         raise procedure.ProcedureError("build/rtl/ammvec_ctrl_cosim.vvp is missing: run make rtl")
-    path = folder / "function.spice"
-    path.write_text(deck(header, netlist, codes, vdd, "./ctrl.vvp"))
-    log = folder / "function.log"
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    procedure.check_log(log, done.returncode, "function")
+    procedure.simulate(folder, "function", deck(header, netlist, codes, vdd, "./ctrl.vvp").splitlines())
 
     data = np.loadtxt(folder / "function.txt", skiprows=1)
     if data.ndim != 2 or data.shape[1] != 4 or not np.all(np.isfinite(data)):

@@ -159,18 +159,19 @@ def worst(frequency, values, lowest=False):
 # Noise
 
 def noise_figure_db(input_noise, source_ohms=100.0):
-    """Noise figure referred to T0 from the input-referred noise density in V/sqrt(Hz).
+    """Noise figure referred to T0 from the circuit's own input-referred noise in V/sqrt(Hz).
 
-    The drive is taken as half the source EMF, as in the noise benches, where vin drives
-    both sides of the differential source. The source's own noise referred to vin is then
-    kT0 R rather than 4kT0 R, and a source held at T0 into a noiseless load reads 0 dB.
+    The source resistors are quiet in the noise runs and the source's noise at T0 is added
+    here. The drive is taken as half the source EMF, as in the noise benches, where vin drives
+    both sides of the differential source, so the source's own noise referred to vin is
+    kT0 R rather than 4kT0 R, and a noiseless circuit reads 0 dB.
     """
     values = np.asarray(input_noise, dtype=float)
-    if values.size == 0 or not np.all(np.isfinite(values)) or np.any(values <= 0):
-        raise DataError("input noise must be finite, positive and not empty")
+    if values.size == 0 or not np.all(np.isfinite(values)) or np.any(values < 0):
+        raise DataError("input noise must be finite, not negative and not empty")
     if not source_ohms > 0:
         raise DataError(f"source resistance {source_ohms} must be positive")
-    return 10 * np.log10(values ** 2 / (BOLTZMANN * T0 * source_ohms))
+    return 10 * np.log10(1 + values ** 2 / (BOLTZMANN * T0 * source_ohms))
 
 
 # Transient

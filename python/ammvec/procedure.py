@@ -65,6 +65,22 @@ def check_log(log, returncode, name):
         raise ProcedureError(f"ngspice run {name} failed (exit {returncode}): {' | '.join(trouble[:2])}; see {log}")
 
 
+def simulate(folder, name, lines):
+    """Write a deck, run ngspice on it in folder and check both of its logs; the log's path.
+
+    ngspice's notes go to stderr and would break lines printed on stdout, so they get a file
+    of their own.
+    """
+    path = folder / f"{name}.spice"
+    path.write_text("\n".join(lines))
+    log, notes = folder / f"{name}.log", folder / f"{name}.err"
+    with open(log, "w") as output, open(notes, "w") as errors:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=errors)
+    check_log(log, done.returncode, name)
+    check_log(notes, done.returncode, name)
+    return log
+
+
 def run_states(folder, name, header, netlist, states, vdd):
     """Sdd21 and Sdd11 over the band for each (code, qtrim, gtrim_i, gtrim_q), from one ngspice run."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -76,12 +92,7 @@ def run_states(folder, name, header, netlist, states, vdd):
     deck = [f"* {name}: {len(states)} states", header.rstrip(), f'.include "{netlist}"',
             f'.include "{ROOT / "spice" / "ammvec.spice"}"', f'.include "{ROOT / "benches" / "include" / "rig.spice"}"',
             PORTS, OP_OPTIONS, ".control", *control, ".endc", ".end", ""]
-    path = folder / f"{name}.spice"
-    path.write_text("\n".join(deck))
-    log = folder / f"{name}.log"
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    check_log(log, done.returncode, name)
+    simulate(folder, name, deck)
 
     results = {}
     for number, state in enumerate(states):

@@ -2,7 +2,6 @@
 
 import argparse
 import csv
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,14 +14,14 @@ RETURN_LOSS_HZ = (2.0e9, 2.8e9)
 RETURN_LOSS_POINTS = 33
 BAND_HZ = (2.3e9, 2.5e9)
 NOISE_HZ = 2.4e9
-SOURCE_TEMP = 16.85
 
+# the source's noise at T0 is added by measure.noise_figure_db
 NOISE_SOURCE = """
-* 100 ohm differential source held at 290 K, next stage's 100 ohm silent
+* 100 ohm differential source and the next stage's 100 ohm, both quiet
 vin src_p 0 dc 0 ac 1
 ein src_n 0 src_p 0 -1
-rs_p src_p in_p 50 dtemp={dtemp:g}
-rs_n src_n in_n 50 dtemp={dtemp:g}
+rs_p src_p in_p 50 noisy=0
+rs_n src_n in_n 50 noisy=0
 cblk_p out_p o_p 100p
 cblk_n out_n o_n 100p
 rl_p o_p 0 50 noisy=0
@@ -35,12 +34,7 @@ def run_deck(folder, name, header, netlist, body, control):
             f'.include "{procedure.ROOT / "spice" / "ammvec.spice"}"',
             f'.include "{procedure.ROOT / "benches" / "include" / "rig.spice"}"',
             body, ".control", *control, ".endc", ".end", ""]
-    path = folder / f"{name}.spice"
-    path.write_text("\n".join(deck))
-    log = folder / f"{name}.log"
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    procedure.check_log(log, done.returncode, name)
+    procedure.simulate(folder, name, deck)
 
 
 # Input return loss
@@ -66,16 +60,10 @@ def return_loss(folder, header, netlist, codes, vdd):
 
 # Noise figure
 
-def noise_deck_source(temp):
-    # The source resistors are held at 290 K with dtemp. ngspice 45 puts a resistor given
-    # its own temp= at temp plus tnom in .noise (317 K for 16.85 at tnom 27 C), whatever .temp is.
-    return NOISE_SOURCE.format(dtemp=SOURCE_TEMP - temp)
-
-
-def noise_figures(folder, header, netlist, codes, vdd, temp):
+def noise_figures(folder, header, netlist, codes, vdd):
     """Noise figure in dB at 2.4 GHz of each code, mid trims, from one ngspice run."""
     # KLU breaks .noise, so the default solver is named here in case a header selects KLU.
-    body = ".options sparse\n" + noise_deck_source(temp)
+    body = ".options sparse\n" + NOISE_SOURCE
     control = ["setplot const", "op", "set wr_singlescale", "set wr_vecnames"]
     for code in codes:
         control += procedure.state_lines(code, MID, MID, MID, vdd)
@@ -120,7 +108,7 @@ def main(argv=None):
     codes = range(table.STATES)
     try:
         header, netlist = procedure.standalone(folder)
-        vdd, temp = procedure.SOLVE_VDD, procedure.SOLVE_TEMP
+        vdd = procedure.SOLVE_VDD
         if args.sweep == "s11":
             losses = return_loss(folder, header, netlist, codes, vdd)
             write_return_loss(folder / "return_loss.csv", losses)
@@ -129,7 +117,7 @@ def main(argv=None):
             print(f"return_loss_min_db = {min(float(loss.min()) for loss in band):.4g} (2.3 to 2.5 GHz, every code)")
             print(f"sweep_min_db = {min(float(loss.min()) for _, loss in losses.values()):.4g} (2.0 to 2.8 GHz)")
         else:
-            figures = noise_figures(folder, header, netlist, codes, vdd, temp)
+            figures = noise_figures(folder, header, netlist, codes, vdd)
             write_noise(folder / "noise_figure.csv", figures)
             print(f"nf_db = {figures[4]:.4g} (code 4)")
             print(f"nf_max_db = {max(figures.values()):.4g}")
