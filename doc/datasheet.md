@@ -153,7 +153,7 @@ below). The runs are:
 | mismatch | `make mismatch`, the mismatch rows at ss_hot and ff_cold with the 8 samples of CI | 7a6a46b, f2e8c1a | extracted core |
 | sim | `signoff sim signoff/ammvec.toml BENCH --corner CORNER --samples 0 -j 1`, one bench at one corner | aae8e04, 050b855 | extracted core |
 | sim schematic | `signoff sim signoff/ammvec_schematic.toml headroom --corner CORNER --samples 0 -j 1` | aae8e04 | schematic |
-| plots | `make datasheet-plots` at tt, 1.8 V and 27 C: the main job (`python -m ammvec.main`) and the sweeps of `python -m ammvec.sweeps` | ea77946 | extracted core |
+| plots | `make datasheet-plots` at tt, 1.8 V and 27 C: the main job (`python -m ammvec.main`) and the sweeps of `python -m ammvec.sweeps`, with the core's picture from ea77946 | 117f8bf | extracted core |
 
 The least and greatest figures are over the four corners of sign-off: tt (tt, 1.8 V, 27 C),
 ss_hot (ss, 1.62 V, 85 C, R and C high), ss_cold (ss, 1.62 V, -40 C, R and C high) and
@@ -309,7 +309,7 @@ extracted core and labels each plot with the run that made it.
 ![Gain and phase error of the 32 states after trim at tt](datasheet/gain_tt.png)
 
 Gain and phase error of every state after trim at 2.3, 2.4 and 2.5 GHz, from the main job
-(`python -m ammvec.main`) in `make datasheet-plots` at commit ea77946, tt, extracted core.
+(`python -m ammvec.main`) in `make datasheet-plots` at commit 117f8bf, tt, extracted core.
 The trim chose qtrim 4 and gtrim 4/4 here. The gain ripple follows the magnitudes of the
 weight table, which run from 14.4 units (codes 3, 5, 11 and the like) to 15.6 units (the
 45 degree states). The phase error repeats every 16 codes, which is the pattern of the
@@ -323,18 +323,17 @@ The same states on a polar plot, from the same run.
 
 Input return loss from 2.0 to 2.8 GHz at mid trims for every fourth code, and the least over
 all 32 codes, from `python -m ammvec.sweeps s11` in `make datasheet-plots` at commit
-ea77946, tt, extracted core. The band is shaded. Within the band the 32 codes lie within 0.7 dB
+117f8bf, tt, extracted core. The band is shaded. Within the band the 32 codes lie within 0.7 dB
 of each other, because the input devices carry their full current in every state.
 
 ![Noise figure against phase code at tt](datasheet/noise_figure_tt.png)
 
 Noise figure at 2.4 GHz of all 32 codes at mid trims, from `python -m ammvec.sweeps noise`
-in `make datasheet-plots` at commit ea77946, tt, extracted core. Code 4 reads 11.28 dB
-here, as in the noise testbench (run CI). The sweep holds its source resistors at 290 K
-with dtemp. Before commit e11eb31 the testbench gave them temp=16.85, which ngspice 45
-takes as 16.85 degrees above the nominal 27 C, so they sat at 317 K at every corner and
-the testbench read 0.02 to 0.05 dB high. It now keeps them quiet and adds kT0 from the
-gain. The quietest states are codes 0 and 16, where
+in `make datasheet-plots` at commit 117f8bf, tt, extracted core. Code 4 reads 11.28 dB
+here, as in the noise testbench (run CI). The sweep and the testbench keep their source
+resistors quiet and add the source's noise at T0 from the gain. Before commit e11eb31 the
+testbench gave them temp=16.85, which ngspice 45 takes as 16.85 degrees above the nominal
+27 C, so they sat at 317 K at every corner and the testbench read 0.02 to 0.05 dB high. The quietest states are codes 0 and 16, where
 the Q amplifier bleeds every cell. The noisiest are codes 11 and 27 (11.86 dB), next to the
 noisy diagonal of codes 12 and 28.
 
