@@ -298,7 +298,8 @@ with `signoff sim signoff/ammvec.toml BENCH --corner tt`, and a bench that reads
 names with `signoff sim signoff/ammvec_schematic.toml BENCH --corner tt --schematic`.
 
 CI (`.ci/run`) passed on a clean clone of commit b8477bf with an empty HOME in 1505 s on
-8 cores with nothing else running, within the 30 minute aim. The three configurations
+8 cores with nothing else running, within the 30 minute aim, and again on commit d208c7f
+in 1409 s with the same figures. The three configurations
 signed off with SIGNOFF PASS, with the compression stretch row printed as missed. Most
 of the time goes to the 53 runs of the trim bench on the extracted core, about
 1.5 CPU minutes each since its operating points start with gmin stepping, and to the
