@@ -14,17 +14,7 @@ NOISE_HZ = 2.4e9
 QUADRATURE_PROBE_F = 1e-12
 UNIT_DEVICE = "@m.xdut.xdac_{channel}.xtail0_0.msky130_fd_pr__nfet_01v8[id]"
 
-RIG = """
-* 100 ohm differential source, quiet, so that every noise run gives the circuit's own noise
-vin src_p 0 dc 0 ac 1
-ein src_n 0 src_p 0 -1
-rs_p src_p in_p 50 noisy=0
-rs_n src_n in_n 50 noisy=0
-cblk_p out_p o_p 100p
-cblk_n out_n o_n 100p
-rl_p o_p 0 50 noisy=0
-rl_n o_n 0 50 noisy=0
-
+RIG = procedure.QUIET_SOURCE + """
 * noise probes on the gates, outside the signal path
 bprobe_i probe_i 0 v = v(xdut.i_p) - v(xdut.i_n)
 bprobe_q probe_q 0 v = v(xdut.q_p) - v(xdut.q_n)

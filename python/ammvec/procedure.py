@@ -33,6 +33,19 @@ vp3 o_p 0 dc 0 ac 1 portnum 3 z0 50
 vp4 o_n 0 dc 0 ac 1 portnum 4 z0 50
 """
 
+# Noise runs keep the source quiet, and its noise at T0 is added from the gain
+QUIET_SOURCE = """
+* 100 ohm differential source and the next stage's 100 ohm, both quiet
+vin src_p 0 dc 0 ac 1
+ein src_n 0 src_p 0 -1
+rs_p src_p in_p 50 noisy=0
+rs_n src_n in_n 50 noisy=0
+cblk_p out_p o_p 100p
+cblk_n out_n o_n 100p
+rl_p o_p 0 50 noisy=0
+rl_n o_n 0 50 noisy=0
+"""
+
 
 class ProcedureError(RuntimeError):
     """A simulation that the procedure ran did not give its data."""

@@ -15,18 +15,7 @@ RETURN_LOSS_POINTS = 33
 BAND_HZ = (2.3e9, 2.5e9)
 NOISE_HZ = 2.4e9
 
-# the source's noise at T0 is added by measure.noise_figure_db
-NOISE_SOURCE = """
-* 100 ohm differential source and the next stage's 100 ohm, both quiet
-vin src_p 0 dc 0 ac 1
-ein src_n 0 src_p 0 -1
-rs_p src_p in_p 50 noisy=0
-rs_n src_n in_n 50 noisy=0
-cblk_p out_p o_p 100p
-cblk_n out_n o_n 100p
-rl_p o_p 0 50 noisy=0
-rl_n o_n 0 50 noisy=0
-"""
+NOISE_SOURCE = procedure.QUIET_SOURCE
 
 
 def run_deck(folder, name, header, netlist, body, control):
