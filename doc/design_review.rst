@@ -178,8 +178,8 @@ change and the run that now covers it.
    * - The analog configuration cannot include the main limits file, which is of kind
        models, so its corners would have been typed by the project and not locked.
      - breaks a requirement
-     - ``signoff/ammvec_core.limits.toml`` is a locked copy with kind analog, the kit and
-       the four corners; the project's configuration includes it.
+     - ``signoff/drawn.limits.toml`` is a locked copy with kind analog, the kit and
+       the four corners, which every drawn block's configuration includes.
      - ``signoff lock``
    * - The first drawing of the core carried 142 fF of wiring on each sum node against an
        estimate of 15 fF, and the core lost 2.4 dB of gain.
