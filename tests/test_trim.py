@@ -122,3 +122,38 @@ def test_imbalance_within_combined_reach():
 def test_confirm_needs_all_four_states():
     with pytest.raises(TrimError, match="24"):
         trim.confirm({0: 1.0, 8: 1j, 16: -1.0})
+
+
+def mixed_states(lateness_deg, quadrature=0.0):
+    """All 32 states from ideal arms, the mixing ones turned by a planted angle."""
+    a_i, a_q = arms(quadrature=quadrature)
+    predicted = trim.predict(a_i(4), a_q(4, 4))
+    turn = np.exp(1j * np.radians(lateness_deg))
+    return {code: value * (turn if code % 8 else 1) for code, value in predicted.items()}
+
+
+@pytest.mark.parametrize("lateness", [-0.6, 0.45])
+def test_mixing_offset_returns_planted_turn(lateness):
+    offset = trim.mixing_offset_deg(mixed_states(lateness, quadrature=3.0))
+    assert np.allclose(offset, lateness, atol=1e-9)
+
+
+def test_mixing_offset_ignores_quadrature_of_the_arms():
+    assert np.allclose(trim.mixing_offset_deg(mixed_states(0.0, quadrature=-4.0)), 0.0, atol=1e-9)
+
+
+def test_mixing_offset_needs_every_state():
+    states = mixed_states(0.2)
+    del states[13]
+    with pytest.raises(TrimError):
+        trim.mixing_offset_deg(states)
+    states = mixed_states(0.2)
+    states[5] = np.array([np.nan, 1, 1])
+    with pytest.raises(TrimError):
+        trim.mixing_offset_deg(states)
+
+
+def test_edge_quadrature_from_trimmed_states():
+    # the planted skew of the arms is 0.5 deg per 100 MHz about the centre
+    quadrature, _ = trim.confirm(mixed_states(0.0, quadrature=1.0))
+    assert np.allclose(quadrature, [0.5, 1.0, 1.5], atol=1e-9)

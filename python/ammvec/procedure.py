@@ -161,6 +161,9 @@ def run(folder, header, netlist, vdd, temp):
     mid = {state[0]: everything[state][0] for state in untrimmed}
 
     write_table(folder / "states.csv", states)
+    edges = [n for n, frequency in enumerate(BAND_HZ) if frequency != trim.CENTRE_HZ]
+    centre = BAND_HZ.index(trim.CENTRE_HZ)
+    quadrature_trimmed, _ = trim.confirm(states)
     return {
         "qtrim": solved.qtrim, "gtrim_i": solved.gtrim_i, "gtrim_q": solved.gtrim_q,
         "quadrature_mid_deg": solved.quadrature_deg, "imbalance_mid_db": solved.imbalance_db,
@@ -171,6 +174,8 @@ def run(folder, header, netlist, vdd, temp):
         "gain_rms_db": float(measure.gain_rms_db(states).max()),
         "gain_mean_db": float(measure.gain_mean_db(states).min()),
         "phase_rms_untrimmed_deg": float(measure.phase_rms_deg(mid).max()),
+        "quadrature_edge_max_deg": float(np.max(np.abs(quadrature_trimmed[edges]))),
+        "mixing_offset_deg": float(trim.mixing_offset_deg(states)[centre]),
     }
 
 

@@ -175,3 +175,18 @@ def confirm(states):
     a_i = (s[0] - s[16]) / 2
     a_q = (s[8] - s[24]) / 2
     return quadrature_deg(a_i, a_q), imbalance_db(a_i, a_q)
+
+
+def mixing_offset_deg(states):
+    """Mean phase per frequency of the 28 states that mix I and Q against the vector sum of
+    the cardinal states; negative is late."""
+    missing = [code for code in range(STATES) if code not in states]
+    if missing:
+        raise TrimError(f"states missing: {missing}")
+    s = {code: np.atleast_1d(np.asarray(states[code], dtype=complex)) for code in range(STATES)}
+    if not all(np.all(np.isfinite(value)) and np.all(value != 0) for value in s.values()):
+        raise TrimError("every state must be finite and non-zero")
+    predicted = predict((s[0] - s[16]) / 2, (s[8] - s[24]) / 2)
+    offsets = [np.degrees(np.angle(s[code] * np.conj(predicted[code])))
+               for code in range(STATES) if code % 8]
+    return np.mean(offsets, axis=0)
