@@ -49,7 +49,7 @@ and the run or test that now shows it. A row marked *open* is still listed in
      - blocking
      - Codes are presented half a clock before their capture edge and windows are
        referred to capture edges. I leads Q, and code 8 is Q through the cross path.
-     - ``tran``; ``tests/test_procedure.py``; ``tests/test_table.py``
+     - ``tran``; ``tests/test_function.py``; ``tests/test_table.py``
    * - A transient with mid trims at every corner leaves the whole corner quadrature error
        in the Q windows, up to about 17 degrees at ff_cold against 11.25.
      - blocking for function

@@ -5,16 +5,16 @@ from pathlib import Path
 
 import numpy as np
 
-from ammvec import measure, model, procedure
+from ammvec import measure, model, ngspice
 
-ROOT = procedure.ROOT
+ROOT = ngspice.ROOT
 START_HZ = 2.2e9
 STOP_HZ = 2.6e9
 NOISE_HZ = 2.4e9
 QUADRATURE_PROBE_F = 1e-12
 UNIT_DEVICE = "@m.xdut.xdac_{channel}.xtail0_0.msky130_fd_pr__nfet_01v8[id]"
 
-RIG = procedure.QUIET_SOURCE + """
+RIG = ngspice.QUIET_SOURCE + """
 * noise probes on the gates, outside the signal path
 bprobe_i probe_i 0 v = v(xdut.i_p) - v(xdut.i_n)
 bprobe_q probe_q 0 v = v(xdut.q_p) - v(xdut.q_n)
@@ -127,7 +127,7 @@ def deck_lines(header, netlist, vdd, points, with_noise):
 
     return [f"* model blocks: {len(ac_settings())} ac states", header.rstrip(), f'.include "{netlist}"',
             f'.include "{ROOT / "spice" / "ammvec.spice"}"', f'.include "{ROOT / "benches" / "include" / "rig.spice"}"',
-            rig, procedure.OP_OPTIONS, ".control", *control, ".endc", ".end", ""]
+            rig, ngspice.OP_OPTIONS, ".control", *control, ".endc", ".end", ""]
 
 
 def read_echoes(log):
@@ -138,7 +138,7 @@ def read_echoes(log):
             try:
                 values[match.group(1)] = float(match.group(2))
             except ValueError:
-                raise procedure.ProcedureError(f"{log}: unreadable value in '{line.strip()}'") from None
+                raise ngspice.SimulationError(f"{log}: unreadable value in '{line.strip()}'") from None
     return values
 
 
@@ -146,7 +146,7 @@ def run(folder, name, header, netlist, vdd, points, with_noise):
     """Every block run at one supply and temperature, and the parameters fitted from them."""
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
-    log = procedure.simulate(folder, name, deck_lines(header, netlist, vdd, points, with_noise))
+    log = ngspice.simulate(folder, name, deck_lines(header, netlist, vdd, points, with_noise))
     echoes = read_echoes(log)
 
     waves = {}
@@ -169,10 +169,10 @@ def run(folder, name, header, netlist, vdd, points, with_noise):
 
 def echo(echoes, name):
     if name not in echoes:
-        raise procedure.ProcedureError(f"the block run printed no {name}")
+        raise ngspice.SimulationError(f"the block run printed no {name}")
     value = echoes[name]
     if not np.isfinite(value):
-        raise procedure.ProcedureError(f"{name} is not finite")
+        raise ngspice.SimulationError(f"{name} is not finite")
     return value
 
 
@@ -196,7 +196,7 @@ def fit(frequency, waves, echoes):
     unit_current = np.array([[echo(echoes, f"unit_current_{label}_{gtrim}") for gtrim in range(8)]
                              for label in "iq"])
     if np.any(unit_current <= 0):
-        raise procedure.ProcedureError("a DAC unit current is not positive")
+        raise ngspice.SimulationError("a DAC unit current is not positive")
 
     exponent = np.empty((2, len(frequency)), dtype=complex)
     for channel in range(2):

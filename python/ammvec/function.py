@@ -6,9 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from ammvec import measure, procedure
+from ammvec import measure, ngspice, procedure, trim
 
-ROOT = procedure.ROOT
+ROOT = ngspice.ROOT
 FREQUENCY = 2.4e9
 PERIOD = 3e-9
 FIRST_EDGE = 1.55e-9
@@ -84,8 +84,8 @@ def run(folder, header, netlist, vdd, temp):
     model.unlink(missing_ok=True)
     model.symlink_to(ROOT / "build" / "rtl" / "ammvec_ctrl_cosim.vvp")
     if not model.exists():
-        raise procedure.ProcedureError("build/rtl/ammvec_ctrl_cosim.vvp is missing: run make rtl")
-    procedure.simulate(folder, "function", deck(header, netlist, codes, vdd, "./ctrl.vvp").splitlines())
+        raise ngspice.SimulationError("build/rtl/ammvec_ctrl_cosim.vvp is missing: run make rtl")
+    ngspice.simulate(folder, "function", deck(header, netlist, codes, vdd, "./ctrl.vvp").splitlines())
 
     data = np.loadtxt(folder / "function.txt", skiprows=1)
     if data.ndim != 2 or data.shape[1] != 4 or not np.all(np.isfinite(data)):
@@ -110,7 +110,7 @@ def run(folder, header, netlist, vdd, temp):
 
 
 def main(argv=None):
-    return procedure.command(run, __doc__, argv)
+    return ngspice.command(run, __doc__, argv, errors=(trim.TrimError, measure.DataError))
 
 
 if __name__ == "__main__":

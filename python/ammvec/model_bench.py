@@ -7,9 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from ammvec import characterise, measure, model, procedure, table, trim
+from ammvec import characterise, measure, model, ngspice, procedure, table, trim
 
-BAND_HZ = procedure.BAND_HZ
+BAND_HZ = ngspice.BAND_HZ
 POINTS = 17  # 2.2 to 2.6 GHz in 25 MHz steps, which lands on 2.3, 2.4 and 2.5 GHz
 RECORD = "record.csv"
 
@@ -39,12 +39,12 @@ def write_record(path, corner, frequency, states):
 def run(folder, header, netlist, vdd, temp, corner, points):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    row_header = procedure.at_conditions(header, vdd, temp)
+    row_header = ngspice.at_conditions(header, vdd, temp)
     row, echoes = characterise.run(folder, "blocks", row_header, netlist, vdd, points, with_noise=True)
     if (vdd, temp) == (procedure.SOLVE_VDD, procedure.SOLVE_TEMP):
         solve = row
     else:
-        solve_header = procedure.at_conditions(header, procedure.SOLVE_VDD, procedure.SOLVE_TEMP)
+        solve_header = ngspice.at_conditions(header, procedure.SOLVE_VDD, procedure.SOLVE_TEMP)
         solve, _ = characterise.run(folder, "blocks_solve", solve_header, netlist, procedure.SOLVE_VDD,
                                     points, with_noise=False)
 
@@ -57,7 +57,7 @@ def run(folder, header, netlist, vdd, temp, corner, points):
     predicted = {code: value[band] for code, value in predicted.items()}
 
     # the transistors at the same codes
-    simulated = procedure.run_states(folder, "verify", row_header, netlist,
+    simulated = ngspice.run_states(folder, "verify", row_header, netlist,
                                      [(code, *codes) for code in range(table.STATES)], vdd)
     simulated = {state[0]: sdd21 for state, (sdd21, _) in simulated.items()}
 
@@ -96,7 +96,7 @@ def main(argv=None):
     try:
         if args.out:
             folder = Path(args.out).resolve()
-            header, netlist = procedure.standalone(folder)
+            header, netlist = ngspice.standalone(folder)
             vdd, temp, corner = procedure.SOLVE_VDD, procedure.SOLVE_TEMP, "tt"
         else:
             header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -105,7 +105,7 @@ def main(argv=None):
             vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
             corner = os.environ["SIGNOFF_CORNER"]
         figures = run(folder, header, netlist, vdd, temp, corner, args.points)
-    except (procedure.ProcedureError, trim.TrimError, measure.DataError, model.ModelError) as problem:
+    except (ngspice.SimulationError, trim.TrimError, measure.DataError, model.ModelError) as problem:
         print(f"bench stopped: {problem}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ammvec import measure, procedure, table
+from ammvec import measure, ngspice, table
 from ammvec.trim import MID
 
 RETURN_LOSS_HZ = (2.0e9, 2.8e9)
@@ -15,15 +15,15 @@ RETURN_LOSS_POINTS = 33
 BAND_HZ = (2.3e9, 2.5e9)
 NOISE_HZ = 2.4e9
 
-NOISE_SOURCE = procedure.QUIET_SOURCE
+NOISE_SOURCE = ngspice.QUIET_SOURCE
 
 
 def run_deck(folder, name, header, netlist, body, control):
     deck = [f"* {name}", header.rstrip(), f'.include "{netlist}"',
-            f'.include "{procedure.ROOT / "spice" / "ammvec.spice"}"',
-            f'.include "{procedure.ROOT / "benches" / "include" / "rig.spice"}"',
+            f'.include "{ngspice.ROOT / "spice" / "ammvec.spice"}"',
+            f'.include "{ngspice.ROOT / "benches" / "include" / "rig.spice"}"',
             body, ".control", *control, ".endc", ".end", ""]
-    procedure.simulate(folder, name, deck)
+    ngspice.simulate(folder, name, deck)
 
 
 # Input return loss
@@ -32,10 +32,10 @@ def return_loss(folder, header, netlist, codes, vdd):
     """Return loss in dB of each code over the sweep, mid trims, from one ngspice run."""
     control = ["setplot const", "op", "set wr_singlescale", "set wr_vecnames"]
     for code in codes:
-        control += procedure.state_lines(code, MID, MID, MID, vdd)
+        control += ngspice.state_lines(code, MID, MID, MID, vdd)
         control += [f"sp lin {RETURN_LOSS_POINTS} {RETURN_LOSS_HZ[0]:g} {RETURN_LOSS_HZ[1]:g}",
-                    f"wrdata s11_{code}.txt {procedure.SPARAMETERS}", "destroy all"]
-    run_deck(folder, "s11", header, netlist, procedure.PORTS, control)
+                    f"wrdata s11_{code}.txt {ngspice.SPARAMETERS}", "destroy all"]
+    run_deck(folder, "s11", header, netlist, ngspice.PORTS, control)
 
     losses = {}
     for code in codes:
@@ -55,7 +55,7 @@ def noise_figures(folder, header, netlist, codes, vdd):
     body = ".options sparse\n" + NOISE_SOURCE
     control = ["setplot const", "op", "set wr_singlescale", "set wr_vecnames"]
     for code in codes:
-        control += procedure.state_lines(code, MID, MID, MID, vdd)
+        control += ngspice.state_lines(code, MID, MID, MID, vdd)
         control += [f"noise v(o_p,o_n) vin lin 1 {NOISE_HZ:g} {NOISE_HZ:g}",
                     f"wrdata noise_{code}.txt inoise_spectrum", "destroy all"]
     run_deck(folder, "noise", header, netlist, body, control)
@@ -96,8 +96,8 @@ def main(argv=None):
     folder = Path(args.out).resolve()
     codes = range(table.STATES)
     try:
-        header, netlist = procedure.standalone(folder)
-        vdd = procedure.SOLVE_VDD
+        header, netlist = ngspice.standalone(folder)
+        vdd = ngspice.NOMINAL_VDD
         if args.sweep == "s11":
             losses = return_loss(folder, header, netlist, codes, vdd)
             write_return_loss(folder / "return_loss.csv", losses)
@@ -110,7 +110,7 @@ def main(argv=None):
             write_noise(folder / "noise_figure.csv", figures)
             print(f"nf_db = {figures[4]:.4g} (code 4)")
             print(f"nf_max_db = {max(figures.values()):.4g}")
-    except (procedure.ProcedureError, measure.DataError) as problem:
+    except (ngspice.SimulationError, measure.DataError) as problem:
         print(f"sweep stopped: {problem}", file=sys.stderr)
         return 1
     return 0

@@ -1,6 +1,6 @@
 import pytest
 
-from ammvec import function, procedure, table
+from ammvec import ngspice, table
 
 HEADER = """.include /kit/models.spice
 .param mc_mm_switch=1
@@ -12,7 +12,7 @@ HEADER = """.include /kit/models.spice
 
 
 def test_conditions_replace_supply_and_temperature_only():
-    text = procedure.at_conditions(HEADER, 1.8, 27)
+    text = ngspice.at_conditions(HEADER, 1.8, 27)
     assert ".temp 27\n" in text
     assert ".param vdd=1.8\n" in text
     assert ".temp 85" not in text and "vdd=1.62" not in text
@@ -26,12 +26,12 @@ def test_conditions_replace_supply_and_temperature_only():
     HEADER + ".temp 27\n",
 ])
 def test_conditions_refuse_a_header_without_exactly_one_of_each(broken):
-    with pytest.raises(procedure.ProcedureError):
-        procedure.at_conditions(broken, 1.8, 27)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.at_conditions(broken, 1.8, 27)
 
 
 def test_state_lines_follow_the_table_and_trim_bits():
-    lines = procedure.state_lines(4, 3, 5, 2, 1.62)
+    lines = ngspice.state_lines(4, 3, 5, 2, 1.62)
     levels = {line.split()[1]: float(line.split()[-1]) for line in lines}
     # code 4 is I = +11 (cells 0, 1, 3 straight) and Q = -11 (cells 0, 1, 3 cross)
     assert levels["ven_st_i0"] == 1.62 and levels["ven_st_i2"] == 0 and levels["ven_bl_i2"] == 1.62
@@ -45,20 +45,9 @@ def test_state_lines_follow_the_table_and_trim_bits():
 def test_log_check_catches_errors_and_exit_codes(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("Circuit: ammvec\nNote: fine\n")
-    procedure.check_log(log, 0, "clean")
-    with pytest.raises(procedure.ProcedureError):
-        procedure.check_log(log, 1, "exit")
+    ngspice.check_log(log, 0, "clean")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.check_log(log, 1, "exit")
     log.write_text("Circuit: ammvec\nError: no such vector S_3_1\n")
-    with pytest.raises(procedure.ProcedureError):
-        procedure.check_log(log, 0, "error line")
-
-
-def test_phase_bits_change_half_a_clock_before_their_capture_edge():
-    source = function.bit_source("vphase2", "phase2", [0, 1, 1, 0], 1.8)
-    numbers = [float(word) for word in source.split("pwl(")[1].rstrip(")").split()]
-    points = list(zip(numbers[::2], numbers[1::2]))
-    assert points[0] == (0, 0)
-    rise, fall = points[1:3], points[3:5]
-    assert rise[0][1] == 0 and rise[1][1] == 1.8 and fall[0][1] == 1.8 and fall[1][1] == 0
-    assert rise[0][0] + function.PERIOD / 2 == pytest.approx(function.edge(function.FIRST_CODE + 1), abs=1e-12)
-    assert fall[0][0] + function.PERIOD / 2 == pytest.approx(function.edge(function.FIRST_CODE + 3), abs=1e-12)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.check_log(log, 0, "error line")
