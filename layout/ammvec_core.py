@@ -20,6 +20,12 @@ FOLLOWER_L = 0.15
 SINK_W = 240.0
 SINK_NF = 30
 SINK_L = 0.5
+COUPLING_W = 30.0
+COUPLING_L = 30.0
+GATE_RES_W = 0.69
+GATE_RES_L = 10.0
+VARACTOR_W = 2.0
+VARACTOR_L = 2.0
 
 # Channel and cell of each array position, left to right. The bottom row is the top row
 # turned through 180 degrees, except that the middle holds Q's single unit opposite I's,
@@ -33,7 +39,7 @@ LAYERS = {
     "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44),
     "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44),
     "m4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
-    "rpm": (86, 20), "polyres": (66, 13),
+    "rpm": (86, 20), "polyres": (66, 13), "capm": (89, 44),
     "m1.label": (68, 5), "m2.label": (69, 5), "m3.label": (70, 5), "m4.label": (71, 5),
 }
 
@@ -68,6 +74,9 @@ BAND = 1.3
 # Combiner plan
 LOAD_PITCH = LOAD_W + 0.6
 FOLLOWER_GAP = 1.0
+Y_SUM_ROUTE = 5.0
+MIM_GAP = 2.0
+MIM_METAL3_GAP = 1.4
 
 
 def snap(value):
@@ -561,20 +570,21 @@ def draw_combiner(c, x_vdd, x_sum, x_load, reach):
     # followers and sinks, drawn once and mirrored
     half = c.layout.create_cell("ammvec_output")
     y_follower = max(top + 1.3, reach + 0.9)
-    y_gate, y_out, x_out, x_bias, x_vss = draw_output(Canvas(c.layout, half), x_vdd, x_sum, y_follower)
+    y_out, x_out, x_bias, x_vss, x_route, x_supply = draw_output(Canvas(c.layout, half), x_vdd, x_sum, x_end, y_follower)
     c.cell.insert(db.DCellInstArray(half.cell_index(), db.DCplxTrans()))
     c.cell.insert(db.DCellInstArray(half.cell_index(), db.DCplxTrans(1, 0, True, 0, 0)))
 
-    # each sum collector reaches the follower gate on its own side
-    c.box("m3", x_sum["sum_p"] - 0.25, -y_gate - 0.17, x_sum["sum_p"] + 0.25, ys[0] + 0.17)
-    c.box("m3", x_sum["sum_n"] - 0.25, ys[-1] - 0.17, x_sum["sum_n"] + 0.25, y_gate + 0.17)
-    c.via2(x_sum["sum_p"], -y_gate)
-    c.via1(x_sum["sum_p"], -y_gate)
-    c.via2(x_sum["sum_n"], y_gate)
-    c.via1(x_sum["sum_n"], y_gate)
+    # Each sum collector meets the sum route of its own side on m4, which runs over the loads
+    # to the varactor and the coupling capacitor's top plate in the output cell.
+    for net, sign in (("sum_p", -1), ("sum_n", 1)):
+        low, high = (-reach, ys[0]) if net == "sum_p" else (ys[-1], reach)
+        c.box("m3", x_sum[net] - 0.25, low - 0.17, x_sum[net] + 0.25, high + 0.17)
+        c.via3(x_sum[net], sign * Y_SUM_ROUTE)
+        c.box("m4", x_sum[net] - 0.17, sign * Y_SUM_ROUTE - 0.3, x_route + 0.5, sign * Y_SUM_ROUTE + 0.3)
 
-    # supply join of both rows' buses, the loads and both followers
+    # supply join of both rows' buses, the loads, both followers and the gate bias resistors
     c.box("m3", x_vdd - 0.3, -y_follower - 4.17, x_vdd + 0.3, y_follower + 4.17)
+    c.box("m4", x_end - 1.0, -0.4, x_supply + 0.3, 0.4)
 
     # pins
     c.label("m3", "sum_p", x_sum["sum_p"], -2.5)
@@ -586,8 +596,9 @@ def draw_combiner(c, x_vdd, x_sum, x_load, reach):
     return x_vss
 
 
-def draw_output(c, x_vdd, x_sum, y_follower):
-    """Follower and sink of the top half (out_n); the bottom half is its mirror."""
+def draw_output(c, x_vdd, x_sum, x_load_end, y_follower):
+    """Follower, sink, varactor, coupling capacitor and gate bias of the top half (out_n and
+    sum_n); the bottom half is its mirror."""
     # follower, its gate bar towards the loads and over both sum collectors
     x0 = x_sum["sum_p"] - 0.78
     cols, gates = c.mos(x0, y_follower, FOLLOWER_W / FOLLOWER_NF, FOLLOWER_L, FOLLOWER_NF + 1)
@@ -630,7 +641,67 @@ def draw_output(c, x_vdd, x_sum, y_follower):
     c.tap_strip(x0 - 0.4, x_vss + 0.4, y_tap)
     c.via1(x_vss, y_tap)
     c.via2(x_vss, y_tap)
-    return y_gate, y_out, (sources[-1] + scols[1]) / 2, x_bias, x_vss
+
+    # varactor under the sink, gate bar on the sum route, both diffusions on the bias line
+    vx = x_bias - 4.0
+    vcols, vgates = c.mos(vx, Y_SUM_ROUTE + POLY_END + 0.215, VARACTOR_W, VARACTOR_L, 2)
+    y_vgate = c.gate_bar(vgates, Y_SUM_ROUTE + POLY_END + 0.215, -1)
+    c.via1(vgates[0], y_vgate)
+    c.via2(vgates[0], y_vgate)
+    c.via3(vgates[0], y_vgate)
+    c.box("m3", vgates[0] - 0.25, y_vgate - 0.3, vgates[0] + 0.25, y_vgate + 0.3)
+    y_vsd = Y_SUM_ROUTE + POLY_END + 0.215 + VARACTOR_W - 0.4
+    for x in vcols:
+        c.via1(x, y_vsd)
+    c.box("m2", vcols[0] - 0.16, y_vsd - 0.15, x_bias + 0.185, y_vsd + 0.15)
+    c.via2(x_bias, y_vsd)
+    y_vtap = y_vsd + 1.3
+    c.tap_strip(vcols[0] - 0.4, vcols[-1] + 0.4, y_vtap)
+    c.via1(vcols[-1], y_vtap)
+    c.box("m2", vcols[-1] - 0.16, y_vtap - 0.15, x_vss + 0.185, y_vtap + 0.15)
+    c.via2(x_vss, y_vtap)
+
+    # Coupling capacitor beyond the substrate join, top plate (m4) on the sum route and bottom
+    # plate (m3) on the follower gate. Nothing under the capm, which must not straddle lower layers.
+    x_mim = x_vss + 0.2 + MIM_METAL3_GAP
+    y_mim = MIM_GAP / 2
+    c.box("capm", x_mim, y_mim, x_mim + COUPLING_W, y_mim + COUPLING_L)
+    c.box("m3", x_mim - 0.14 - 0.8, y_mim - 0.14, x_mim + COUPLING_W + 0.14, y_mim + COUPLING_L + 0.14)
+    c.box("m4", x_mim + 0.3, y_mim + 0.3, x_mim + COUPLING_W - 0.3, y_mim + COUPLING_L - 0.3)
+    pitch = 2.0
+    count = int((COUPLING_W - 1.0) / pitch) + 1
+    first = x_mim + (COUPLING_W - (count - 1) * pitch) / 2
+    for i in range(count):
+        for j in range(count):
+            x = first + i * pitch
+            y = y_mim + (COUPLING_L - (count - 1) * pitch) / 2 + j * pitch
+            c.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    c.box("m4", x_load_end - 1.0, Y_SUM_ROUTE - 0.3, x_mim + 1.0, Y_SUM_ROUTE + 0.3)
+
+    # follower gate bar along the bottom of the sink to the bottom plate's tab
+    c.via1(gates[-1], y_gate)
+    x_tab = x_mim - 0.6
+    c.box("m2", gates[-1] - 0.16, y_gate - 0.14, x_tab + 0.185, y_gate + 0.14)
+    c.via2(x_tab, y_gate)
+
+    # gate bias resistor beyond the capacitor, bottom plate at its inner head, supply at its outer
+    x_res = x_mim + COUPLING_W + 0.14 + 1.0
+    y_res = y_mim + 1.5
+    x_res_end = c.resistor(x_res, y_res, GATE_RES_W, GATE_RES_L)
+    c.box("npc", x_res - 0.095, y_res - GATE_RES_W / 2 - 0.095, x_res_end + 0.095, y_res + GATE_RES_W / 2 + 0.095)
+    c.box("psdm", x_res - 0.11, y_res - GATE_RES_W / 2 - 0.11, x_res_end + 0.11, y_res + GATE_RES_W / 2 + 0.11)
+    c.box("rpm", x_res - 0.2, y_res - 0.64, x_res_end + 0.2, y_res + 0.64)
+    x_inner = x_res + 1.0
+    c.box("m3", x_mim + COUPLING_W, y_res - 0.3, x_inner + 0.2, y_res + 0.3)
+    c.via1(x_inner, y_res)
+    c.via2(x_inner, y_res)
+    x_outer = x_res_end - 1.0
+    c.via1(x_outer, y_res)
+    c.via2(x_outer, y_res)
+    c.via3(x_outer, y_res)
+    c.box("m3", x_outer - 0.25, y_res - 0.3, x_outer + 0.25, y_res + 0.3)
+    c.box("m4", x_outer - 0.3, 0.0, x_outer + 0.3, y_res + 0.17)
+    return y_out, (sources[-1] + scols[1]) / 2, x_bias, x_vss, x_mim, x_outer
 
 
 def build(path):
