@@ -3,7 +3,7 @@
 .subckt bias iref vg vsf ibias_i ibias_q vdd vss
 
 * reference diode
-xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 100 uA, the follower sinks are 20 copies of it
+xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 100 uA, the follower sinks are 24 copies of it
 
 * follower sink gate
 * An RC filter keeps follower-sink kickback off the reference node. No DC current flows in it.
