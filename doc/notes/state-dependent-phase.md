@@ -104,3 +104,90 @@ fixed common mode -0.19.
 
 The fixed common-mode part (-0.2 to -0.4 degree) comes with steering itself and would
 stay.
+
+## Coupled follower gates and sum-node varactors
+
+Two changes in the combiner deal with the first two mechanisms. The coupled gates remove
+the followers' share at its cause, and a varactor on each sum node cancels the share of
+the cascode drains. The input pairs and cascodes are as they were, so the gates' load is
+the same as before in every state.
+
+- Each follower gate is coupled from its sum node through a 30 x 30 um MIM (about
+  1.9 pF, top plate on the sum node) and biased at VDD through a 5 kohm res_high_po.
+  The followers and their sinks then sit at one operating point in every state. The
+  output common mode is 0.73 V at ss_hot and no longer moves with the state (`headroom`
+  prints a spread of 0 mV against 140 mV before).
+- Each sum node carries the gate of an nfet of w = 2 um and l = 2 um whose source and
+  drain sit on vsf. Its gate sits below or near threshold, so its capacitance falls as
+  the sum nodes' common mode falls, which takes back the extra junction capacitance and
+  output conductance of the cascodes in the mixing states. At ss_hot the varactor goes
+  from 11.2 fF at code 0 to 7.0 fF at code 4, at tt from 20.8 to 12.4 fF, and at ff_cold
+  from 28.3 to 24.8 fF (operating point on the schematic, mid trims).
+
+The coupling divider and the varactors' load cost gain, so the loads went from 250 to
+280 ohm (l = 8.5 um) and the follower sinks from 2.0 to 2.4 mA (w = 288 um, 24 copies of
+the reference diode).
+
+### Mixing offset after trim
+
+`signoff sim signoff/ammvec.toml trim --corner CORNER --samples 0` on the extracted core,
+mixing_offset_deg in degrees at 2.4 GHz. The figures before the change are from commit
+ec1850a, those after from commit a3279cc. Points marked with a dash were not run before
+the change.
+
+| Corner | -40 C, 1.62 V | -40 C, 1.98 V | 85 C, 1.62 V | 85 C, 1.98 V |
+|---|---|---|---|---|
+| tt, before | -0.33 | -0.32 | -0.44 | -0.40 |
+| tt, after | -0.02 | +0.11 | +0.08 | -0.03 |
+| ss_hot, before | - | - | -0.56 | - |
+| ss_hot, after | -0.07 | +0.22 | +0.03 | +0.02 |
+| ff_cold, after | +0.11 | -0.11 | +0.11 | -0.10 |
+
+The target of 0.3 degree either way is met at all twelve points. The rms phase error
+after trim at 2.4 GHz fell at every point that was run both ways (tt 85 C, 1.62 V from
+1.13 to 1.11 degree, ss_hot 85 C, 1.62 V from 1.37 to 1.26 degree). The trim bench's
+phase_rms_deg, which takes the worst frequency, rose at some points (ss_hot 85 C, 1.62 V
+from 2.72 to 2.94 degree), because the band edges dominate it. At 2.3 GHz every state
+already sits early from the network's quadrature slope, and the mixing states now sit
+about 0.4 degree earlier at every frequency. At 2.5 GHz the same shift helps.
+
+### Steps on the way
+
+`signoff sim benches/mixing_states.toml mixing_states --corner ss_hot --schematic` gives
+the mixing offset at mid trims with no trim solve, in under a minute on the schematic.
+
+| Circuit (schematic, ss_hot, 85 C, 1.62 V, mid trims) | Mixing offset | Code 4 |
+|---|---|---|
+| commit ec1850a | -0.83 | -1.39 |
+| follower gates coupled, no varactor | -0.44 | -0.71 |
+| and a 2 x 2 um varactor on each sum node | -0.05 | -0.18 |
+| and three such varactors on each sum node | +0.63 | +0.74 |
+
+The first drawn cut (commit e1d96e5, loads at 250 ohm and sinks at 2.0 mA) gave +0.04
+degree after trim at ss_hot, 85 C, 1.62 V, but missed the core_gain_i row at ss_hot with
+-0.86 dB against at least -0.5 dB (0.14 dB before), and the noise figure at code 4 rose
+from 13.22 to 13.44 dB. `signoff sim benches/gain_split.toml gain_split --corner ss_hot`
+on the extracted core splits the loss:
+
+| Extracted core, ss_hot | Gain | Sum nodes | Divider | Followers |
+|---|---|---|---|---|
+| commit ec1850a | 0.14 | 6.34 | | -6.20 |
+| commit e1d96e5 | -0.86 | 5.70 | -0.63 | -5.92 |
+| commit a3279cc | -0.21 | 5.91 | -0.62 | -5.50 |
+
+The followers' input capacitance (about 126 fF) and the bottom plate's wiring on the
+gate (about 33 fF) divide the signal with the coupling capacitor, and because the
+coupling capacitor is large almost all of that capacitance still loads the sum node. A
+larger capacitor does not help, because its bottom plate grows with it. The higher load
+resistance and sink current win back most of it.
+
+### Constraints on the final circuit
+
+Every figure is from commit a3279cc with `--samples 0`, the core extracted unless marked.
+
+| Check | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| core_gain_i (`signoff run signoff/ammvec_core.toml`) | 1.36 dB | -0.21 dB | 2.03 dB | 3.36 dB | -0.5 to 4.7 dB |
+| noise figure, code 4 (`noise`) | 11.41 dB | 13.33 dB | 10.24 dB | 8.99 dB | at most 13.5 dB |
+| supply current, highest state (`idd`) | 12.52 mA | 12.30 mA | 11.69 mA | | at most 14 mA at tt |
+| mean gain after trim, 85 C, 1.62 V (`trim`) | 0.11 dB | -0.42 dB | | -0.62 dB | at least -4 dB at ss_hot |
