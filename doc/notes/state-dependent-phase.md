@@ -191,3 +191,13 @@ Every figure is from commit a3279cc with `--samples 0`, the core extracted unles
 | noise figure, code 4 (`noise`) | 11.41 dB | 13.33 dB | 10.24 dB | 8.99 dB | at most 13.5 dB |
 | supply current, highest state (`idd`) | 12.52 mA | 12.30 mA | 11.69 mA | | at most 14 mA at tt |
 | mean gain after trim, 85 C, 1.62 V (`trim`) | 0.11 dB | -0.42 dB | | -0.62 dB | at least -4 dB at ss_hot |
+| K, worst of I and Q (`kstab`) | 26.5 | 37.3 | 30.2 | 18.3 | above 1 |
+| return loss (`s11`) | 16.39 dB | 18.21 dB | 17.76 dB | 14.32 dB | at least 14 dB |
+| headroom, schematic (`signoff sim signoff/ammvec_schematic.toml headroom --schematic`) | 152 mV | 96 mV | 169 mV | 156 mV | at least 50 mV |
+
+The return loss at ff_cold was 14.31 dB before the change (commit ec1850a, same
+command), so the gates' load did not move. The follower sinks now keep 549 mV at ss_hot
+(60 mV before), and the smallest margin at ss_hot is the input pairs' 96 mV. The output
+1 dB compression point at tt (`p1db`) is -11.28 dBm at code 0 and -10.92 dBm at code 4,
+about where it was (-11.17 and -11.15 dBm), so the followers were not what compresses
+first. The transient bench (`tran`) was not run on this circuit.
