@@ -116,13 +116,14 @@ the same as before in every state.
   1.9 pF, top plate on the sum node) and biased at VDD through a 5 kohm res_high_po.
   The followers and their sinks then sit at one operating point in every state. The
   output common mode is 0.73 V at ss_hot and no longer moves with the state (`headroom`
-  prints a spread of 0 mV against 140 mV before).
+  prints a spread of 0 mV, against 140 mV in the CI run of commit ba2228a).
 - Each sum node carries the gate of an nfet of w = 2 um and l = 2 um whose source and
   drain sit on vsf. Its gate sits below or near threshold, so its capacitance falls as
   the sum nodes' common mode falls, which takes back the extra junction capacitance and
   output conductance of the cascodes in the mixing states. At ss_hot the varactor goes
   from 11.2 fF at code 0 to 7.0 fF at code 4, at tt from 20.8 to 12.4 fF, and at ff_cold
-  from 28.3 to 24.8 fF (operating point on the schematic, mid trims).
+  from 28.3 to 24.8 fF ([cgg] after `op` in a copy of the mixing_states deck, schematic,
+  mid trims).
 
 The coupling divider and the varactors' load cost gain, so the loads went from 250 to
 280 ohm (l = 8.5 um) and the follower sinks from 2.0 to 2.4 mA (w = 288 um, 24 copies of
@@ -199,5 +200,5 @@ The return loss at ff_cold was 14.31 dB before the change (commit ec1850a, same
 command), so the gates' load did not move. The follower sinks now keep 549 mV at ss_hot
 (60 mV before), and the smallest margin at ss_hot is the input pairs' 96 mV. The output
 1 dB compression point at tt (`p1db`) is -11.28 dBm at code 0 and -10.92 dBm at code 4,
-about where it was (-11.17 and -11.15 dBm), so the followers were not what compresses
+about where it was (-11.17 and -11.15 dBm in the CI runs of commits 462dacb and b8477bf), so the followers were not what compresses
 first. The transient bench (`tran`) was not run on this circuit.
