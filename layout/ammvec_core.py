@@ -599,7 +599,7 @@ def draw_combiner(c, x_vdd, x_sum, x_load, reach):
 def draw_output(c, x_vdd, x_sum, x_load_end, y_follower):
     """Follower, sink, varactor, coupling capacitor and gate bias of the top half (out_n and
     sum_n); the bottom half is its mirror."""
-    # follower, its gate bar towards the loads and over both sum collectors
+    # follower, its gate bar towards the loads
     x0 = x_sum["sum_p"] - 0.78
     cols, gates = c.mos(x0, y_follower, FOLLOWER_W / FOLLOWER_NF, FOLLOWER_L, FOLLOWER_NF + 1)
     y_gate = c.gate_bar(gates, y_follower, -1)
@@ -690,6 +690,7 @@ def draw_output(c, x_vdd, x_sum, x_load_end, y_follower):
     x_res_end = c.resistor(x_res, y_res, GATE_RES_W, GATE_RES_L)
     c.box("npc", x_res - 0.095, y_res - GATE_RES_W / 2 - 0.095, x_res_end + 0.095, y_res + GATE_RES_W / 2 + 0.095)
     c.box("psdm", x_res - 0.11, y_res - GATE_RES_W / 2 - 0.11, x_res_end + 0.11, y_res + GATE_RES_W / 2 + 0.11)
+    # rpm is drawn 1.28 um tall, because rpm.1a wants 1.27 um and the resistor is narrower
     c.box("rpm", x_res - 0.2, y_res - 0.64, x_res_end + 0.2, y_res + 0.64)
     x_inner = x_res + 1.0
     c.box("m3", x_mim + COUPLING_W, y_res - 0.3, x_inner + 0.2, y_res + 0.3)
