@@ -201,4 +201,6 @@ command), so the gates' load did not move. The follower sinks now keep 549 mV at
 (60 mV before), and the smallest margin at ss_hot is the input pairs' 96 mV. The output
 1 dB compression point at tt (`p1db`) is -11.28 dBm at code 0 and -10.92 dBm at code 4,
 about where it was (-11.17 and -11.15 dBm in the CI runs of commits 462dacb and b8477bf), so the followers were not what compresses
-first. The transient bench (`tran`) was not run on this circuit.
+first. The transient bench (`tran --corner tt`) lands every code within 1.29 degree of its
+target, with the follower gates' 10 ns bias time constant in circuit. It was not run at
+the other corners.
