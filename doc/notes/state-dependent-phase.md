@@ -113,7 +113,7 @@ the cascode drains. The input pairs and cascodes are as they were, so the gates'
 the same as before in every state.
 
 - Each follower gate is coupled from its sum node through a 30 x 30 um MIM (about
-  1.9 pF, top plate on the sum node) and biased at VDD through a 5 kohm res_high_po.
+  1.9 pF, top plate on the sum node) and biased at VDD through a res_high_po of about 5 kohm.
   The followers and their sinks then sit at one operating point in every state. The
   output common mode is 0.73 V at ss_hot and no longer moves with the state (`headroom`
   prints a spread of 0 mV, against 140 mV in the CI run of commit ba2228a).
@@ -202,5 +202,5 @@ command), so the gates' load did not move. The follower sinks now keep 549 mV at
 1 dB compression point at tt (`p1db`) is -11.28 dBm at code 0 and -10.92 dBm at code 4,
 about where it was (-11.17 and -11.15 dBm in the CI runs of commits 462dacb and b8477bf), so the followers were not what compresses
 first. The transient bench (`tran --corner tt`) lands every code within 1.29 degree of its
-target, with the follower gates' 10 ns bias time constant in circuit. It was not run at
+target, with the follower gates' bias time constant of about 10 ns in circuit. It was not run at
 the other corners.
