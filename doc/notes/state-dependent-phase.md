@@ -4,7 +4,8 @@ The 45 degree states route 22 of the 30 units into the shared loads, against 15 
 cardinal states, so the sum nodes sit 143 mV lower at tt and 166 mV lower at ss_hot.
 Those states land late against the vector sum that the trim predicts from the cardinal
 states, and the trim cannot see it because it measures the cardinal states only. This
-note splits the lateness of code 4 into its mechanisms. No design change was made.
+note splits the lateness of code 4 into its mechanisms, on the circuit of commit ba2228a,
+and then records the change that took most of it out.
 
 ## How it was measured
 
@@ -21,7 +22,8 @@ cardinal states already sit at different common modes, so there would be no sing
 level to hold. The trimmed figure also depends on the gain trims that the procedure
 picks, and it was not measured here.
 
-The deck simulates the product beside a copy of the top level and core with two hooks,
+The figures of this section and the next come from the deck as it stood at commit
+ba2228a. It simulated the product beside a copy of the top level and core with two hooks,
 which stay at zero in the cardinal states:
 
 - An ideal DC current from VDD into each sum node, set in each diagonal state by three
@@ -204,3 +206,25 @@ about where it was (-11.17 and -11.15 dBm in the CI runs of commits 462dacb and 
 first. The transient bench (`tran --corner tt`) lands every code within 1.29 degree of its
 target, with the follower gates' bias time constant of about 10 ns in circuit. It was not run at
 the other corners.
+
+## The study bench on the present circuit
+
+With the follower gates coupled there is no follower level left to shift, and the copy
+of the core in the deck had fallen behind the product (it still held the followers at
+w = 80 um and the old wire estimates). The deck now simulates the product alone. The sum
+node hooks are ideal currents into the top level's sum_p and sum_n ports, and the
+junction study alters the product's own cascodes, so nothing in it can drift from the
+circuit. Its studies are as built, common mode held and cascode drain junctions removed.
+
+`signoff sim benches/phase_state.toml phase_state --corner ss_hot` (schematic, 85 C,
+1.62 V, mid trims, commit with the coupled gates and varactors) gives:
+
+| Study | Code 4 | Mean of codes 4, 12, 20, 28 | Sum-node change, code 0 to 4 |
+|---|---|---|---|
+| As built | -0.32 | -0.26 | +10.1 fF, +86 uS |
+| Common mode held | -0.03 | +0.00 | +6.0 fF, +44 uS |
+| Cascode drain junctions removed | -0.26 | -0.20 | +7.6 fF, +86 uS |
+
+The sum nodes still drop 187 mV in code 4, and holding them takes out all but 0.03 degree,
+so what is left is the common mode on the cascodes that the varactor does not cancel.
+Each sum node now carries 281 fF at code 0.
