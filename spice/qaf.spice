@@ -1,53 +1,49 @@
 * Quadrature all-pass network with 3-bit Q trim
 
+* Values from `python -m ammvec.network_fit --out /tmp/runs/net/study --start fit2` (run fit3),
+* fitted on the extracted core's load at every corner and trim point.
+
 .include ind_q10.spice
 
 .subckt qaf in_p in_n i_p i_n q_p q_n vg qtrim0 qtrim1 qtrim2 vss
 
-* input coupling, 11 ohm at 2.4 GHz
-xcac_p in_p n_p sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
-xcac_n in_n n_n sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
+* input coupling
+xcac_p in_p n_p sky130_fd_pr__cap_mim_m3_1 w=53.65 l=53.65
+xcac_n in_n n_n sky130_fd_pr__cap_mim_m3_1 w=53.65 l=53.65
 
-* input bias from vg; 20 kohm keeps it off the 50 ohm match
+* input bias from vg, 20 kohm keeps it off the match
 xrb_p n_p vg vss sky130_fd_pr__res_high_po w=0.35 l=20.5
 xrb_n n_n vg vss sky130_fd_pr__res_high_po w=0.35 l=20.5
 
 * I arm: series C, shunt R + L to the vg centre tap
-* The shunt is 48 ohm (four 192 ohm segments) and 6 nH rather than 100 ohm, because it is
-* centred with the gate, wiring and fixed-cap load in parallel, as drawn and extracted.
-xci_p n_p ci_p sky130_fd_pr__cap_mim_m3_1 w=31.46 l=31.46
-xci_n n_n ci_n sky130_fd_pr__cap_mim_m3_1 w=31.46 l=31.46
-* 3.3 ohm in the I line levels I and Q, wide segments because the head dominates
-xre_pa ci_p i_p vss sky130_fd_pr__res_high_po w=60 l=0.5
-xre_pb ci_p i_p vss sky130_fd_pr__res_high_po w=60 l=0.5
-xre_pc ci_p i_p vss sky130_fd_pr__res_high_po w=60 l=0.5
-xre_na ci_n i_n vss sky130_fd_pr__res_high_po w=60 l=0.5
-xre_nb ci_n i_n vss sky130_fd_pr__res_high_po w=60 l=0.5
-xre_nc ci_n i_n vss sky130_fd_pr__res_high_po w=60 l=0.5
-xri_pa i_p ri_p vss sky130_fd_pr__res_high_po w=5.73 l=2.1
-xri_pb i_p ri_p vss sky130_fd_pr__res_high_po w=5.73 l=2.1
-xri_pc i_p ri_p vss sky130_fd_pr__res_high_po w=5.73 l=2.1
-xri_pd i_p ri_p vss sky130_fd_pr__res_high_po w=5.73 l=2.1
-xri_na i_n ri_n vss sky130_fd_pr__res_high_po w=5.73 l=2.1
-xri_nb i_n ri_n vss sky130_fd_pr__res_high_po w=5.73 l=2.1
-xri_nc i_n ri_n vss sky130_fd_pr__res_high_po w=5.73 l=2.1
-xri_nd i_n ri_n vss sky130_fd_pr__res_high_po w=5.73 l=2.1
-xli_p ri_p vg ind_q10 l=6.0n
-xli_n ri_n vg ind_q10 l=6.0n
+* The shunt resistor is parallel segments, because the head resistance dominates a short one.
+xci_p n_p i_p sky130_fd_pr__cap_mim_m3_1 w=18.68 l=18.68
+xci_n n_n i_n sky130_fd_pr__cap_mim_m3_1 w=18.68 l=18.68
+xri_pa i_p ri_p vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xri_pb i_p ri_p vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xri_pc i_p ri_p vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xri_pd i_p ri_p vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xri_na i_n ri_n vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xri_nb i_n ri_n vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xri_nc i_n ri_n vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xri_nd i_n ri_n vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xli_p ri_p vg ind_q10 l=6.3n
+xli_n ri_n vg ind_q10 l=6.3n
 * stands in for the Q bank at mid code, so both arms carry the same load
-xcfix i_p i_n sky130_fd_pr__cap_mim_m3_1 w=7.466 l=7.466
+xcfix i_p i_n sky130_fd_pr__cap_mim_m3_1 w=7.47 l=7.47
 
 * Q arm: series L, shunt R + C across the pair
-* 110 ohm shunt, two 220 ohm segments
-xlq_p n_p q_p ind_q10 l=6.3n
-xlq_n n_n q_n ind_q10 l=6.3n
-xrq_pa q_p rq_p vss sky130_fd_pr__res_high_po w=5.73 l=2.6
-xrq_pb q_p rq_p vss sky130_fd_pr__res_high_po w=5.73 l=2.6
-xrq_na q_n rq_n vss sky130_fd_pr__res_high_po w=5.73 l=2.6
-xrq_nb q_n rq_n vss sky130_fd_pr__res_high_po w=5.73 l=2.6
-xcq rq_p rq_n sky130_fd_pr__cap_mim_m3_1 w=37.84 l=37.84
+* The shunt C is large, so the branch is mostly its resistor and the gates' capacitance
+* sets the arm's phase slope in the band.
+xlq_p n_p q_p ind_q10 l=5.55n
+xlq_n n_n q_n ind_q10 l=5.55n
+xrq_pa q_p rq_p vss sky130_fd_pr__res_high_po w=5.73 l=2.48
+xrq_pb q_p rq_p vss sky130_fd_pr__res_high_po w=5.73 l=2.48
+xrq_na q_n rq_n vss sky130_fd_pr__res_high_po w=5.73 l=2.48
+xrq_nb q_n rq_n vss sky130_fd_pr__res_high_po w=5.73 l=2.48
+xcq rq_p rq_n sky130_fd_pr__cap_mim_m3_1 w=79.37 l=79.37
 
-* Q trim bank, 58, 116 and 232 fF, so steps stay under 5.5 degrees and each side reaches 10 at every corner
+* Q trim bank, 58, 116 and 232 fF, so steps stay under 5.5 degrees and each side reaches 9 at every corner
 xct0_p q_p t0_p sky130_fd_pr__cap_mim_m3_1 w=5.235 l=5.235
 xct0_n q_n t0_n sky130_fd_pr__cap_mim_m3_1 w=5.235 l=5.235
 xsw0 t0_p qtrim0 t0_n vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -65,5 +61,4 @@ xrt1_p t1_p vss vss sky130_fd_pr__res_high_po w=0.35 l=20.5
 xrt1_n t1_n vss vss sky130_fd_pr__res_high_po w=0.35 l=20.5
 xrt2_p t2_p vss vss sky130_fd_pr__res_high_po w=0.35 l=20.5
 xrt2_n t2_n vss vss sky130_fd_pr__res_high_po w=0.35 l=20.5
-
 .ends qaf

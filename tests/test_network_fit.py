@@ -1,0 +1,70 @@
+import numpy as np
+import pytest
+
+from ammvec import network_fit
+
+
+def test_admittance_of_a_series_resistor():
+    z = 25.0
+    s = np.array([[[z / (z + 100), 100 / (z + 100)], [100 / (z + 100), z / (z + 100)]]])
+    y = network_fit.s_to_y(s)
+    assert np.allclose(y[0], np.array([[1, -1], [-1, 1]]) / z)
+
+
+def test_return_loss_of_a_150_ohm_input():
+    # 0.6 V on each input from a 1 V EMF through 50 ohm draws 8 mA, so the pair presents 150 ohm
+    inputs = np.array([[0.6, -0.6]])
+    assert network_fit.return_loss_db(inputs)[0] == pytest.approx(-20 * np.log10(0.2))
+
+
+def test_gate_quadrature_reads_zero_for_q_lagging_by_90_degrees():
+    gates = np.array([[0.5, -0.5, -0.5j, 0.5j], [0.5, -0.5, -0.5j * np.exp(0.1j), 0.5j * np.exp(0.1j)]])
+    quadrature, imbalance = network_fit.gate_quadrature_deg(gates)
+    assert quadrature == pytest.approx([0, np.degrees(0.1)])
+    assert imbalance == pytest.approx([0, 0], abs=1e-12)
+
+
+def test_trim_position_interpolates_and_stays_inside_the_codes():
+    assert network_fit.trim_position([12, 8, 4, 2, -2, -5, -8, -11]) == pytest.approx(3.5)
+    assert network_fit.trim_position([-1, -4, -7, -10, -13, -16, -19, -22]) == 0.0
+    curves = np.array([[q, 2 * q] for q in range(8)], dtype=float)
+    assert network_fit.at_position(curves, 7.0) == pytest.approx([7, 14])
+
+
+def test_core_noise_sums_device_totals_only(tmp_path):
+    log = tmp_path / "load.log"
+    log.write_text("onoise.m.xcore.x1.msky130_fd_pr__nfet_01v8 = 3e-9\n"
+                   "onoise.m.xcore.x1.msky130_fd_pr__nfet_01v8.id = 2.9e-9\n"
+                   "onoise_r.xbias.xr_vsf.rbody = 4e-9\n"
+                   "onoise_spectrum = 5e-9\n")
+    assert network_fit.core_noise(log) == pytest.approx(25e-18)
+
+
+@pytest.mark.parametrize("listing", ["onoise_spectrum = 5e-9\n", "onoise.m.xcore.x1.msky130_fd_pr__nfet_01v8 = n/a\n"])
+def test_core_noise_refuses_a_garbled_listing(tmp_path, listing):
+    log = tmp_path / "load.log"
+    log.write_text(listing)
+    with pytest.raises((network_fit.FitError, ValueError)):
+        network_fit.core_noise(log)
+
+
+def test_printed_values_must_each_appear_once(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("vg_dc = 0.91\nnoise0 = 1e-17\n")
+    assert network_fit.printed(log, ["vg_dc", "noise0"]) == {"vg_dc": 0.91, "noise0": 1e-17}
+    log.write_text("vg_dc = 0.91\nvg_dc = 0.92\n")
+    with pytest.raises(network_fit.FitError):
+        network_fit.printed(log, ["vg_dc"])
+    log.write_text("vg_dc =\n")
+    with pytest.raises(network_fit.FitError):
+        network_fit.printed(log, ["vg_dc"])
+
+
+def test_network_file_round_trip(tmp_path):
+    values = network_fit.Values(ci=30.5, li=5.5, ri_count=3, rq_count=2, re_count=2)
+    path = tmp_path / "qaf.spice"
+    path.write_text("\n".join(network_fit.network_lines(values)) + "\n")
+    assert network_fit.values_from(path) == values
+    path.write_text("\n".join(line for line in network_fit.network_lines(values) if not line.startswith("xri_nb")))
+    with pytest.raises(network_fit.FitError):
+        network_fit.values_from(path)
