@@ -271,7 +271,7 @@ class Values:
 
     FREE = ("cac", "ci", "li", "ri_length", "lq", "rq_length", "cq")
     LOWER = {"cac": 20.0, "ci": 8.0, "li": 1.0, "ri_length": 0.5, "lq": 1.0, "rq_length": 0.5, "cq": 8.0}
-    UPPER = {"cac": 90.0, "ci": 80.0, "li": 15.0, "ri_length": 12.0, "lq": 15.0, "rq_length": 12.0, "cq": 120.0}
+    UPPER = {"cac": 90.0, "ci": 80.0, "li": 15.0, "ri_length": 12.0, "lq": 15.0, "rq_length": 12.0, "cq": 80.0}
 
     def free(self):
         return np.array([getattr(self, name) for name in self.FREE])
@@ -778,7 +778,7 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="run folder")
     parser.add_argument("--core", help="extracted core netlist; by default signoff extract writes one into the run folder")
     parser.add_argument("--start", default=str(ROOT / "spice" / "qaf.spice"), help="network to start from")
-    parser.add_argument("--evaluations", type=int, default=12, help="most evaluations of the fit")
+    parser.add_argument("--evaluations", type=int, default=12, help="most evaluations of the fit; 0 reports the start alone")
     parser.add_argument("--reuse-loads", action="store_true", help="take the loads from the run folder's last characterisation")
     parser.add_argument("--line-segments", type=int, help="I line resistor segments at w = 5.73 um, l = 0.5 um (0 for none)")
     parser.add_argument("--i-shunt-segments", type=int, help="segments of the I shunt resistor")
@@ -801,6 +801,8 @@ def main(argv=None):
         print(f"start: {start}")
         for row in summary(study, *study.evaluate([start])[0]):
             print(row)
+        if not args.evaluations:
+            return 0
         fitted = fit(study, start, args.evaluations, log=lambda row: print(row, flush=True)).rounded()
         print(f"fitted: {fitted}")
         for row in summary(study, *study.evaluate([fitted])[0]):
