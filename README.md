@@ -323,7 +323,7 @@ model bench at the four corners with its planted fault.
 |---|---|
 | `spice/` | One block a file: qaf, ind_q10, vm_amp, dac, bias, combiner, ammvec_core, and the top level ammvec |
 | `benches/` | ngspice decks, with shared sources in `benches/include/` |
-| `python/ammvec/` | Decoder table, measurements, trim solver, trim procedure, the transient bench, the model with its block runs and bench, the logic and flow benches, the datasheet plots and the tables of the runs outside CI |
+| `python/ammvec/` | Decoder table, measurements, trim solver, trim procedure, the quadrature network's fit, the transient bench, the model with its block runs and bench, the logic and flow benches, the datasheet plots and the tables of the runs outside CI |
 | `layout/` | The layout script of ammvec_core and the script that draws its picture |
 | `rtl/` | ammvec_ctrl and its co-simulation wrapper |
 | `tb/` | The decoder's testbench and reset test |
