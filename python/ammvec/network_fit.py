@@ -119,7 +119,6 @@ def printed(log, names):
 # Load: the core, DACs and bias seen from the gates
 
 GATES = ("i_p", "i_n", "q_p", "q_n")
-OUTPUTS = ("o_p", "o_n")
 
 LOAD_PORTS = """
 * gates driven through 50 ohm ports and biased from vg, outputs into 50 ohm after the DC blocks
@@ -197,25 +196,13 @@ def characterise(folder, cond, core):
 
     gates, transfer = {}, {}
     for code in LOAD_CODES:
-        frequency, s = read_sparameters(folder / f"load_{code}.txt", 6)
+        frequency, s = measure.read_sparameters(folder / f"load_{code}.txt", 6)
         if not np.allclose(frequency, BAND_HZ):
             raise FitError(f"load_{code}.txt holds {frequency}, not the band")
         y = s_to_y(s)
         gates[code] = y[:, :4, :4] - y[:, :4, 4:] @ np.linalg.solve(y[:, 4:, 4:] + np.eye(2) / measure.Z0, y[:, 4:, :4])
         transfer[code] = -np.linalg.solve(y[:, 4:, 4:] + np.eye(2) / measure.Z0, y[:, 4:, :4])
     return Load(gates, transfer, core_noise(log), printed(log, ["vg_dc"])["vg_dc"])
-
-
-def read_sparameters(path, ports):
-    frequency, vectors = measure.read_wrdata(path)
-    s = np.empty((len(frequency), ports, ports), dtype=complex)
-    for row in range(ports):
-        for column in range(ports):
-            name = f"S_{row + 1}_{column + 1}"
-            if name not in vectors:
-                raise FitError(f"{path}: no column {name}")
-            s[:, row, column] = vectors[name]
-    return frequency, s
 
 
 def s_to_y(s, z0=measure.Z0):
@@ -252,7 +239,7 @@ SEGMENT_NAMES = "abcdefghijklmnopqrstuvwxyz"
 class Values:
     """The network's geometry: MIM sides and resistor lengths in um, inductors in nH.
 
-    Every resistor segment is w = 5.73 um, so a shunt resistance is a length and a count.
+    Every new resistor segment is w = 5.73 um, so a shunt resistance is a length and a count.
     """
 
     cac: float = 54.62

@@ -138,6 +138,17 @@ old network, ss_hot), and the rest from the lower I shunt resistance. The return
 old network. The quadrature reach at ff_cold is the tightest figure, 0.4 degrees over
 the 9 degree target.
 
+Other rows that the network can move, after the fit:
+
+| Bench, corners | Figure | After | Before |
+|---|---|---|---|
+| kstab, four corners | k_min_i / k_min_q, worst | 13.7 / 114 (ff_cold) | not run |
+| dac_trim, four corners | span_min_db, worst | 1.51 (ss_hot) | not run |
+| model, tt | phase_rms_delta_deg | 0.13 | not run |
+| p1db, tt | op1db_dbm | -11.17 | -11.17 |
+
+The output compression point is a stretch row that was missed before the fit as well.
+
 ## Attempts
 
 1. Fit with the null left free (run fit1 in /tmp/runs/net/study). The fit moved the null
