@@ -58,7 +58,7 @@ model was checked against the benches on the old network, all on the extracted c
 
 The model reads the noise figure 0.09 dB low at every corner, which the fit's noise
 margin (0.25 dB) covers. It does not see the gain trim's phase (about 1 to 1.6 degrees
-per dB through the cascode-source pole), so it reads the trimmed quadrature error 0.5 to
+per dB through the cascode-source pole), so it reads the trimmed quadrature error 0.3 to
 1.5 degrees low at ss_hot.
 
 To repeat the fit (about 9 minutes of load runs on two jobs, then about a minute per
@@ -134,8 +134,8 @@ The network's own benches at each corner's own supply and temperature, before an
 
 The noise figure fell by about half a decibel at every corner. In the model a fifth of a
 decibel of that comes from taking out the I line resistor alone (fit1's start against the
-old network, ss_hot), and the rest from the lower I shunt resistance. The return loss was not run on the
-old network. The quadrature reach at ff_cold is the tightest figure, 0.4 degrees over
+old network, ss_hot), and the rest from the fitted values. The return loss was not run on
+the old network. The quadrature reach at ff_cold is the tightest figure, 0.4 degrees over
 the 9 degree target.
 
 Other rows that the network can move, after the fit:
@@ -176,12 +176,14 @@ network file without fitting.
 
 ## What limits the band edges
 
-With the slope at tt down to about 2 degrees across the band, three terms remain, and the
-2 degree target is not met at ss_hot.
+The 2 degree target is met at 5 of the 12 points. It is missed at ss_hot (3.05 to 3.75
+degrees at all four points), at tt at -40 C (2.27 and 2.40) and at ff_cold at 85 C and
+1.62 V (2.14). Codes 8 and 24 after trim now move by about 1.9 degrees from 2.3 to 2.5 GHz
+at tt, 4.1 degrees at ss_hot and 1.3 degrees the other way at ff_cold, and three terms
+remain.
 
-- The slope still follows the process corner. With the fitted values it is about 4
-  degrees at ss (res and cap high) and about the opposite 1.5 degrees at ff, because the
-  gates' capacitance does not track the poly resistors and MIMs.
+- The slope still follows the process corner, because the gates' capacitance does not
+  track the poly resistors and MIMs.
 - The trim's steps are 3.4 to 5.1 degrees, so the trimmed centre can miss by half a step.
 - The gain trim corrects up to 1.4 dB of imbalance at ss and ff and turns Q by about a
   degree on the way.
