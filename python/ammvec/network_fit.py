@@ -14,12 +14,12 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from ammvec import measure, procedure, trim
+from ammvec import measure, ngspice, procedure, trim
 
-ROOT = procedure.ROOT
+ROOT = ngspice.ROOT
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 LIMITS = ROOT / "signoff" / "ammvec.limits.toml"
-BAND_HZ = procedure.BAND_HZ
+BAND_HZ = ngspice.BAND_HZ
 CENTRE = BAND_HZ.index(trim.CENTRE_HZ)
 EDGES = [n for n, frequency in enumerate(BAND_HZ) if frequency != trim.CENTRE_HZ]
 SOLVE = (procedure.SOLVE_VDD, procedure.SOLVE_TEMP)
@@ -96,8 +96,8 @@ def run_deck(folder, name, lines):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     try:
-        return procedure.simulate(folder, name, lines)
-    except procedure.ProcedureError as problem:
+        return ngspice.simulate(folder, name, lines)
+    except ngspice.SimulationError as problem:
         raise FitError(str(problem)) from None
 
 
@@ -184,14 +184,14 @@ def characterise(folder, cond, core):
     """The load at one condition from one ngspice run of the core, DACs and bias."""
     control = ["op", "let vg_dc = v(vg)", 'echo "vg_dc = $&vg_dc"', "set wr_singlescale", "set wr_vecnames"]
     for code in LOAD_CODES:
-        control += procedure.state_lines(code, trim.MID, trim.MID, trim.MID, cond.vdd)
+        control += ngspice.state_lines(code, trim.MID, trim.MID, trim.MID, cond.vdd)
         control += [f"sp lin {len(BAND_HZ)} {BAND_HZ[0]:g} {BAND_HZ[-1]:g}",
                     f"wrdata load_{code}.txt {SIX_PORT}", "destroy all"]
-    control += procedure.state_lines(NOISE_CODE, trim.MID, trim.MID, trim.MID, cond.vdd)
+    control += ngspice.state_lines(NOISE_CODE, trim.MID, trim.MID, trim.MID, cond.vdd)
     control += [f"noise v(o_p,o_n) vp1 lin 1 {NOISE_FREQUENCY:g} {NOISE_FREQUENCY:g} 1",
                 "setplot noise1", "print all"]
     deck = [f"* load of the network at {cond.label}", header(cond).rstrip(), *cells_lines(core),
-            *core_lines(), LOAD_PORTS, procedure.OP_OPTIONS, ".control", *control, ".endc", ".end", ""]
+            *core_lines(), LOAD_PORTS, ngspice.OP_OPTIONS, ".control", *control, ".endc", ".end", ""]
     log = run_deck(folder, "load", deck)
 
     gates, transfer = {}, {}
