@@ -35,7 +35,22 @@ def measured(**planted):
 
 
 def test_plan_has_every_cardinal_state():
-    assert len(trim.plan()) == 16 + 16 + 16 - 2
+    # codes 0 and 16 against gtrim_i and qtrim, codes 8 and 24 against qtrim and gtrim_q
+    assert len(trim.plan()) == 4 * (8 + 8 - 1)
+
+
+@pytest.mark.parametrize("quadrature, qtrim", [(4.0, 6), (-4.0, 2)])
+def test_turn_of_the_shared_input_node_cancels(quadrature, qtrim):
+    # the Q bank turns the input node, and with it both arms, by 3 degrees a code
+    a_i, a_q = arms(quadrature=quadrature)
+
+    def turned(key):
+        code, q = key[0], key[1]
+        return cardinal(a_i, a_q, *key[1:])[code] * np.exp(1j * np.radians(3.0 * (q - 4)))
+
+    result = trim.solve(FREQUENCY, {key: turned(key) for key in trim.plan()})
+    assert result.qtrim_null == pytest.approx(qtrim)
+    assert result.qtrim == qtrim
 
 
 @pytest.mark.parametrize("rotation", [0.0, 90.0, -90.0, 170.0])

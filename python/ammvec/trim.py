@@ -36,8 +36,13 @@ class Trim:
 
 
 def plan():
-    """Every (code, qtrim, gtrim_i, gtrim_q) the tester measures."""
+    """Every (code, qtrim, gtrim_i, gtrim_q) the tester measures.
+
+    The I states are measured at every qtrim too, because the Q bank loads the input node
+    that both arms share and so turns the I arm as well as the Q arm.
+    """
     keys = {(code, MID, gtrim_i, MID) for code in (0, 16) for gtrim_i in CODES}
+    keys |= {(code, qtrim, MID, MID) for code in (0, 16) for qtrim in CODES}
     keys |= {(code, qtrim, MID, MID) for code in (8, 24) for qtrim in CODES}
     keys |= {(code, MID, MID, gtrim_q) for code in (8, 24) for gtrim_q in CODES}
     return sorted(keys)
@@ -75,12 +80,14 @@ def _arms(frequency, measured):
     def state(*key):
         return np.atleast_1d(np.asarray(measured[key], dtype=complex))
 
-    a_i = np.array([(state(0, MID, g, MID) - state(16, MID, g, MID)) / 2 for g in CODES])
+    a_i_by_gtrim = np.array([(state(0, MID, g, MID) - state(16, MID, g, MID)) / 2 for g in CODES])
+    a_i_by_qtrim = np.array([(state(0, q, MID, MID) - state(16, q, MID, MID)) / 2 for q in CODES])
     a_q_by_qtrim = np.array([(state(8, q, MID, MID) - state(24, q, MID, MID)) / 2 for q in CODES])
     a_q_by_gtrim = np.array([(state(8, MID, MID, g) - state(24, MID, MID, g)) / 2 for g in CODES])
-    if np.any(a_i == 0) or np.any(a_q_by_qtrim == 0) or np.any(a_q_by_gtrim == 0):
+    arms = (a_i_by_gtrim, a_i_by_qtrim, a_q_by_qtrim, a_q_by_gtrim)
+    if any(np.any(arm == 0) for arm in arms):
         raise TrimError("an arm measured zero")
-    return a_i, a_q_by_qtrim, a_q_by_gtrim
+    return arms
 
 
 # Continuous trim estimates
@@ -122,15 +129,15 @@ def solve(frequency, measured):
     if centre.size == 0:
         raise TrimError("the 2.4 GHz point was not measured")
     centre = int(centre[0])
-    a_i, a_q_by_qtrim, a_q_by_gtrim = _arms(frequency, measured)
-    a_q_mid = a_q_by_qtrim[MID]
+    a_i, a_i_by_qtrim, a_q_by_qtrim, a_q_by_gtrim = _arms(frequency, measured)
+    a_i_mid, a_q_mid = a_i[MID], a_q_by_qtrim[MID]
 
     # Refusals
     imbalance_mid = imbalance_db(a_i[MID], a_q_mid)
     if np.any(np.abs(imbalance_mid) > IMBALANCE_LIMIT_DB):
         raise TrimError(f"imbalance {imbalance_mid.round(2)} dB at mid codes is past the limit")
 
-    qtrim_null = _null(quadrature_deg(a_i[MID], a_q_by_qtrim)[:, centre])
+    qtrim_null = _null(quadrature_deg(a_i_by_qtrim, a_q_by_qtrim)[:, centre])
     if not -1 <= qtrim_null <= 8:
         raise TrimError(f"quadrature null at qtrim {qtrim_null:.2f} is past the trim range")
 
@@ -148,7 +155,7 @@ def solve(frequency, measured):
         if abs(gtrim_i + gtrim_q - 2 * MID) > SPLIT_SLACK:
             continue
         a_q = a_q_by_qtrim[qtrim] * a_q_by_gtrim[gtrim_q] / a_q_mid
-        states = predict(a_i[gtrim_i], a_q)
+        states = predict(a_i_by_qtrim[qtrim] * a_i[gtrim_i] / a_i_mid, a_q)
         results.append((measure.phase_rms_deg(states).max(), measure.gain_rms_db(states).max(),
                         measure.gain_mean_db(states).min(), (qtrim, gtrim_i, gtrim_q)))
 
