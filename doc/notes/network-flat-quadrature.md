@@ -118,6 +118,12 @@ The trim codes are qtrim / gtrim_i / gtrim_q.
 | ff_cold | 85 C, 1.62 V | 3 / 3 / 5 | 2.14 | 1.36 | 0.30 | 1.07 | -0.32 |
 | ff_cold | 85 C, 1.98 V | 3 / 3 / 5 | 1.84 | 1.27 | 0.30 | 2.17 | -0.34 |
 
+The stretch row phase_rms_fine (2.8 degrees) is met at 11 of the 12 points and missed by
+0.01 degrees at ss_hot, -40 C, 1.62 V. At that point the eight mismatch samples
+(`--samples 8`) read 2.68 to 3.01 degrees rms after trim, 0.32 to 0.34 dB rms gain error,
+3.44 to 4.21 degrees rms before trim and 3.51 to 4.02 degrees of band-edge quadrature
+error.
+
 Before the fit, the worst point (ss_hot, -40 C, 1.98 V) read 4.49 degrees of band-edge
 quadrature error and 3.24 degrees rms. There, codes 8 and 24 now land +0.1 and +0.5
 degrees from code 0 at 2.3 GHz and -4.0 and -3.6 degrees at 2.5 GHz, a slope of about 4
@@ -146,6 +152,7 @@ Other rows that the network can move, after the fit:
 | dac_trim, four corners | span_min_db, worst | 1.51 (ss_hot) | not run |
 | model, tt | phase_rms_delta_deg | 0.13 | not run |
 | p1db, tt | op1db_dbm | -11.17 | -11.17 |
+| tran, tt | phase_error_max_deg | 1.72 | not run |
 
 The output compression point is a stretch row that was missed before the fit as well.
 
