@@ -39,8 +39,7 @@ amplifiers take 0.74 and 0.71 dB of the chain's 1 dB at codes 0 and 4 (own 1 dB 
 
 The input pairs compress first. Their own 1 dB point of 117 to 131 mV peak differential
 is roughly what a square-law pair gives at an overdrive of 110 to 130 mV, as expected at
-gm/Id near 15.
-The network stays linear, and the followers add a quarter of the drop. Because the
+gm/Id near 15. The network stays linear, and the followers add a quarter of the drop. Because the
 amplifiers set the limit at their input, the output compression point is the gate level
 at compression times the gain that follows the gates:
 
@@ -55,24 +54,31 @@ gates, and it is where the attempts below found most of the margin.
 The DC margins do not explain the compression at tt. At the largest drive (+1 dBm) the
 outputs' lowest point falls from 0.52 to 0.44 V (code 4, extracted), while the follower
 sinks keep 334 mV of margin at code 4 over every trim pair (`signoff sim
-signoff/ammvec_schematic.toml headroom --corner tt`). On the extracted core the tail nodes rise by 30 to 40 mV
-and the sum nodes' common mode moves by less than 15 mV.
+signoff/ammvec_schematic.toml headroom --corner tt`). On the extracted core the tail nodes
+rise by 30 to 40 mV and the sum nodes' common mode moves by less than 15 mV.
 
 ## Attempts
 
 Every attempt changes the combiner or the bias. The combiner and its layout are being
-reworked separately, so each combiner attempt was first run on the schematic core
-(a copy of spice/combiner.spice, `--schematic`). To estimate the extracted core, the
-extracted netlist of the base run was then edited by hand in the same way: follower gates
-moved to a new node, the coupling MIMs and gate resistors added, sink fingers widened, load
-resistors lengthened, or the followers' body moved to their source. Those figures keep the
-drawn wiring of the present core but have no layout of the new parts (no deep n-well
-junctions, no MIM wiring), and are marked "extracted, edited" below.
+reworked separately, so each combiner attempt was first run on the schematic core (a copy
+of spice/combiner.spice, `--schematic`). To estimate the extracted core, the extracted
+netlist of the base run was then edited in the same way by a one-off script, not kept in
+the project: follower gates moved to a new node, the coupling MIMs and gate resistors
+added, sink fingers widened, load resistors lengthened, or the followers' body moved to
+their source. Those figures keep the drawn wiring of the present core but have no layout
+of the new parts (no deep n-well junctions, no MIM wiring), and are marked "extracted,
+edited" below.
 
 The AC coupling is the one proposed for the state-dependent phase: a MIM of 30 x 30 um
 (about 1.8 pF) from each sum node to its follower gate, and a res_high_po of w = 0.69,
 l = 40 (about 20 kohm) from the gate to VDD. The outputs then sit near 0.9 V in every
 state, so the sinks no longer limit the sum-node common mode.
+
+The op1db figures come from the p1db bench at tt, the noise figure from `signoff sim
+signoff/ammvec.toml noise --corner ss_hot`, the supply current from the idd bench at tt
+and the headroom from `signoff sim signoff/ammvec_schematic.toml headroom --corner
+ss_hot`, which runs on the schematic core only. Edited netlists were run with ngspice on
+the decks of the base runs.
 
 | Attempt | Change | op1db, code 0 / code 4 | NF code 4, ss_hot | Supply current, tt | Smallest headroom margin, ss_hot | Kept |
 |---|---|---|---|---|---|---|
@@ -111,20 +117,33 @@ loads then add 0.85 dB to the amplifiers' gain.
 
 Tying the followers' body to their source takes the body effect out of their gain and
 lowers their gate-source voltage, so the outputs rise and the sinks can take 3 mA without
-AC coupling. In the layout this needs the followers in an isolated p-well over deep
-n-well, which adds the p-well junction to the outputs and the deep n-well junction to
-VDD. Neither is in the edited netlist, and whether signoff's extraction and LVS accept the
-second body net was not checked. It also leaves the output common mode moving with the
+AC coupling. On the schematic (`benches/compression.toml` on attempt 5) the followers'
+small-signal gain rises from -5.83 to -4.53 dB at code 0, their drop at the chain's 1 dB
+point falls from 0.28 to 0.18 dB, and the amplifiers still take 0.84 dB of it. In the
+layout this needs the followers in an isolated p-well over deep n-well, which adds the
+p-well junction to the outputs and the deep n-well junction to VDD. Neither is in the
+edited netlist, and whether signoff's extraction and LVS accept the second body net was
+not checked. It also leaves the output common mode moving with the
 state (159 mV spread at ss_hot against 140 mV, headroom bench), which the AC coupling is
 meant to remove.
 
 Every attempt that meets the row costs supply current: attempts 3 and 5 draw 2.0 to
-2.2 mA more, which leaves 0.26 to 0.5 mA under the 14 mA limit. The chain gain rises by
-about 1.2 dB (5.37 dB at code 0 on the schematic against 4.21 dB in attempt 3), which the
-gain trim absorbs, but the core's own gain row (core_gain_i, at most 4.7 dB on the
-extracted core with 0.25 dB of room at ff_cold) will not hold it and must be reconsidered
-with the combiner. The noise figure improves slightly in each, because the gain after the
-input pairs is higher. The phase error after trim was not measured for any attempt.
+2.2 mA more, which leaves 0.26 to 0.5 mA under the 14 mA limit. They also raise the gain,
+which the gain trim absorbs but the core's own gain row (core_gain_i, at most 4.7 dB on
+the extracted core with 0.25 dB of room at ff_cold) will not, so that window must be
+reconsidered with the combiner. The noise figure improves slightly in each, because the
+gain after the input pairs is higher. The trim bench at tt on the schematic core
+(`signoff sim signoff/ammvec.toml trim --corner tt --schematic --samples 0`) shows no
+phase cost:
+
+| Schematic core, tt | Mean gain | Worst rms phase after trim | Mixing states' mean offset |
+|---|---|---|---|
+| as built | 3.81 dB | 4.75 deg | -0.55 deg |
+| attempt 3 | 4.94 dB | 4.69 deg | -0.44 deg |
+| attempt 5 | 5.64 dB | 4.75 deg | -0.54 deg |
+
+The rms phase is high in all three because the network is centred for the extracted core,
+so these figures compare the attempts and say nothing about the row.
 
 The follower sinks draw about a third of the supply current, so the follower current is
 the expensive lever. The input pairs could be given more range by a lower gm/Id or by
