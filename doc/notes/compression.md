@@ -152,13 +152,24 @@ were not tried.
 
 ## Result
 
-No product change is made here, because the combiner and its layout are being reworked
-separately. For the row to hold on the extracted core we need one of two changes there:
+The combiner that went into the product is the one with the AC-coupled followers, loads
+at 280 ohm and sinks at 2.4 mA (see the note on the state-dependent phase). On its drawn
+core the p1db bench reads -11.28 dBm at code 0 and -10.92 dBm at code 4 (`signoff sim
+signoff/ammvec.toml p1db --corner tt`, commit a3279cc), so the row is still missed.
 
-- With the AC coupling: follower sinks at 3 mA (w = 360, 30 times the bias reference) and
-  loads at 300 ohm. Extracted, edited: -9.55 dBm, 0.45 dB above the row, 13.74 mA.
-- Without it: followers in deep n-well with their body tied to their source, and sinks at
-  3 mA. Extracted, edited: -8.99 dBm, 1.0 dB above the row, 13.51 mA.
+The first of the two changes above was then drawn and extracted in full on top of that
+combiner, as a last attempt: sinks at 3 mA (w = 360, 45 fingers) and loads at 300 ohm
+(l = 9.2 um), with the layout script's constants changed to match and the core
+re-extracted. On the real extraction it reads -10.45 dBm at code 0 and -10.14 dBm at
+code 4, with 13.58 mA in the highest-current state at tt and an NF of 12.73 dB at
+ss_hot (`signoff sim signoff/ammvec.toml p1db idd --corner tt` and `noise --corner
+ss_hot`, on commit 4084269 with those two edits, in a scratch copy). The edited netlist
+had read 0.9 dB better than the drawn core does, because it missed the wiring and
+junctions of the new parts.
 
-Sinks at 3 mA with loads at 280 ohm reach -9.98 dBm, which is too close to the limit to
-rely on. Until one of these is in the drawn core, the row stays on the pending list.
+So the row is missed after three recorded attempts that stay within the supply-current
+limit and the noise target (attempts 2, 3 and this last one), and the best drawn figure
+is -10.45 dBm for 1.1 mA more supply current, leaving 0.42 mA under the 14 mA row. We
+did not keep it. A 1 dB compression point that still misses the stretch row is not worth
+most of the binding supply row's margin. The body-tied followers (attempt 5) would need a
+deep n-well and a second body net in the drawn core, which was not drawn or checked.
