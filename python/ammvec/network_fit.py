@@ -491,10 +491,11 @@ def noise_figure_db(load, result, k):
     return float(10 * np.log10(1 + (result.noise[k] + load.core_noise) / (gain * KT0 * 100)))
 
 
-def trim_code(a_i, a_q_by_qtrim):
-    """qtrim that the trim solve picks, with an ideal gain trim standing in for the DACs."""
+def trim_code(arms_by_qtrim):
+    """qtrim that the trim solve picks from both arms at each code, with an ideal gain trim
+    standing in for the DACs."""
     best = None
-    for qtrim, a_q in enumerate(a_q_by_qtrim):
+    for qtrim, (a_i, a_q) in enumerate(arms_by_qtrim):
         scale = abs(a_i[CENTRE]) / abs(a_q[CENTRE])
         rms = measure.phase_rms_deg(trim.predict(a_i, a_q * scale)).max()
         if best is None or rms < best[0]:
@@ -576,8 +577,7 @@ class Study:
         for group, solve_label in self.solve.items():
             load, result = self.loads[solve_label], sweeps[solve_label]
             by_qtrim = [arms(load, result, k, qtrim) for qtrim in QTRIMS]
-            a_i = by_qtrim[trim.MID][0]
-            qtrim = trim_code(a_i, [a_q for _, a_q in by_qtrim])
+            qtrim = trim_code(by_qtrim)
             figures[f"{group}.qtrim"] = qtrim
             figures[f"{group}.imbalance_mid_db"] = float(trim.imbalance_db(*by_qtrim[trim.MID])[CENTRE])
             figures[f"{solve_label}.quadrature_mid_deg"] = float(trim.quadrature_deg(*by_qtrim[trim.MID])[CENTRE])
