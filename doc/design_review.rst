@@ -149,7 +149,8 @@ change and the run that now covers it.
        about 150 mV and those states land late, which the trim cannot see.
      - costs margin
      - Measured and split by mechanism. The follower sinks' drain capacitance and the
-       cascode drains' common mode make most of it. No design change.
+       cascode drains' common mode make most of it. Taken out later at its cause (see the
+       last section).
      - ``headroom`` prints ``cm_spread_mv``; the note on the state-dependent phase
    * - The steer bench wrote out every state by hand (721 lines) beside the generated
        code table that the other decks use.
@@ -268,3 +269,78 @@ the run that now shows each.
        period, port budgets counted from the built clock tree, and a 0.3 ns slew limit
        that shortens the removal time. The 5 % derate and the 3.0 ns clock are kept.
      - ``flow`` (``flow_setup_slack``, ``flow_hold_slack``, ``flow_route_violations``)
+
+Review of the drawn core and of the plan for accuracy
+-----------------------------------------------------
+
+With the specification signed off, the drawn core was measured from a clean CI run, and
+the plan for the accuracy work (the network's quadrature across the band, the
+state-dependent phase and the compression point) was checked before it was built. The
+rows below are what that found, with the change made and the run that now shows each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The worst rms phase error after trim (3.24 degrees at ss_hot, -40 C, 1.98 V) sat at
+       a band edge. The I and Q arms' phase difference moved by about 7.5 degrees from
+       2.3 to 2.5 GHz, which a trim at 2.4 GHz cannot flatten, because the gates' load and
+       the unequal shunt resistors broke the all-pass network's constant 90 degrees.
+     - costs margin
+     - The network's values come from ``python/ammvec/network_fit.py``, a fit against the
+       gates' measured load at every corner and trim point. The slope is now about
+       4 degrees at ss_hot and 2 at tt. The I line resistor is gone and the noise figure
+       fell by about 0.5 dB. The 2 degree target at the band edges is still missed at
+       ss_hot (3.3 to 4.0 degrees).
+     - ``trim`` prints ``quadrature_edge_max_deg``; stretch row ``phase_rms_fine``; the
+       note on flat quadrature
+   * - The trim procedure measured the I states at mid qtrim only. The Q bank loads the
+       input node that both arms share, so every qtrim code turns the I arm too, and the
+       solver's quadrature was wrong by about 1.5 degrees a code at ss_hot.
+     - costs margin
+     - Codes 0 and 16 are measured at every qtrim as well, and both arms are taken at the
+       same code (60 cardinal states instead of 46).
+     - known-answer test with a turn shared by both arms (``tests/test_trim.py``);
+       ``trim``
+   * - The 28 states that mix I and Q sat 0.3 to 0.6 degrees late against the cardinal
+       states after trim, because they route more units and pull the sum nodes down.
+       Two steering changes tried earlier made it worse.
+     - costs margin
+     - The follower gates are AC-coupled and biased at VDD, so the followers and their
+       sinks sit at one operating point in every state, and a small nfet varactor on each
+       sum node cancels the cascode drains' share. Loads at 280 ohm and sinks at 2.4 mA
+       win back the coupling divider. The gates' load is unchanged.
+     - ``trim`` prints ``mixing_offset_deg``; ``phase_state`` and ``mixing_states``
+       (study benches); the note on the state-dependent phase
+   * - The compression stretch row was missed and where the chain compresses was never
+       measured.
+     - stretch row only
+     - ``benches/compression.spice`` splits it by stage: the input pairs compress first,
+       the followers add a quarter, the network stays linear. Three attempts within the
+       supply and noise budgets are recorded, and the best drawn one (-10.45 dBm for
+       1.1 mA) was not kept.
+     - ``p1db`` (``output_p1db``, stretch, listed as missed); the note on output
+       compression
+   * - ``benches/phase_state.spice`` kept its own copy of the core from before the followers
+       were doubled, so it no longer simulated the product.
+     - study bench wrong
+     - It simulates the product alone, with its hooks on the top level's sum-node ports
+       and its junction study on the product's own devices.
+     - ``signoff sim benches/phase_state.toml phase_state``
+   * - ``procedure.py`` held the ngspice runner and the deck fragments that five other
+       modules import, beside the trim procedure.
+     - cosmetic
+     - The runner, the deck fragments and the bench command are in ``ammvec.ngspice``.
+     - pytest (``tests/test_ngspice.py``)
+   * - The plan put new trim rows at every corner and supply-temperature point, and more
+       checked states on every trim run, while CI already took 815 to 1505 s of its
+       30 minutes.
+     - blocking for CI time
+     - New trim rows take the specification row's corners and points (``phase_rms_fine``
+       adds no run), and CI is measured on a whole run before it lands.
+     - CI wall time in the README
+

@@ -26,13 +26,29 @@ Exactly one is on. The input devices carry their full current in every state, so
 load that the quadrature network sees does not move with the phase code, and a passive
 network that is centred once stays centred for all 32 states.
 
+The states that mix I and Q route up to 22 of the 30 units into the loads, against 15 in
+a cardinal state, so the sum nodes' common mode falls by about 190 mV in the 45 degree
+states. The followers take only the signal: each follower gate is AC-coupled from its sum
+node through a MIM and biased at VDD, so the followers and their sinks sit at one
+operating point in every state. A small nfet varactor on each sum node, biased near
+threshold, loses about as much capacitance as the cascode drains gain when the common
+mode falls. Together they keep the mixing states within 0.3 degree of the vector sum of
+the cardinal states after trim.
+
+The network's values are fitted by `python/ammvec/network_fit.py` against the gates'
+load, measured on the extracted core at every corner and at each supply and temperature
+point of the trim, so that I and Q stay in quadrature across the band and not only at
+2.4 GHz. The note on flat quadrature has the fit and what is left.
+
 The phase convention: Sdd21 advances by 11.25 degrees per code. I leads Q by 90
 degrees, so code 0 is I through the straight path, code 8 is Q through the cross path,
 code 16 is I through cross and code 24 is Q through straight.
 
-The trim procedure splits every I/Q gain correction between the two DACs, so the
-supported gain-trim pairs are those with gtrim_i + gtrim_q from 7 to 9 (21 pairs, 4/4
-among them). Two high codes together are not supported, because the 45 degree states
+The trim procedure measures codes 0 and 16 at every qtrim and gtrim_i code and codes 8
+and 24 at every qtrim and gtrim_q code (60 states), because the Q bank loads the input
+node that both arms share and so turns the I arm as well. It splits every I/Q gain
+correction between the two DACs, so the supported gain-trim pairs are those with
+gtrim_i + gtrim_q from 7 to 9 (21 pairs, 4/4 among them). Two high codes together are not supported, because the 45 degree states
 route 22 of 30 units into the loads and would then run out of headroom. The headroom
 bench checks every supported pair in code 4.
 

@@ -268,12 +268,14 @@ iref at 100 uA. A four-port network analyser with 50 ohm single-ended ports (100
 differential) is placed on in_p, in_n, out_p and out_n, with the outputs DC-blocked. Every
 state is measured at 2.3, 2.4 and 2.5 GHz and converted to Sdd21.
 
-1. Measure the cardinal states: codes 0 and 16 at every gtrim_i code, codes 8 and 24 at
-   every qtrim code and at every gtrim_q code, with the other trims at mid code 4. This is
-   46 states.
+1. Measure the cardinal states: codes 0 and 16 at every gtrim_i code and at every qtrim
+   code, codes 8 and 24 at every qtrim code and at every gtrim_q code, with the other
+   trims at mid code 4. This is 60 states. The I states are taken at every qtrim code
+   too, because the Q bank loads the input node that both arms share and turns the I arm
+   by up to about 1.5 degrees a code.
 2. For each trim code, form the arm vectors A_I = (S0 - S16)/2 and A_Q = (S8 - S24)/2.
-   The quadrature error is the angle of A_Q conj(A_I) e^(-j pi/2), and the imbalance is
-   20 log10 |A_Q/A_I|.
+   The quadrature error is the angle of A_Q conj(A_I) e^(-j pi/2), with both arms taken at
+   the same qtrim code, and the imbalance is 20 log10 |A_Q/A_I|.
 3. Reject the part if the imbalance at mid codes is beyond 3 dB, or if the code that nulls
    quadrature or imbalance lies more than one step past an end code.
 4. For every qtrim code and every supported gain-trim pair, predict all 32 states from the

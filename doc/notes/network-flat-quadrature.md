@@ -36,8 +36,9 @@ The fit runs in three stages.
    drives per-side conductances and capacitors that stand for the gates, in one ngspice
    run per condition that holds a copy for every candidate and every band frequency and
    steps qtrim through its eight codes. The trim solve is imitated as the procedure
-   does it (qtrim from the cardinal states with the I arm at mid qtrim), and the noise
-   figure of code 4 adds the core's noise to the network's own.
+   does it (qtrim from the cardinal states, both arms at each code), and the noise
+   figure of code 4 adds the core's noise to the network's own. Fits 1 to 5 below ran
+   while the procedure still took the I arm at mid qtrim, and imitated that.
 3. Least squares (scipy, trust region, at most `--evaluations` evaluations) over the
    input MIM, the I series MIM and shunt inductor, the I shunt segment length, the Q
    series inductor, the Q shunt segment length and the Q shunt MIM. Each Jacobian is one
@@ -162,8 +163,8 @@ The output compression point is a stretch row that was missed before the fit as 
    to qtrim 1 at tt and 0 at ff_cold, where the bank adds the least capacitance to the Q
    outputs and the slope is smallest, so the trim lost its reach. A miss on the mid-code
    quadrature at every corner now holds the null near code 4.
-2. Fit with the solve's view of the trim (run fit2). The procedure measures the I arm at
-   mid qtrim only, and with a smaller input MIM the input node's phase moved with qtrim,
+2. Fit with the solve's view of the trim (run fit2). The procedure then measured the I
+   arm at mid qtrim only, and with a smaller input MIM the input node's phase moved with qtrim,
    so the model's procedure picked qtrim 3 at tt and left 3.2 degrees at 2.4 GHz. The
    misses now use the procedure's choice of code with the true quadrature at it, and the
    fit raised the input MIM again.
@@ -199,3 +200,33 @@ A finer trim (a fourth bit, or steps near 2.5 degrees with the same reach) and a
 measures the I arm at each qtrim would take the second term and part of the third. The
 first needs a load on the Q outputs that tracks the network's passives, for example more
 of the Q output's capacitance as MIM and less as gate.
+
+## With the coupled followers and the I arm measured at every qtrim
+
+Two later changes moved these figures. The combiner's follower gates are now AC-coupled
+with a varactor on each sum node (see the note on the state-dependent phase), and on that
+circuit the trim at ss_hot chose qtrim 3 and left 3.5 degrees of quadrature at 2.4 GHz,
+with 4.7 to 5.4 degrees at the band edges (`trim --corner ss_hot --at temp=-40,85 --at
+vdd=1.62,1.98`, commit 6b31488). The solver had predicted 2.0 degrees there. The cause
+was the procedure, not the network: it measured the I states at mid qtrim only, and the
+Q bank loads the input node that both arms share, so each qtrim code turns the I arm too,
+by about 1.5 degrees a code at ss_hot. A quadrature built from the I arm at mid qtrim and
+the Q arm at another code was then wrong by that turn. The procedure now measures codes 0
+and 16 at every qtrim as well (60 cardinal states instead of 46), and the solver takes
+both arms at the same qtrim. A known-answer test with a turn shared by both arms covers it.
+
+On the extracted core with the network of fit3, the coupled followers and the new solve
+(`signoff sim signoff/ammvec.toml trim --corner C --samples 0 --at temp=-40,85 --at
+vdd=1.62,1.98`, commit abe73c8):
+
+| Corner | Codes | quadrature_edge_max_deg, four points | phase_rms_deg, worst | mixing_offset_deg, range |
+|---|---|---|---|---|
+| tt | 4 / 4 / 4 | 1.73 to 2.38 | 1.76 | -0.02 to +0.12 |
+| ss_hot | 4 / 5 / 3 | 3.32 to 3.96 | 2.66 | -0.08 to +0.25 |
+| ff_cold | 3 / 3 / 5 | 1.09 to 2.42 | 1.70 | -0.08 to +0.13 |
+
+The rms phase error after trim is now at most 2.66 degrees at every point, so the
+stretch row of 2.8 degrees holds. The band-edge target of 2 degrees is still missed at
+ss_hot, at tt at -40 C and at ff_cold at 85 C and 1.62 V, for the first and second
+reasons above. Every attempt on the network that reached 2 degrees at ss_hot in the model
+(fit5) lost the trim's reach or the imbalance at ff_cold.
