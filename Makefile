@@ -37,8 +37,17 @@ generated: venv rtl-table-check
 pytest: venv rtl
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, because the drawn core's and the schematic's are short
+# and fill the cores that the main one leaves idle at its end. Each prints its log when all are done.
 signoff: venv rtl layout
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@mkdir -p $(BUILD)/logs
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat $(BUILD)/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 test: generated rtl-lint pytest layout signoff
 

@@ -32,10 +32,11 @@ def run(folder, header, netlist, vdd, temp):
     quadrature, imbalance = trim.confirm({state[0]: sdd21 for state, (sdd21, _) in confirmed.items()})
 
     # every state at the row's supply and temperature, trimmed and at mid codes
+    # A part that trims to mid codes has one state set, which is measured once.
     trimmed = [(code, *codes) for code in range(table.STATES)]
     untrimmed = [(code, trim.MID, trim.MID, trim.MID) for code in range(table.STATES)]
     everything = run_states(folder, "verify", at_conditions(header, vdd, temp), netlist,
-                            trimmed + untrimmed, vdd)
+                            list(dict.fromkeys(trimmed + untrimmed)), vdd)
     states = {state[0]: everything[state][0] for state in trimmed}
     mid = {state[0]: everything[state][0] for state in untrimmed}
 
