@@ -1,8 +1,8 @@
 * Quadrature all-pass network with 3-bit Q trim
 
-* Values from run fit3 of `python -m ammvec.network_fit --out /tmp/runs/net/study --reuse-loads
-* --start fit2_qaf.spice --evaluations 10`, fitted on the extracted core's load at every corner
-* and trim point (see the note on flat quadrature).
+* Values from run fit3 of `python -m ammvec.network_fit` (ten evaluations, started from fit2's
+* result), fitted on the extracted core's load at every corner and trim point. The note on
+* flat quadrature lists the runs.
 
 .include ind_q10.spice
 

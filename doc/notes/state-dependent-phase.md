@@ -154,6 +154,12 @@ from 2.72 to 2.94 degree), because the band edges dominate it. At 2.3 GHz every 
 already sits early from the network's quadrature slope, and the mixing states now sit
 about 0.4 degree earlier at every frequency. At 2.5 GHz the same shift helps.
 
+With the network fitted for flat quadrature and the trim measuring the I states at every
+qtrim (commit abe73c8, the same command at tt, ss_hot and ff_cold), the mixing offset
+reads -0.02 to +0.12 degree at tt, -0.08 to +0.25 at ss_hot and -0.08 to +0.13 at
+ff_cold, and the worst rms phase error after trim is 2.66 degrees (ss_hot, -40 C, 1.62 V).
+The note on flat quadrature has that table.
+
 ### Steps on the way
 
 `signoff sim benches/mixing_states.toml mixing_states --corner ss_hot --schematic` gives
