@@ -3,6 +3,7 @@
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -40,26 +41,34 @@ def run(folder, header, netlist, vdd, temp, corner, points):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     row_header = ngspice.at_conditions(header, vdd, temp)
-    row, echoes = characterise.run(folder, "blocks", row_header, netlist, vdd, points, with_noise=True)
-    if (vdd, temp) == (procedure.SOLVE_VDD, procedure.SOLVE_TEMP):
-        solve = row
-    else:
-        solve_header = ngspice.at_conditions(header, procedure.SOLVE_VDD, procedure.SOLVE_TEMP)
-        solve, _ = characterise.run(folder, "blocks_solve", solve_header, netlist, procedure.SOLVE_VDD,
-                                    points, with_noise=False)
+    at_solve = (vdd, temp) == (procedure.SOLVE_VDD, procedure.SOLVE_TEMP)
 
-    # the model trimmed as a tester would trim the part
-    solved = model_trim(solve)
-    codes = (solved.qtrim, solved.gtrim_i, solved.gtrim_q)
+    def trimmed_transistors(row_job):
+        """The model trimmed as a tester would trim the part, and the transistors at its codes."""
+        if at_solve:
+            solve = row_job.result()[0]
+        else:
+            solve_header = ngspice.at_conditions(header, procedure.SOLVE_VDD, procedure.SOLVE_TEMP)
+            solve, _ = characterise.run(folder, "blocks_solve", solve_header, netlist, procedure.SOLVE_VDD,
+                                        points, with_noise=False)
+        solved = model_trim(solve)
+        codes = (solved.qtrim, solved.gtrim_i, solved.gtrim_q)
+        simulated = ngspice.run_states(folder, "verify", row_header, netlist,
+                                       [(code, *codes) for code in range(table.STATES)], vdd)
+        return solved, codes, {state[0]: sdd21 for state, (sdd21, _) in simulated.items()}
+
+    # The block runs at the row's point do not depend on the trim, so they run beside it.
+    with ThreadPoolExecutor(2) as pool:
+        row_job = pool.submit(characterise.run, folder, "blocks", row_header, netlist, vdd, points,
+                              with_noise=True)
+        check_job = pool.submit(trimmed_transistors, row_job)
+        row, echoes = row_job.result()
+        solved, codes, simulated = check_job.result()
+
     predicted = model.states(row, *codes)
     write_record(folder / RECORD, corner, row.frequency, predicted)
     band = band_index(row.frequency)
     predicted = {code: value[band] for code, value in predicted.items()}
-
-    # the transistors at the same codes
-    simulated = ngspice.run_states(folder, "verify", row_header, netlist,
-                                     [(code, *codes) for code in range(table.STATES)], vdd)
-    simulated = {state[0]: sdd21 for state, (sdd21, _) in simulated.items()}
 
     model_rms = measure.phase_rms_deg(predicted)
     transistor_rms = measure.phase_rms_deg(simulated)
