@@ -341,6 +341,9 @@ rows below are what that found, with the change made and the run that now shows 
        30 minutes.
      - blocking for CI time
      - New trim rows take the specification row's corners and points (``phase_rms_fine``
-       adds no run), and CI is measured on a whole run before it lands.
-     - CI wall time in the README
+       adds no run), and CI is measured on a whole run before it lands. The first whole
+       run took 2378 s. A state is now measured once where the trimmed and mid-code sets
+       coincide, the configurations run side by side and the model bench runs its block
+       runs in parallel, which gave 1832 s, still 32 s over the aim.
+     - CI wall time in the README; the note on the CI time
 

@@ -54,79 +54,99 @@ bench checks every supported pair in code 4.
 
 ## Results
 
-The extracted figures below come from one whole `signoff run signoff/ammvec.toml` in
-`.ci/run` on a clean clone of commit b8477bf. In it, the drawn core is simulated from
-its extraction (Magic, capacitance only), with the network, the DACs and the bias as
-schematic and lumped Q = 10 inductors, as the specification asks. signoff labels these
-rows "on the schematic" because part of the circuit is schematic. The schematic column
-comes from `signoff sim --schematic` runs of the same circuits (commit 7a6a46b), in
-which the core is its schematic with no wiring at all, since the wire estimates were
-dropped when the core was drawn. Only the benches named there were run that way. The
-model's rows compare the model, fitted at each corner from block runs on the same
-extracted core, with the transistor circuit. The decoder's rows come from its
-register-level benches in Icarus and from the routed decoder.
+The figures below come from one whole `signoff run` of each configuration in `.ci/run` on a
+clean clone of commit 4ed1916. In `signoff/ammvec.toml` the drawn core is simulated from its
+extraction (Magic, capacitance only), with the network, the DACs and the bias as schematic
+and lumped Q = 10 inductors, as the specification asks. signoff labels these rows "on the
+schematic" because part of the circuit is schematic. The model's rows compare the model,
+fitted at each corner from block runs on the same extracted core, with the transistor
+circuit. The decoder's rows come from its register-level benches in Icarus and from the
+routed decoder. The last column is the CI run of commit b8477bf, before the network was
+fitted for flat quadrature, the followers were coupled and the trim measured the I states
+at every qtrim.
 
-| Row | Limit | Extracted core, worst | Where | Schematic core, worst |
+| Row | Limit | Extracted core, worst | Where | Before (b8477bf) |
 |---|---|---|---|---|
-| rms phase error over 32 states after trim, -40 to 85 C, 1.62 to 1.98 V | at most 5.6 deg | 3.24 deg | ss_hot, -40 C, 1.98 V | 3.77 deg (ss_hot only, -40 C, 1.62 V) |
-| rms gain error over 32 states after trim | at most 1.0 dB | 0.45 dB | ss_hot, 85 C, 1.62 V | 0.44 dB (ss_hot only) |
-| rms phase error after trim, 8 mismatch samples | at most 5.6 deg | 3.39 deg | tt, -40 C, 1.62 V, sample 3 | not run |
-| rms gain error after trim, 8 mismatch samples | at most 1.0 dB | 0.41 dB | tt, 85 C, 1.98 V, sample 5 | not run |
-| mean gain over 32 states, ss_hot at 85 C and 1.62 V | at least -4 dB | -0.19 dB | ss_hot | 2.12 dB |
-| input return loss, every state, 2.3 to 2.5 GHz | at least 10 dB | 14.3 dB | ff_cold | 14.4 dB |
-| noise figure at 2.4 GHz, 45 degree state | at most 15 dB | 13.22 dB | ss_hot | 13.28 dB (source at 317 K) |
-| supply current, highest-current state (both gain trims at 7) | at most 14 mA | 11.5 mA | tt | not run |
-| quadrature trim reach each side of mid code | at least 8 deg | 10.0 deg | ff_cold | 10.1 deg |
-| gain trim reach each side of mid code | at least 1.0 dB | 1.57 dB | ss_hot | 1.58 dB |
-| Rollett K, I and Q cascodes, 0.1 to 10 GHz, every state | above 1 | 19.4 (I), 155 (Q) | ff_cold | 16.7 (I), 157 (Q) |
-| transient with the decoder, 8 codes 45 degrees apart, worst phase error | at most 11.25 deg | 1.98 deg at tt, 2.41 deg worst | ss_hot | not run |
-| model rms phase error against the transistors (model against extracted core) | within 1.0 deg | 0.22 deg | tt | not run |
-| DAC step error from the model's cell gains (project row) | at most 0.25 LSB | 0.045 LSB | ff_cold | not run |
-| decoder bench mismatches against the table, vectors checked | 0, at least 32 | 0 of 479 | register level | |
-| unknown outputs after reset in Icarus | 0 | 0 | register level | |
-| routed decoder, worst setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.086 ns, 0.165 ns | slow corner | |
-| routed decoder, router and DRC violations | 0 | 0 | | |
-| rms phase error before trim under mismatch (stretch) | at most 9 deg | 2.41 deg | tt, sample 6 | not run |
-| output 1 dB compression (stretch) | above -10 dBm | -11.17 dBm, missed | tt | not run |
-| qtrim code that nulls quadrature (project row) | 3 to 5 | 4 | tt | 5 |
-| I channel gain of the core alone, code 0 (project row, `signoff/ammvec_core.toml`) | -0.5 to 4.7 dB | 0.14 to 4.44 dB | ss_hot, ff_cold | 2.05 to 5.88 dB |
-| steering, DC branch currents against binary weight (project row) | at most 5 % | runs on the schematic only | | 0.018 % at ss_hot (CI) |
-| saturation margin, code 4, every supported trim pair (project row) | at least 50 mV | runs on the schematic only | | 60.0 mV at ss_hot (CI) |
+| rms phase error over 32 states after trim, -40 to 85 C, 1.62 to 1.98 V | at most 5.6 deg | 2.66 deg | ss_hot, -40 C, 1.62 V | 3.24 deg |
+| rms phase error after trim at half a 6-bit step (stretch project row `phase_rms_fine`) | at most 2.8 deg | 2.66 deg | ss_hot, -40 C, 1.62 V | 3.24 deg, missed |
+| rms gain error over 32 states after trim | at most 1.0 dB | 0.32 dB | ss_hot, -40 C, 1.62 V | 0.45 dB |
+| rms phase error after trim, 8 mismatch samples | at most 5.6 deg | 1.95 deg | tt, -40 C, 1.98 V, sample 1 | 3.39 deg |
+| rms gain error after trim, 8 mismatch samples | at most 1.0 dB | 0.33 dB | tt, 85 C, 1.98 V, sample 1 | 0.41 dB |
+| mean gain over 32 states, ss_hot at 85 C and 1.62 V | at least -4 dB | 0.12 dB | ss_hot | -0.19 dB |
+| input return loss, every state, 2.3 to 2.5 GHz | at least 10 dB | 14.8 dB | ff_cold | 14.3 dB |
+| noise figure at 2.4 GHz, 45 degree state | at most 15 dB | 12.81 dB | ss_hot | 13.22 dB |
+| supply current, highest-current state (both gain trims at 7) | at most 14 mA | 12.5 mA | tt | 11.5 mA |
+| quadrature trim reach each side of mid code | at least 8 deg | 9.4 deg | ff_cold | 10.0 deg |
+| gain trim reach each side of mid code | at least 1.0 dB | 1.82 dB | ss_hot | 1.57 dB |
+| Rollett K, I and Q cascodes, 0.1 to 10 GHz, every state | above 1 | 13.0 (I), 107 (Q) | ff_cold | 19.4 (I), 155 (Q) |
+| transient with the decoder, 8 codes 45 degrees apart, worst phase error | at most 11.25 deg | 1.08 deg at tt, 1.72 deg worst | ss_cold | 1.98 deg at tt, 2.41 deg worst |
+| model rms phase error against the transistors (model against extracted core) | within 1.0 deg | 0.16 deg | tt | 0.22 deg |
+| DAC step error from the model's cell gains (project row) | at most 0.25 LSB | 0.10 LSB | ff_cold | 0.045 LSB |
+| decoder bench mismatches against the table, vectors checked | 0, at least 32 | 0 of 479 | register level | 0 of 479 |
+| unknown outputs after reset in Icarus | 0 | 0 | register level | 0 |
+| routed decoder, worst setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.086 ns, 0.165 ns | slow corner | 0.086 ns, 0.165 ns |
+| routed decoder, router and DRC violations | 0 | 0 | | 0 |
+| rms phase error before trim under mismatch (stretch) | at most 9 deg | 1.77 deg | tt, sample 1 | 2.41 deg |
+| output 1 dB compression (stretch) | above -10 dBm | -11.18 dBm, missed | tt | -11.17 dBm, missed |
+| qtrim code that nulls quadrature (project row) | 3 to 5 | 4 | tt | 4 |
+| I channel gain of the core alone, code 0 (project row, `signoff/ammvec_core.toml`) | -0.5 to 4.7 dB | -0.21 to 3.36 dB | ss_hot, ff_cold | 0.14 to 4.44 dB |
+| steering, DC branch currents against binary weight (project row, schematic) | at most 5 % | 0.021 % | ss_hot | 0.018 % |
+| saturation margin, code 4, every supported trim pair (project row, schematic) | at least 50 mV | 96.2 mV | ss_hot, input pairs | 60.0 mV |
 
-The schematic core reads lower quadrature at mid code (+5.4 degrees at tt, so its null
-sits at code 5), because the network is centred for the drawn core's gate lines. Its
-mean gain is higher because its sum nodes carry no wiring.
+The steering and saturation rows run in `signoff/ammvec_schematic.toml` on the schematic,
+because they read devices by their schematic names.
+
+Two design targets of the accuracy work are printed by the trim bench beside its rows,
+with no row of their own:
+
+| Figure (trim bench) | Target | Worst in CI | Where | Before |
+|---|---|---|---|---|
+| quadrature error of the cardinal states after trim at 2.3 and 2.5 GHz (`quadrature_edge_max_deg`) | at most 2 deg | 3.96 deg | ss_hot, -40 C, 1.62 V | 4.49 deg at ss_hot, -40 C, 1.98 V |
+| mean phase of the 28 mixing states against the cardinal states' vector sum at 2.4 GHz (`mixing_offset_deg`) | within 0.3 deg either way | +0.25 deg | ss_hot, -40 C, 1.98 V | -0.3 to -0.6 deg |
+
+The mixing target is met at every corner and point. The band-edge target is missed at
+ss_hot (3.3 to 4.0 deg at its four points), at tt at -40 C (2.3 and 2.4 deg) and at
+ff_cold at 85 C and 1.62 V (2.4 deg). At ss_hot the network's slope is still about
+4 degrees across the band, and the quadrature trim's steps of 3.4 to 5 degrees leave the
+centre up to half a step off. The
+note on flat quadrature has the fit, its attempts and what is left.
 
 The mismatch rows were also run once outside CI at ss_hot and ff_cold with CI's eight
-samples and sweep (`make mismatch`, commits 7a6a46b and f2e8c1a, which differ only in
-the main job's netlist, on the extracted core). The worst figures are 3.91 deg of rms
-phase error after trim (ss_hot, -40 C, 1.62 V, sample 8) and 0.47 dB of rms gain error
-(ss_hot, 85 C, 1.62 V, sample 6); the untrimmed stretch row reads 4.88 deg at worst.
+samples and sweep (`make mismatch`, on the extracted core). At ss_hot (commit 88662d8)
+the worst figures are 2.59 deg of rms phase error after trim (-40 C, 1.62 V, sample 7),
+0.37 dB of rms gain error (85 C, 1.98 V, sample 3) and 4.19 deg before trim (-40 C,
+1.98 V, sample 1). The ff_cold runs on the present circuit had not finished when this was
+written, and the page below still holds the earlier circuit's ff_cold figures.
 `doc/mismatch.rst` has the table.
 
 Every block's shortest bench, with the trim and the transient, was run once at the four
-crossings of the specification's ranges (`make crossings`, `doc/crossings.rst`). Every
-row is met there. Two earlier runs missed, and both were mended: the trim refused to
-trim with low res and cap before the network was re-centred, and the tail sinks kept
-only 12.9 mV with res low at 85 C before the tail level was raised.
+crossings of the specification's ranges (`make crossings`, `doc/crossings.rst`, commits
+4084269 and a8fbe46, which differ in no circuit or bench). Every row is met there. The
+tightest are the saturation margin at ss_rc_low (58.8 mV against 50 mV) and the
+quadrature trim reach at ss_rc_low (9.2 deg against 8 deg). Two earlier runs missed, and
+both were mended: the trim refused to trim with low res and cap before the network was
+re-centred, and the tail sinks kept only 12.9 mV with res low at 85 C before the tail
+level was raised.
 
 Corners: tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, R and C high), ss_cold
 (ss, 1.62 V, -40 C, R and C high), ff_cold (ff, 1.98 V, -40 C, R and C low). The
 trim rows are run at each of -40 and 85 C with 1.62 and 1.98 V after a solve at 1.8 V
 and 27 C, and the mismatch rows trim each of 8 fixed-seed samples on its own.
 
-Three project rows sit beside the specification's. `steering` holds the DC current of
+Four project rows sit beside the specification's. `steering` holds the DC current of
 every straight, cross and bleed branch at codes 0, 4, 8 and 16 within 5 % of its
 binary weight, and a driver of the wrong polarity fails it by 100 %. `headroom` holds
 the smallest vds - vdsat of the input pairs, the cascodes that are on, the tail sinks,
 the followers and the follower sinks at 50 mV or more in code 4, over every supported
 gain-trim pair. `quad_null_code` holds the qtrim code that nulls quadrature at tt
-between 3 and 5. The steering and headroom benches read devices by their schematic
+between 3 and 5. `phase_rms_fine` is a stretch row at 2.8 degrees, half a step of the
+planned 6-bit mode, on the trim bench's runs of the specification's row, so it adds none. The steering and headroom benches read devices by their schematic
 names, which the extracted core does not keep, so they and the driver fault run in a
 second configuration, `signoff/ammvec_schematic.toml`, that always simulates the
 schematic.
 
-The polar plot below is from `make` (the trim procedure at tt, then all 32 states).
+The polar plot below is from the main job (`python -m ammvec.main`, the trim procedure at
+tt, then all 32 states) as `make datasheet-plots` ran it on commit a8fbe46.
 
 ![Sdd21 of the 32 states after trim at tt](doc/polar_tt.png)
 
@@ -134,8 +154,8 @@ The polar plot below is from `make` (the trim procedure at tt, then all 32 state
 
 Every row that is not met stands in `signoff/pending` with its reason, and CI prints
 that list. Every part of the specification is built, and the only item left is the
-stretch row for output compression, which is missed (-11.17 dBm against -10 dBm) and
-gates nothing.
+stretch row for output compression, which is missed (-11.18 dBm against -10 dBm) after three
+recorded attempts and gates nothing (see the note on output compression).
 
 ## Model
 
@@ -170,27 +190,28 @@ every one from 2.2 to 2.6 GHz:
 The bench then runs the trim procedure on the model's cardinal states (block runs at
 1.8 V and 27 C), predicts the 32 states at its corner, simulates the 32 transistor
 states with the same codes, and prints both. These figures are from the CI run of
-commit b8477bf (model against the extracted core).
+commit 4ed1916 (model against the extracted core).
 
 | Corner | Codes (q, gi, gq) | rms phase, model | rms phase, transistors | Difference | NF code 4, model | NF code 4, transistors | DAC step error, model |
 |---|---|---|---|---|---|---|---|
-| tt | 4, 4, 4 | 2.22 deg | 2.32 deg | 0.22 deg | 11.20 dB | 11.28 dB | 0.030 LSB |
-| ss_hot | 4, 4, 3 | 3.00 deg | 2.72 deg | 0.37 deg | 13.19 dB | 13.22 dB | 0.021 LSB |
-| ss_cold | 4, 4, 3 | 3.25 deg | 3.23 deg | 0.23 deg | 10.08 dB | 10.15 dB | 0.024 LSB |
-| ff_cold | 4, 3, 4 | 2.72 deg | 2.98 deg | 0.30 deg | 8.77 dB | 8.86 dB | 0.045 LSB |
+| tt | 4, 4, 4 | 1.52 deg | 1.57 deg | 0.16 deg | 10.63 dB | 10.78 dB | 0.060 LSB |
+| ss_hot | 4, 4, 3 | 2.41 deg | 2.22 deg | 0.21 deg | 12.69 dB | 12.81 dB | 0.041 LSB |
+| ss_cold | 4, 4, 3 | 2.58 deg | 2.44 deg | 0.16 deg | 9.64 dB | 9.75 dB | 0.045 LSB |
+| ff_cold | 3, 3, 5 | 1.00 deg | 1.31 deg | 0.31 deg | 8.15 dB | 8.30 dB | 0.101 LSB |
 
 The difference is the largest gap between the two rms figures over 2.3, 2.4 and 2.5 GHz.
-The bench also prints the rms of the state-by-state phase difference (0.38 to 0.49 deg)
+The bench also prints the rms of the state-by-state phase difference (0.30 to 0.48 deg)
 and gain difference (0.06 to 0.07 dB). The planted fault
 `tests/faults/missing_tail_unit.patch` leaves one tail unit out of cell 3 of the DAC,
-and the model's DAC step error reads 0.74 to 0.81 LSB with it at the four corners,
+and the model's DAC step error reads 0.73 to 0.81 LSB with it at the four corners,
 against the project row's 0.25 LSB.
 
 `make model-record` runs the same bench at every corner on a 5 MHz grid and writes the
 rms phase and gain error after trim from 2.2 to 2.6 GHz to
-`build/model_record/record.csv`. Its run on commit ea77946 gives at worst 4.0 deg (tt),
-5.1 deg (ss_hot), 5.4 deg (ss_cold) and 4.2 deg (ff_cold) at the ends of that range,
-against 3.3 deg at worst inside the band. The datasheet plots it.
+`build/model_record/record.csv`. Its run on commit 4084269 gives at worst 2.6 deg (tt),
+3.7 deg (ss_hot), 4.1 deg (ss_cold) and 2.4 deg (ff_cold) at the ends of that range,
+against 2.6 deg at worst inside the band (5.4 and 3.3 deg before the network was fitted
+for flat quadrature). The datasheet plots it.
 
 ## Decoder
 
@@ -248,36 +269,41 @@ other with p and n swapped, so each sum net has one bus next to a row and one a 
 away, and the two sum nodes carry 94.9 and 94.4 fF of wiring. The gate lines run along
 the outer edge of each row between grounded shields and are joined at the left. The load segments, four
 per side, are interleaved p, n, p, n from the top, and the followers with their sinks are
-drawn once and mirrored about the channel axis.
+drawn once and mirrored about the channel axis. Each half of that output cell also holds a
+sum-node varactor under its sink, and beyond the followers the 30 x 30 um coupling MIM
+(top plate on the sum route) with the follower gate's bias resistor past it.
 
 | Figure (extracted, capacitance only) | Value |
 |---|---|
-| area (`ammvec_core.area_um2`) | 9435 um² |
-| wiring capacitance, all nets (`ammvec_core.wiring_fF`) | 1508 fF |
-| sum_p, sum_n | 100.1 fF, 99.6 fF |
+| area (`ammvec_core.area_um2`) | 12806 um² |
+| wiring capacitance, every capacitor of the extracted netlist | 1753 fF |
+| sum_p, sum_n | 176.5 fF, 175.9 fF |
+| follower gates | 111.5 fF each |
 | i_p, i_n, q_p, q_n | 53.8, 58.1, 62.6, 68.0 fF |
-| out_p, out_n | 66.7 fF, 66.8 fF |
+| out_p, out_n | 74.1 fF each |
 
-These come from `signoff run signoff/ammvec_core.toml` and its extracted netlist, on
-the layout of commit 7a6a46b (followers at 32 fingers of 5 um).
+The area comes from `signoff run signoff/ammvec_core.toml` in the CI run of commit
+4ed1916, and the capacitances from the extracted netlist of the same layout (`make extract`,
+commit 4084269), summed over every capacitor on each net. The sum nodes carry about 77 fF
+more than before the coupling MIMs were added, most of it between the m4 sum route and
+the MIM's bottom plate, which adds to the coupling.
 
 The project row `core_gain_i` is the I channel's voltage gain from its gates into 100 ohm
 differential at 2.4 GHz, code 0 with mid gain trims, with the DACs and bias as schematic
 (`benches/core_gain.spice`). It must lie between -0.5 and 4.7 dB.
 
-| Corner | Schematic, no wiring | Drawn core, extracted |
+| Corner | Drawn core, extracted (CI, commit 4ed1916) | Before the coupled followers (CI, commit b8477bf) |
 |---|---|---|
-| tt | 3.58 dB | 2.08 dB |
-| ss_hot | 2.05 dB | 0.14 dB |
-| ss_cold | 4.23 dB | 2.47 dB |
-| ff_cold | 5.88 dB | 4.44 dB |
+| tt | 1.36 dB | 2.08 dB |
+| ss_hot | -0.21 dB | 0.14 dB |
+| ss_cold | 2.03 dB | 2.47 dB |
+| ff_cold | 3.36 dB | 4.44 dB |
 
-Both columns are from commit 7a6a46b, the first from `signoff sim --schematic` and the
-second from `signoff run signoff/ammvec_core.toml`. One missing load segment raised the
-drawn core's gain at ff_cold to 4.94 dB when the window was chosen (followers at 16
-fingers), and the planted fault `tests/faults/open_tail_finger.patch` (an open source on
-one finger of every unit) is caught by LVS. The schematic core carries no wire estimates
-of its own, since the drawn core brings its wiring.
+The coupling MIMs divide the signal against the followers' input (about 0.6 dB), and the
+loads at 280 ohm with the sinks at 2.4 mA win most of it back. One missing load segment
+raised the drawn core's gain at ff_cold to 4.94 dB when the window was chosen (followers at
+16 fingers), and the planted fault `tests/faults/open_tail_finger.patch` (an open source on
+one finger of every unit) is caught by LVS.
 
 ## Using it
 
@@ -287,7 +313,7 @@ Each command does all set-up on a machine with the tools below:
 |---|---|
 | `make` | The main job: builds the decoder for co-simulation, runs the trim procedure at tt, measures all 32 states, prints the per-state table and writes `build/main/polar_tt.png` |
 | `make test` | What CI runs: table checks, decoder lint, pytest, the layout, then `signoff run` on each configuration in `signoff/` |
-| `make crossings` | Outside CI: runs each block's shortest bench and the trim and transient benches once at the four crossings of `crossings/crossings.toml`, two runs at a time, and writes `doc/crossings.rst` (36 runs, about 25 CPU minutes) |
+| `make crossings` | Outside CI: runs each block's shortest bench and the trim and transient benches once at the four crossings of `crossings/crossings.toml`, two runs at a time, and writes `doc/crossings.rst` (36 runs, about 70 CPU minutes) |
 | `make mismatch` | Outside CI: runs the mismatch rows with CI's eight samples and sweep at ss_hot and ff_cold (`crossings/mismatch.toml`) and writes `doc/mismatch.rst` (64 trim runs two at a time, about 1.5 CPU hours) |
 | `make model-record` | Outside CI: the model bench at every corner on a 5 MHz grid from 2.2 to 2.6 GHz, two corners at a time, into `build/model_record/record.csv` (about 12 CPU minutes) |
 | `make datasheet-plots` | Runs the main job and the return loss and noise sweeps at tt, draws the core, and writes the datasheet's plots to `doc/datasheet/`, with the model record's plot where `make model-record` has run |
@@ -313,13 +339,20 @@ last line is the verdict, and only `SIGNOFF PASS` is signed off. While items sta
 with `signoff sim signoff/ammvec.toml BENCH --corner tt`, and a bench that reads device
 names with `signoff sim signoff/ammvec_schematic.toml BENCH --corner tt --schematic`.
 
-CI (`.ci/run`) passed on a clean clone of commit b8477bf with an empty HOME in 1505 s on
-8 cores with nothing else running, within the 30 minute aim, and again on commit d208c7f
-in 1409 s with the same figures. The three configurations
-signed off with SIGNOFF PASS, with the compression stretch row printed as missed. Most
-of the time goes to the 53 runs of the trim bench on the extracted core, about
-1.5 CPU minutes each since its operating points start with gmin stepping, and to the
-model bench at the four corners with its planted fault.
+CI (`.ci/run`) passed on a clean clone of commit 4ed1916 with an empty HOME in 1832 s on
+8 cores, 32 s over the 30 minute aim, with the mismatch runs of `make mismatch` running at
+the lowest priority beside it. The three configurations signed off with SIGNOFF PASS, with
+the compression stretch row printed as missed. The main configuration's rows took 1594 s
+and its planted faults 161 s, and the other two configurations ran beside it. Most of the
+time goes to the 53 runs of the trim bench on the extracted core, each of which now
+measures 60 cardinal states, 4 to confirm and up to 64 to verify. The first run after the
+accuracy work took 2378 s, and the note on the CI time says what was cut and what is left.
+
+The study benches in `benches/` with their own small configurations (`phase_state`,
+`mixing_states`, `gain_split` and `compression`) are not part of CI. Each runs one
+corner at a time with `signoff sim benches/NAME.toml NAME --corner CORNER`, and the notes
+that use them name their runs. `python -m ammvec.network_fit --out DIR` repeats the
+network's fit (see the note on flat quadrature).
 
 ## Ports
 
@@ -338,8 +371,8 @@ model bench at the four corners with its planted fault.
 | Path | Contents |
 |---|---|
 | `spice/` | One block a file: qaf, ind_q10, vm_amp, dac, bias, combiner, ammvec_core, and the top level ammvec |
-| `benches/` | ngspice decks, with shared sources in `benches/include/` |
-| `python/ammvec/` | Decoder table, measurements, trim solver, trim procedure, the quadrature network's fit, the transient bench, the model with its block runs and bench, the logic and flow benches, the datasheet plots and the tables of the runs outside CI |
+| `benches/` | ngspice decks, with shared sources in `benches/include/`, and the study benches with their configurations |
+| `python/ammvec/` | ngspice runner and deck fragments, decoder table, measurements, trim solver, trim procedure, the quadrature network's fit, the transient bench, the model with its block runs and bench, the logic and flow benches, the datasheet plots and the tables of the runs outside CI |
 | `layout/` | The layout script of ammvec_core and the script that draws its picture |
 | `rtl/` | ammvec_ctrl and its co-simulation wrapper |
 | `tb/` | The decoder's testbench and reset test |

@@ -8,7 +8,9 @@ differential next stage with about 2 dB of gain at tt.
 It works by vector sum. A passive RLC all-pass network splits the input into two arms
 90 degrees apart, I and Q. Two current-steering amplifiers weight I and Q with signed
 4-bit codes, and their drain currents add in one shared resistive load. Source followers
-buffer that load to the output.
+buffer that load to the output. They are AC-coupled from it and biased at VDD, so they sit
+at one operating point in every state although the load's common mode falls in the states
+that route more current.
 
 The amplifier is what makes this work. Each binary cell has its own input pair, and each
 side of the pair feeds three cascodes that share its drain: straight to the load on the
@@ -140,55 +142,56 @@ therefore be loaded again with trim_load after every reset.
 ## Electrical characteristics
 
 Every figure below names its run. The circuits and the layout are the same at every commit
-named here, from 7a6a46b onwards, and so are the benches, except that the noise testbench
-referred its figures to a source at 317 K before commit e11eb31 (see the noise plot
-below). The runs are:
+named here from 4084269 onwards, and so are the benches, except that later commits measure
+a trim state only once where the trimmed and the mid-code sets coincide and run the model
+bench's block runs side by side, which change no figure. The runs are:
 
 | Run | What was run | Commit | Circuit |
 |---|---|---|---|
-| CI | `signoff run signoff/ammvec.toml` in `.ci/run` on a clean clone, with every corner, the trim at -40 and 85 C and 1.62 and 1.98 V, and 8 mismatch samples at tt | b8477bf | extracted core, with the network, DACs and bias as schematic; the model fitted from block runs on the same circuit |
-| CI schematic | `signoff run signoff/ammvec_schematic.toml` in the same CI run | b8477bf | schematic |
-| CI core | `signoff run signoff/ammvec_core.toml` in the same CI run | b8477bf | extracted core alone, DACs and bias as schematic |
-| record | `make model-record`, the model bench at every corner from 2.2 to 2.6 GHz in 5 MHz steps | ea77946 | model |
-| mismatch | `make mismatch`, the mismatch rows at ss_hot and ff_cold with the 8 samples of CI | 7a6a46b, f2e8c1a | extracted core |
-| sim | `signoff sim signoff/ammvec.toml BENCH --corner CORNER --samples 0 -j 1`, one bench at one corner | aae8e04, 050b855 | extracted core |
-| sim schematic | `signoff sim signoff/ammvec_schematic.toml headroom --corner CORNER --samples 0 -j 1` | aae8e04 | schematic |
-| plots | `make datasheet-plots` at tt, 1.8 V and 27 C: the main job (`python -m ammvec.main`) and the sweeps of `python -m ammvec.sweeps`, with the core's picture from ea77946 | 117f8bf | extracted core |
+| CI | `signoff run signoff/ammvec.toml` in `.ci/run` on a clean clone, with every corner, the trim at -40 and 85 C and 1.62 and 1.98 V, and 8 mismatch samples at tt | 4ed1916 | extracted core, with the network, DACs and bias as schematic; the model fitted from block runs on the same circuit |
+| CI schematic | `signoff run signoff/ammvec_schematic.toml` in the same CI run | 4ed1916 | schematic |
+| CI core | `signoff run signoff/ammvec_core.toml` in the same CI run | 4ed1916 | extracted core alone, DACs and bias as schematic |
+| record | `make model-record`, the model bench at every corner from 2.2 to 2.6 GHz in 5 MHz steps | 4084269 | model |
+| mismatch | `make mismatch`, the mismatch rows at ss_hot and ff_cold with the 8 samples of CI | 88662d8 (ss_hot only) | extracted core |
+| plots | `make datasheet-plots` at tt, 1.8 V and 27 C: the main job (`python -m ammvec.main`) and the sweeps of `python -m ammvec.sweeps`, with the core's picture | a8fbe46 | extracted core |
 
 The least and greatest figures are over the four corners of sign-off: tt (tt, 1.8 V, 27 C),
 ss_hot (ss, 1.62 V, 85 C, R and C high), ss_cold (ss, 1.62 V, -40 C, R and C high) and
 ff_cold (ff, 1.98 V, -40 C, R and C low). Rows that the specification states at one corner
 are given there. Phase and gain come from Sdd21 at 2.3, 2.4 and 2.5 GHz, and each rms
 figure is that of the worst frequency. The typical column is tt at 1.8 V and 27 C. The
-limits are the specification's unless the row is marked as a project row.
+limits are the specification's unless the row is marked as a project row or a design
+target.
 
 | Parameter | Conditions | Least | Typical | Greatest | Limit |
 |---|---|---|---|---|---|
-| Mean gain over the 32 states after trim | -40 and 85 C, 1.62 and 1.98 V, worst frequency | -0.19 dB at ss_hot, 85 C, 1.62 V (CI) | 2.22 dB (plots) | 4.21 dB at ff_cold, -40 C, 1.98 V (sim) | at least -4 dB at ss_hot |
-| rms phase error over the 32 states after trim | -40 and 85 C, 1.62 and 1.98 V | 1.96 deg at ff_cold, 85 C, 1.62 V (sim) | 2.32 deg at 1.8 V, 27 C (plots) | 3.24 deg at ss_hot, -40 C, 1.98 V (CI) | at most 5.6 deg |
-| rms gain error over the 32 states after trim | -40 and 85 C, 1.62 and 1.98 V | 0.28 dB at ff_cold, 85 C, 1.62 V (sim) | 0.35 dB at 1.8 V, 27 C (plots) | 0.45 dB at ss_hot, 85 C, 1.62 V (CI) | at most 1.0 dB |
-| rms phase error after trim, 8 mismatch samples | tt, -40 and 85 C, 1.62 and 1.98 V | | | 3.39 deg at -40 C, 1.62 V, sample 3 (CI) | at most 5.6 deg |
-| | ss_hot and ff_cold, same points | | | 3.91 deg at ss_hot, -40 C, 1.62 V, sample 8 (mismatch) | |
-| rms gain error after trim, 8 mismatch samples | tt, -40 and 85 C, 1.62 and 1.98 V | | | 0.41 dB at 85 C, 1.98 V, sample 5 (CI) | at most 1.0 dB |
-| | ss_hot and ff_cold, same points | | | 0.47 dB at ss_hot, 85 C, 1.62 V, sample 6 (mismatch) | |
-| rms phase error before trim, 8 mismatch samples | tt | | | 2.41 deg, sample 6 (CI) | at most 9 deg (stretch) |
-| | ss_hot and ff_cold | | | 4.88 deg (mismatch) | |
-| Worst phase error in the transient through the decoder | 8 codes 45 degrees apart, 3.0 ns each | | 1.98 deg (CI) | 2.41 deg at ss_hot (CI) | at most 11.25 deg |
-| Input return loss, every state | 2.3 to 2.5 GHz | 14.3 dB at ff_cold (CI) | 16.4 dB (sim) | 18.2 dB at ss_hot (sim) | at least 10 dB |
-| Noise figure, code 4 | 2.4 GHz | 8.86 dB at ff_cold (CI) | 11.28 dB (CI) | 13.22 dB at ss_hot (CI) | at most 15 dB |
-| Noise figure, worst of codes 4, 12, 20 and 28 | 2.4 GHz | 9.63 dB at ff_cold (CI) | 11.55 dB (CI) | 13.29 dB at ss_hot (CI) | none |
-| Supply current, highest-current state | both gain trims at 7 | | 11.5 mA (CI) | | at most 14 mA at tt |
-| Output 1 dB compression point | codes 0 and 4, into 100 ohm differential | | -11.17 dBm (CI) | | above -10 dBm (stretch, missed) |
-| Quadrature trim reach each side of mid code | 2.4 GHz | 10.0 deg at ff_cold (CI) | 12.8 deg (sim) | 15.6 deg at ss_cold (sim) | at least 8 deg |
-| Largest quadrature step of one qtrim code | 2.4 GHz | 3.68 deg at ff_cold (sim) | 4.57 deg (sim) | 5.42 deg at ss_cold (sim) | none |
-| qtrim code that nulls quadrature | 2.4 GHz | 3 at ff_cold (sim) | 4 (CI) | 4 at ss_hot and ss_cold (sim) | 3 to 5 at tt (project row) |
-| Gain trim reach each side of mid code, smaller of both DACs | 2.4 GHz | 1.57 dB at ss_hot (CI) | 2.16 dB (sim) | 2.24 dB at ff_cold (sim) | at least 1.0 dB |
-| Rollett K of the I cascode, every state | 0.1 to 10 GHz | 19.4 at ff_cold (CI) | 28.4 (sim) | 40.4 at ss_hot (sim) | above 1 |
-| Rollett K of the Q cascode, every state | 0.1 to 10 GHz | 155 at ff_cold (CI) | 174 (sim) | 199 at ss_hot (sim) | above 1 |
-| I channel gain of the core alone, code 0 | 2.4 GHz, into 100 ohm differential | 0.14 dB at ss_hot (CI core) | 2.08 dB (CI core) | 4.44 dB at ff_cold (CI core) | -0.5 to 4.7 dB (project row) |
-| Smallest saturation margin in code 4, every supported gain-trim pair | DC | 60.0 mV at ss_hot (CI schematic) | 152.7 mV (sim schematic) | 156.6 mV at ff_cold (sim schematic) | at least 50 mV (project row) |
-| DC branch current against binary weight, codes 0, 4, 8 and 16 | DC | | | 0.018 % at ss_hot (CI schematic) | at most 5 % (project row) |
-| Area of the drawn core | | | 9435 um² (CI core) | | none |
+| Mean gain over the 32 states after trim | -40 and 85 C, 1.62 and 1.98 V, worst frequency | 0.12 dB at ss_hot, 85 C, 1.62 V (CI) | 1.93 dB (plots) | 3.94 dB at ff_cold, -40 C, 1.98 V (CI) | at least -4 dB at ss_hot |
+| rms phase error over the 32 states after trim | -40 and 85 C, 1.62 and 1.98 V | 1.27 deg at ff_cold, -40 C, 1.62 V (CI) | 1.57 deg at 1.8 V, 27 C (plots) | 2.66 deg at ss_hot, -40 C, 1.62 V (CI) | at most 5.6 deg, stretch 2.8 deg (project row) |
+| rms gain error over the 32 states after trim | -40 and 85 C, 1.62 and 1.98 V | 0.28 dB at tt, -40 C, 1.62 V (CI) | 0.28 dB at 1.8 V, 27 C (plots) | 0.32 dB at ss_hot, -40 C, 1.62 V (CI) | at most 1.0 dB |
+| Quadrature error of the cardinal states after trim at 2.3 and 2.5 GHz | -40 and 85 C, 1.62 and 1.98 V | 1.09 deg at ff_cold, -40 C, 1.98 V (CI) | | 3.96 deg at ss_hot, -40 C, 1.62 V (CI) | at most 2 deg (design target, missed) |
+| Mean phase of the 28 mixing states against the cardinal states' vector sum | 2.4 GHz, -40 and 85 C, 1.62 and 1.98 V | -0.08 deg at ss_hot and ff_cold (CI) | | +0.25 deg at ss_hot, -40 C, 1.98 V (CI) | within 0.3 deg (design target) |
+| rms phase error after trim, 8 mismatch samples | tt, -40 and 85 C, 1.62 and 1.98 V | | | 1.95 deg at -40 C, 1.98 V, sample 1 (CI) | at most 5.6 deg |
+| | ss_hot and ff_cold, same points | | | 2.59 deg at ss_hot, -40 C, 1.62 V, sample 7 (mismatch) | |
+| rms gain error after trim, 8 mismatch samples | tt, -40 and 85 C, 1.62 and 1.98 V | | | 0.33 dB at 85 C, 1.98 V, sample 1 (CI) | at most 1.0 dB |
+| | ss_hot and ff_cold, same points | | | 0.37 dB at ss_hot, 85 C, 1.98 V, sample 3 (mismatch) | |
+| rms phase error before trim, 8 mismatch samples | tt | | | 1.77 deg, sample 1 (CI) | at most 9 deg (stretch) |
+| | ss_hot and ff_cold | | | 4.19 deg at ss_hot (mismatch) | |
+| Worst phase error in the transient through the decoder | 8 codes 45 degrees apart, 3.0 ns each | | 1.08 deg (CI) | 1.72 deg at ss_cold (CI) | at most 11.25 deg |
+| Input return loss, every state | 2.3 to 2.5 GHz | 14.8 dB at ff_cold (CI) | 17.0 dB (CI) | 19.1 dB at ss_hot (CI) | at least 10 dB |
+| Noise figure, code 4 | 2.4 GHz | 8.30 dB at ff_cold (CI) | 10.78 dB (CI) | 12.81 dB at ss_hot (CI) | at most 15 dB |
+| Noise figure, worst of codes 4, 12, 20 and 28 | 2.4 GHz | 9.79 dB at ff_cold (CI) | 11.58 dB (CI) | 13.13 dB at ss_hot (CI) | none |
+| Supply current, highest-current state | both gain trims at 7 | | 12.5 mA (CI) | | at most 14 mA at tt |
+| Output 1 dB compression point | codes 0 and 4, into 100 ohm differential | | -11.18 dBm (CI) | | above -10 dBm (stretch, missed) |
+| Quadrature trim reach each side of mid code | 2.4 GHz | 9.4 deg at ff_cold (CI) | 12.2 deg (CI) | 15.2 deg at ss_cold (CI) | at least 8 deg |
+| Largest quadrature step of one qtrim code | 2.4 GHz | 3.36 deg at ff_cold (CI) | 4.19 deg (CI) | 5.10 deg at ss_cold (CI) | none |
+| qtrim code that nulls quadrature | 2.4 GHz | 3 at ff_cold (CI) | 4 (CI) | 4 at ss_hot and ss_cold (CI) | 3 to 5 at tt (project row) |
+| Gain trim reach each side of mid code, smaller of both DACs | 2.4 GHz | 1.82 dB at ss_hot (CI) | 2.28 dB (CI) | 2.28 dB at tt (CI) | at least 1.0 dB |
+| Rollett K of the I cascode, every state | 0.1 to 10 GHz | 13.0 at ff_cold (CI) | 17.0 (CI) | 21.2 at ss_hot (CI) | above 1 |
+| Rollett K of the Q cascode, every state | 0.1 to 10 GHz | 107 at ff_cold (CI) | 126 (CI) | 148 at ss_hot (CI) | above 1 |
+| I channel gain of the core alone, code 0 | 2.4 GHz, into 100 ohm differential | -0.21 dB at ss_hot (CI core) | 1.36 dB (CI core) | 3.36 dB at ff_cold (CI core) | -0.5 to 4.7 dB (project row) |
+| Smallest saturation margin in code 4, every supported gain-trim pair | DC | 96.2 mV at ss_hot, input pairs (CI schematic) | 152.4 mV (CI schematic) | 168.6 mV at ss_cold (CI schematic) | at least 50 mV (project row) |
+| DC branch current against binary weight, codes 0, 4, 8 and 16 | DC | | | 0.021 % at ss_hot (CI schematic) | at most 5 % (project row) |
+| Area of the drawn core | | | 12806 um² (CI core) | | none |
 
 ### Model against transistors
 
@@ -198,11 +201,13 @@ with the 32 transistor states at the same trim codes. Every figure is from the C
 
 | Parameter | Least | Typical | Greatest | Limit |
 |---|---|---|---|---|
-| Difference of rms phase error, model against transistors, worst of 2.3, 2.4 and 2.5 GHz | 0.22 deg at tt | 0.22 deg | 0.37 deg at ss_hot | within 1.0 deg at tt |
-| rms phase error after trim, model | 2.22 deg at tt | 2.22 deg | 3.25 deg at ss_cold | none |
-| rms gain error after trim, model | 0.34 dB at ff_cold | 0.36 dB | 0.48 dB at ss_hot | none |
-| Noise figure at code 4, model | 8.77 dB at ff_cold | 11.20 dB | 13.19 dB at ss_hot | none |
-| DAC step error, worst step of either DAC against its mean step | 0.021 LSB at ss_hot | 0.030 LSB | 0.045 LSB at ff_cold | at most 0.25 LSB (project row) |
+| Difference of rms phase error, model against transistors, worst of 2.3, 2.4 and 2.5 GHz | 0.16 deg at tt | 0.16 deg | 0.31 deg at ff_cold | within 1.0 deg at tt |
+| rms phase error after trim, model | 1.00 deg at ff_cold | 1.52 deg | 2.58 deg at ss_cold | none |
+| rms gain error after trim, model | 0.26 dB at ff_cold | 0.28 dB | 0.38 dB at ss_hot | none |
+| Noise figure at code 4, model | 8.15 dB at ff_cold | 10.63 dB | 12.69 dB at ss_hot | none |
+| DAC step error, worst step of either DAC against its mean step | 0.041 LSB at ss_hot | 0.060 LSB | 0.101 LSB at ff_cold | at most 0.25 LSB (project row) |
+
+Every figure is from the CI run.
 
 ### Decoder
 
@@ -221,26 +226,25 @@ below the highest supply, so hold at 1.98 V is not timed.
 
 ## Output common mode
 
-The output common mode follows the current that the state routes into the shared loads.
-A 45 degree state routes 22 units against 15 in a cardinal state, so the outputs step down
-by 110 to 140 mV when the code moves from a cardinal state to a 45 degree one. The figures
-below are over the 32 states at mid trims, from the headroom testbench (run sim
-schematic). That testbench reads devices by their schematic names, so it runs on the
-schematic.
+The follower gates are AC-coupled from the sum nodes and biased at VDD, so the output
+common mode is one follower's gate-source voltage below VDD in every state and does not
+move with the phase code. The sum nodes still fall by about 190 mV in a 45 degree state
+(22 units routed against 15), but the outputs do not see it. The figures below are over
+the 32 states at mid trims, from the headroom testbench (run CI schematic). That
+testbench reads devices by their schematic names, so it runs on the schematic.
 
-| Corner | Highest (mV) | Lowest (mV) | Spread (mV) |
-|---|---|---|---|
-| tt | 666.5 | 541.7 | 124.8 |
-| ss_hot | 442.7 | 302.9 | 139.8 |
-| ss_cold | 426.8 | 303.4 | 123.4 |
-| ff_cold | 906.8 | 797.8 | 109.0 |
+| Corner | Output common mode (mV) | Spread over the 32 states (mV) |
+|---|---|---|
+| tt | 922 | 0 |
+| ss_hot | 734 | 0 |
+| ss_cold | 684 | 0 |
+| ff_cold | 1129 | 0 |
 
-The next stage should load the outputs with 100 ohm differential and no common-mode path,
-as every testbench here does. A common-mode termination behind a DC block sees the step on
-every code change. In an early transient testbench with 50 ohm to ground behind 100 pF,
-the step pushed about 3 mA into each follower, more than its 2 mA sink, and cut the
-followers off for about 5 ns (see the note "Transient load took the followers out of
-class A").
+The next stage should load the outputs with 100 ohm differential, as every testbench here
+does. Before the followers were coupled, the outputs stepped by 110 to 140 mV on a change
+between a cardinal and a 45 degree state, and a common-mode termination behind a DC block
+once took the followers out of class A (see the note "Transient load took the followers
+out of class A"). With the coupled followers a code change no longer moves the outputs.
 
 ## Trim
 
@@ -259,7 +263,7 @@ headroom testbench checks every one of them in code 4.
 
 A higher gtrim code gives a larger unit current and more gain in its channel. A higher
 qtrim code puts more capacitance across the Q outputs and moves the quadrature error
-down (at tt from +17.4 degrees at code 0 to -12.7 degrees at code 7, run sim).
+down (at tt from +14.3 degrees at code 0 to -13.2 degrees at code 7, run CI).
 
 ### Trim procedure
 
@@ -291,17 +295,19 @@ through 180 degrees never reads as a 360 degree error. `python -m ammvec.procedu
 DIR` runs these steps on the simulated part at tt, and the trim testbench runs them at each
 corner and mismatch sample.
 
-The trim testbench chose these codes (run sim). The solve is made at 1.8 V and 27 C, so
+The trim testbench chose these codes (run CI). The solve is made at 1.8 V and 27 C, so
 ss_cold, which shares the process, R and C of ss_hot, gets the same codes as ss_hot.
 
 | Corner | Quadrature error at mid codes, 2.4 GHz | Imbalance at mid codes, 2.4 GHz | qtrim | gtrim_i | gtrim_q | Confirmed, worst over the band |
 |---|---|---|---|---|---|---|
-| tt | +0.16 deg | +0.34 dB | 4 | 4 | 4 | 3.21 deg, 0.53 dB |
-| ss_hot | +0.87 deg | +1.28 dB | 4 | 4 | 3 | 3.82 deg, 0.74 dB |
-| ff_cold | -1.81 deg | -0.89 dB | 4 | 3 | 4 | 3.01 deg, 0.36 dB |
+| tt | -0.79 deg | +0.14 dB | 4 | 4 | 4 | 2.07 deg, 0.33 dB |
+| ss_hot | +0.84 deg | +1.35 dB | 4 | 5 | 3 | 3.76 deg, 0.32 dB |
+| ff_cold | -3.83 deg | -1.42 dB | 3 | 3 | 5 | 1.77 deg, 0.40 dB |
 
-The quadrature error left after the trim is largest at the band edges, because the
-network is centred at 2.4 GHz.
+The quadrature error left after the trim is largest at the band edges. The network is
+fitted to hold quadrature across the band, but at the slow corner its slope is still about
+4 degrees from 2.3 to 2.5 GHz, and the trim's steps of 3.4 to 5 degrees can leave the
+centre up to half a step off.
 
 ## Plots
 
@@ -311,8 +317,9 @@ extracted core and labels each plot with the run that made it.
 ![Gain and phase error of the 32 states after trim at tt](datasheet/gain_tt.png)
 
 Gain and phase error of every state after trim at 2.3, 2.4 and 2.5 GHz, from the main job
-(`python -m ammvec.main`) in `make datasheet-plots` at commit 117f8bf, tt, extracted core.
-The trim chose qtrim 4 and gtrim 4/4 here. The gain ripple follows the magnitudes of the
+(`python -m ammvec.main`) in `make datasheet-plots` at commit a8fbe46, tt, extracted core.
+The trim chose qtrim 4 and gtrim 4/4 here, and the rms phase error is 0.59, 0.74 and
+1.57 deg at 2.3, 2.4 and 2.5 GHz. The gain ripple follows the magnitudes of the
 weight table, which run from 14.4 units (codes 3, 5, 11 and the like) to 15.6 units (the
 45 degree states). The phase error repeats every 16 codes, which is the pattern of the
 quadrature error and imbalance that the trim leaves at the band edges.
@@ -325,31 +332,36 @@ The same states on a polar plot, from the same run.
 
 Input return loss from 2.0 to 2.8 GHz at mid trims for every fourth code, and the least over
 all 32 codes, from `python -m ammvec.sweeps s11` in `make datasheet-plots` at commit
-117f8bf, tt, extracted core. The band is shaded. Within the band the 32 codes lie within 0.7 dB
-of each other, because the input devices carry their full current in every state.
+a8fbe46, tt, extracted core. The band is shaded. The least over the band is 17.0 dB, and
+the 32 codes lie within 0.9 dB of each other, because the input devices carry their full
+current in every state.
 
 ![Noise figure against phase code at tt](datasheet/noise_figure_tt.png)
 
 Noise figure at 2.4 GHz of all 32 codes at mid trims, from `python -m ammvec.sweeps noise`
-in `make datasheet-plots` at commit 117f8bf, tt, extracted core. Code 4 reads 11.28 dB
-here, as in the noise testbench (run CI). The sweep and the testbench keep their source
+in `make datasheet-plots` at commit a8fbe46, tt, extracted core. Code 4 reads 10.78 dB
+here. The sweep and the testbench keep their source
 resistors quiet and add the source's noise at T0 from the gain. Before commit e11eb31 the
 testbench gave them temp=16.85, which ngspice 45 takes as 16.85 degrees above the nominal
-27 C, so they sat at 317 K at every corner and the testbench read 0.02 to 0.05 dB high. The quietest states are codes 0 and 16, where
-the Q amplifier bleeds every cell. The noisiest are codes 11 and 27 (11.86 dB), next to the
-noisy diagonal of codes 12 and 28.
+27 C, so they sat at 317 K at every corner and the testbench read 0.02 to 0.05 dB high.
+The quietest states are codes 0 and 16 (10.39 dB), where the Q amplifier bleeds every
+cell. The noisiest are codes 11 and 27 (11.82 dB), next to the noisy diagonal of codes 12
+and 28.
 
 ![rms phase error after trim against frequency, model, every corner](datasheet/phase_rms_model.png)
 
 rms phase error over the 32 states after trim from 2.2 to 2.6 GHz at each corner, from the
-model (`make model-record` at commit ea77946, 81 points, model fitted from block runs on
+model (`make model-record` at commit 4084269, 81 points, model fitted from block runs on
 the extracted core). The trim is solved on 2.3, 2.4 and 2.5 GHz at 1.8 V and 27 C, and
 each corner is then predicted at its own supply and temperature. Inside the band the worst
-is 3.25 deg (ss_cold, 2.5 GHz). Outside it the error grows to 5.1 deg (ss_hot, 2.2 GHz)
-and 5.4 deg (ss_cold, 2.6 GHz), because the network's quadrature moves with frequency.
+is 2.58 deg (ss_cold, 2.5 GHz). Outside it the error grows to 3.7 deg (ss_hot, 2.6 GHz)
+and 4.1 deg (ss_cold, 2.6 GHz), because the network's quadrature still moves with
+frequency at the slow corner, and to 2.4 deg at 2.2 GHz at ff_cold. Before the network was
+fitted for flat quadrature the worst was 3.25 deg inside the band and 5.4 deg outside it.
 
 ![ammvec_core as drawn](datasheet/ammvec_core.png)
 
-The drawn core, from `layout/picture.py` on the layout of commit ea77946 in
+The drawn core, from `layout/picture.py` on the layout of commit a8fbe46 in
 `make datasheet-plots`. The two rows of 15 amplifier units sit left of the loads and the
-followers, with the cascode gate and tail buses in the channel between the rows.
+followers, with the cascode gate and tail buses in the channel between the rows. The two
+large MIMs at the right couple the sum nodes to the follower gates.
