@@ -115,8 +115,10 @@ The mismatch rows were also run once outside CI at ss_hot and ff_cold with CI's 
 samples and sweep (`make mismatch`, on the extracted core). At ss_hot (commit 88662d8)
 the worst figures are 2.59 deg of rms phase error after trim (-40 C, 1.62 V, sample 7),
 0.37 dB of rms gain error (85 C, 1.98 V, sample 3) and 4.19 deg before trim (-40 C,
-1.98 V, sample 1). The ff_cold runs on the present circuit had not finished when this was
-written, and the page below still holds the earlier circuit's ff_cold figures.
+1.98 V, sample 1), against 3.91 deg, 0.47 dB and 4.88 deg before. The ff_cold corner was
+not rerun on this circuit: its first run was starved of CPU beside a CI run and 8 of its
+32 runs hit signoff's time limit, and its second run had not finished at the end of the
+session. Before this work ff_cold read at most 3.03 deg and 0.41 dB.
 `doc/mismatch.rst` has the table.
 
 Every block's shortest bench, with the trim and the transient, was run once at the four
