@@ -316,7 +316,7 @@ Each command does all set-up on a machine with the tools below:
 | `make` | The main job: builds the decoder for co-simulation, runs the trim procedure at tt, measures all 32 states, prints the per-state table and writes `build/main/polar_tt.png` |
 | `make test` | What CI runs: table checks, decoder lint, pytest, the layout, then `signoff run` on each configuration in `signoff/` |
 | `make crossings` | Outside CI: runs each block's shortest bench and the trim and transient benches once at the four crossings of `crossings/crossings.toml`, two runs at a time, and writes `doc/crossings.rst` (36 runs, about 70 CPU minutes) |
-| `make mismatch` | Outside CI: runs the mismatch rows with CI's eight samples and sweep at ss_hot and ff_cold (`crossings/mismatch.toml`) and writes `doc/mismatch.rst` (64 trim runs two at a time, about 1.5 CPU hours) |
+| `make mismatch` | Outside CI: runs the mismatch rows with CI's eight samples and sweep at ss_hot and ff_cold (`crossings/mismatch.toml`) and writes `doc/mismatch.rst` (64 trim runs, about 2.8 CPU hours) |
 | `make model-record` | Outside CI: the model bench at every corner on a 5 MHz grid from 2.2 to 2.6 GHz, two corners at a time, into `build/model_record/record.csv` (about 12 CPU minutes) |
 | `make datasheet-plots` | Runs the main job and the return loss and noise sweeps at tt, draws the core, and writes the datasheet's plots to `doc/datasheet/`, with the model record's plot where `make model-record` has run |
 | `make logic` | The decoder's testbench and reset test in Icarus, as the `logic` bench runs them |
