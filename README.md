@@ -234,7 +234,7 @@ Liberty views, a 3.0 ns clock and a 5 % derate. These are the kit's nearest view
 specification's range. The slow one is harsher, and the fast one is 30 mV below the
 highest supply.
 
-| Figure (flow bench, CI run of commit b8477bf) | Value |
+| Figure (flow bench, CI run of commit 4ed1916) | Value |
 |---|---|
 | worst setup slack | 0.086 ns (phase to en_cr_q[2], slow corner) |
 | worst hold slack | 0.165 ns (reset removal, slow corner) |
