@@ -163,3 +163,20 @@ def test_cells_come_from_half_the_flip_change():
     del echoes["unit_current_q_7"]
     with pytest.raises(Exception, match="unit_current_q_7"):
         characterise.fit(frequency, waves, echoes)
+
+
+def test_step_errors_from_cell_gains_and_their_refusals():
+    cells = np.array([[1, 2, 4, 8], [1, 2, 4, 7]], dtype=complex)
+    assert model.step_errors_lsb(cells) == pytest.approx([0.0, 1.0])
+    assert model.step_errors_lsb(cells[::-1]) == pytest.approx([1.0, 0.0])
+    with pytest.raises(model.ModelError):
+        model.step_errors_lsb(cells[:, :3])
+    cells[1, 2] = np.nan
+    with pytest.raises(model.ModelError):
+        model.step_errors_lsb(cells)
+
+
+def test_cell_weight_errors_name_the_short_cell():
+    errors = model.cell_weight_errors(np.array([[1, 2, 4, 8], [1, 2, 3, 8]], dtype=complex))
+    assert np.allclose(errors[0], 0)
+    assert np.argmax(errors[1]) == 2

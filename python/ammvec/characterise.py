@@ -70,14 +70,18 @@ def base(channel, units):
     return steering
 
 
+def cell_settings(channel, units):
+    """The channel's base state at this many routed units, and each cell turned over alone."""
+    start = base(channel, units)
+    return [Setting(f"cells_c{channel}_n{units}_base", start)] + [
+        Setting(f"cells_c{channel}_n{units}_flip{cell}", flipped(start, channel, cell)) for cell in range(model.CELLS)]
+
+
 def ac_settings():
     settings = [Setting(f"network_q{qtrim}", whole(0), qtrim=qtrim) for qtrim in range(8)]
     for channel in range(2):
-        for point, units in enumerate(model.ROUTED):
-            start = base(channel, units)
-            settings.append(Setting(f"cells_c{channel}_n{units}_base", start))
-            settings += [Setting(f"cells_c{channel}_n{units}_flip{cell}", flipped(start, channel, cell))
-                         for cell in range(model.CELLS)]
+        for units in model.ROUTED:
+            settings += cell_settings(channel, units)
         for gtrim in (0, 7):
             trims = {"gtrim_i": gtrim} if channel == 0 else {"gtrim_q": gtrim}
             settings.append(Setting(f"trim_c{channel}_g{gtrim}_straight", whole(channel), **trims))
@@ -110,12 +114,7 @@ def deck_lines(header, netlist, vdd, points, with_noise):
             control += ["op", f"let unit_current_{label}_{gtrim} = {UNIT_DEVICE.format(channel=label)}",
                         f"print unit_current_{label}_{gtrim}", "destroy all"]
 
-    for setting in ac_settings():
-        control += setting.alter_lines(vdd)
-        control += [f"ac lin {points} {START_HZ:g} {STOP_HZ:g}",
-                    "let vi = v(xdut.i_p) - v(xdut.i_n)", "let vq = v(xdut.q_p) - v(xdut.q_n)",
-                    "let vsum = v(sum_p) - v(sum_n)", "let vout = v(o_p) - v(o_n)",
-                    f"wrdata {setting.name}.txt {' '.join(VECTORS)}", "destroy all"]
+    control += ac_lines(ac_settings(), vdd, f"lin {points} {START_HZ:g} {STOP_HZ:g}")
 
     if with_noise:
         for label, setting, output in noise_settings():
@@ -125,7 +124,22 @@ def deck_lines(header, netlist, vdd, points, with_noise):
                         f"let noise_gain_{label} = onoise_spectrum / inoise_spectrum",
                         f"print noise_{label}", f"print noise_gain_{label}", "destroy all"]
 
-    return [f"* model blocks: {len(ac_settings())} ac states", header.rstrip(), f'.include "{netlist}"',
+    return frame(f"model blocks: {len(ac_settings())} ac states", header, netlist, rig, control)
+
+
+def ac_lines(settings, vdd, sweep):
+    control = []
+    for setting in settings:
+        control += setting.alter_lines(vdd)
+        control += [f"ac {sweep}",
+                    "let vi = v(xdut.i_p) - v(xdut.i_n)", "let vq = v(xdut.q_p) - v(xdut.q_n)",
+                    "let vsum = v(sum_p) - v(sum_n)", "let vout = v(o_p) - v(o_n)",
+                    f"wrdata {setting.name}.txt {' '.join(VECTORS)}", "destroy all"]
+    return control
+
+
+def frame(title, header, netlist, rig, control):
+    return [f"* {title}", header.rstrip(), f'.include "{netlist}"',
             f'.include "{ROOT / "spice" / "ammvec.spice"}"', f'.include "{ROOT / "benches" / "include" / "rig.spice"}"',
             rig, ngspice.OP_OPTIONS, ".control", *control, ".endc", ".end", ""]
 
@@ -149,9 +163,17 @@ def run(folder, name, header, netlist, vdd, points, with_noise):
     log = ngspice.simulate(folder, name, deck_lines(header, netlist, vdd, points, with_noise))
     echoes = read_echoes(log)
 
+    frequency, waves = read_waves(folder, ac_settings())
+    parameters = fit(frequency, waves, echoes)
+    if with_noise:
+        parameters.noise = fit_noise(parameters, echoes)
+    return parameters, echoes
+
+
+def read_waves(folder, settings):
     waves = {}
     frequency = None
-    for setting in ac_settings():
+    for setting in settings:
         frequency_here, vectors = measure.read_wrdata(folder / f"{setting.name}.txt")
         missing = [vector for vector in VECTORS if vector not in vectors]
         if missing:
@@ -160,11 +182,30 @@ def run(folder, name, header, netlist, vdd, points, with_noise):
             raise measure.DataError(f"{setting.name}.txt has another frequency grid")
         frequency = frequency_here
         waves[setting.name] = vectors
+    return frequency, waves
 
-    parameters = fit(frequency, waves, echoes)
-    if with_noise:
-        parameters.noise = fit_noise(parameters, echoes)
-    return parameters, echoes
+
+def run_cells(folder, name, header, netlist, vdd, frequency=NOISE_HZ):
+    """(2, 4) gain of every cell at one frequency with 15 units routed, as the model fits it."""
+    folder = Path(folder) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    units = model.ROUTED[0]
+    settings = [setting for channel in range(2) for setting in cell_settings(channel, units)]
+    control = ["setplot const", "set wr_singlescale", "set wr_vecnames", "set numdgt=10"]
+    control += ac_lines(settings, vdd, f"lin 1 {frequency:g} {frequency:g}")
+    ngspice.simulate(folder, name, frame(f"cell gains: {len(settings)} ac states", header, netlist,
+                                         ngspice.QUIET_SOURCE, control))
+    _, waves = read_waves(folder, settings)
+    return np.array([cell_gains(waves, channel, units)[:, 0] for channel in range(2)])
+
+
+def cell_gains(waves, channel, units):
+    """(4, F) gain of each cell from its gates to the sum nodes, half the change when it turns over,
+    as (S0 - S16)/2 for a whole arm."""
+    gate = ("vi", "vq")[channel]
+    start = waves[f"cells_c{channel}_n{units}_base"]
+    return np.array([(start["vsum"] - waves[f"cells_c{channel}_n{units}_flip{cell}"]["vsum"]) / (2 * start[gate])
+                     for cell in range(model.CELLS)])
 
 
 def echo(echoes, name):
@@ -185,12 +226,9 @@ def fit(frequency, waves, echoes):
     gates = ("vi", "vq")
     for channel in range(2):
         for point, units in enumerate(model.ROUTED):
-            start = waves[f"cells_c{channel}_n{units}_base"]
-            for cell in range(model.CELLS):
-                flip = waves[f"cells_c{channel}_n{units}_flip{cell}"]
-                # half the change when only this cell turns over, as (S0 - S16)/2 for a whole arm
-                cells[channel, point, cell] = (start["vsum"] - flip["vsum"]) / (2 * start[gates[channel]])
+            cells[channel, point] = cell_gains(waves, channel, units)
             if channel == 0:
+                start = waves[f"cells_c{channel}_n{units}_base"]
                 output[point] = start["vout"] / start["vsum"]
 
     unit_current = np.array([[echo(echoes, f"unit_current_{label}_{gtrim}") for gtrim in range(8)]

@@ -136,21 +136,29 @@ def noise_figure_db(parameters, code, qtrim=MID, gtrim_i=MID, gtrim_q=MID):
 # DAC linearity
 
 def dac_step_error_lsb(parameters, at):
-    """Worst step of each channel's 4-bit DAC against its mean step, in LSB, at 15 routed units.
+    """Worst step of each channel's 4-bit DAC against its mean step, in LSB, at 15 routed units."""
+    return step_errors_lsb(parameters.cells[:, 0, :, at])
+
+
+def step_errors_lsb(cell_gains):
+    """Worst step of each channel's DAC from its (2, 4) complex cell gains, in LSB.
 
     Steps are complex, so a cell whose phase is off counts as well as one whose weight is.
     """
+    cell_gains = np.asarray(cell_gains, dtype=complex)
+    if cell_gains.shape != (2, CELLS) or not np.all(np.isfinite(cell_gains)):
+        raise ModelError(f"cell gains must be (2, {CELLS}) finite values, got {cell_gains.shape}")
     errors = []
     for channel in range(2):
-        cells = parameters.cells[channel, 0, :, at]
+        cells = cell_gains[channel]
         levels = np.array([sum(cells[bit] for bit in range(CELLS) if code >> bit & 1) for code in range(16)])
         lsb = levels[15] / 15
         errors.append(np.max(np.abs(np.diff(levels) - lsb)) / abs(lsb))
     return np.array(errors)
 
 
-def cell_weight_errors(parameters, at):
+def cell_weight_errors(cells):
     """(2, 4) each cell's complex gain against its binary share of the channel, in LSB."""
-    cells = parameters.cells[:, 0, :, at]
+    cells = np.asarray(cells, dtype=complex)
     lsb = cells.sum(axis=1, keepdims=True) / 15
     return np.abs(cells - WEIGHTS * lsb) / np.abs(lsb)

@@ -92,7 +92,6 @@ def run(folder, header, netlist, vdd, temp, corner, points):
         "transistor_nf_code4_db": characterise.transistor_nf_db(echoes),
         "model_dac_step_error_i_lsb": float(steps[0]),
         "model_dac_step_error_q_lsb": float(steps[1]),
-        "dac_step_error_lsb": float(steps.max()),
     }
 
 
