@@ -1,4 +1,4 @@
-* ammvec supply current through every state, gain trims at the highest current
+* ammvec supply current through every state and mute, gain trims at the highest current
 .param vdd=1.8
 .include include/rig.spice
 .include ../spice/ammvec.spice
@@ -32,5 +32,13 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   destroy all
 end
 echo "idd_max_ma = $highest"
+
+* mute, entry 32 of the table
+set code = 32
+.include include/set_code.spice
+tran 20p 4n
+meas tran idd_state avg i(vsup) from=2n to=4n
+let idd_mute = -1000*idd_state
+echo "idd_mute_ma = $&idd_mute"
 .endc
 .end

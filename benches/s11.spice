@@ -1,4 +1,4 @@
-* ammvec input return loss, every state, 2.3 to 2.5 GHz
+* ammvec input return loss, every state and mute, and the isolation in mute, 2.3 to 2.5 GHz
 .param vdd=1.8
 .include include/rig.spice
 .include ../spice/ammvec.spice
@@ -18,16 +18,33 @@ op
 let supply = v(vdd)
 set vsup = "$&supply"
 set worst = 1000
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+* entry 32 of the table is mute, which must keep the input match and isolate the output
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
   .include include/set_code.spice
   sp lin 3 2.3G 2.5G
   let sdd11 = (S_1_1 - S_1_2 - S_2_1 + S_2_2)/2
+  let sdd21 = (S_3_1 - S_3_2 - S_4_1 + S_4_2)/2
   let loss = vecmin(-db(sdd11))
   if loss < $worst
     set worst = "$&loss"
   end
+  let gain_low = db(sdd21[0])
+  let gain_mid = db(sdd21[1])
+  let gain_high = db(sdd21[2])
+  if $code = 0
+    set code0_low = "$&gain_low"
+    set code0_mid = "$&gain_mid"
+    set code0_high = "$&gain_high"
+  end
+  if $code = 32
+    compose isolation values $code0_low $code0_mid $code0_high
+    let isolation = isolation - db(sdd21)
+    let isolation_min = vecmin(isolation)
+    set mute_isolation = "$&isolation_min"
+  end
   destroy all
 end
 echo "return_loss_min_db = $worst"
+echo "mute_isolation_min_db = $mute_isolation"
 .endc
 .end

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from ammvec.table import STATES, STEP_DEG
+from ammvec.table import FINE_STATES, STATES, STEP_DEG, Fine, target_deg
 
 Z0 = 50.0
 BOLTZMANN = 1.380649e-23
@@ -97,20 +97,28 @@ def read_sparameters(path, ports=4):
 
 # State set figures
 
+def state_codes(states):
+    """The 64 indices of the 6-bit mode where the set holds any, else the 32 codes."""
+    if any(isinstance(code, Fine) for code in states):
+        return [Fine(index) for index in range(FINE_STATES)]
+    return list(range(STATES))
+
+
 def _stack(states):
-    missing = [code for code in range(STATES) if code not in states]
+    codes = state_codes(states)
+    missing = [code for code in codes if code not in states]
     if missing:
         raise DataError(f"states missing: {missing}")
-    values = np.array([np.atleast_1d(states[code]) for code in range(STATES)], dtype=complex)
+    values = np.array([np.atleast_1d(states[code]) for code in codes], dtype=complex)
     if not np.all(np.isfinite(values)) or np.any(values == 0):
         raise DataError("states must be finite and nonzero")
-    return values
+    return codes, values
 
 
 def phase_errors_deg(states):
-    """Per code and frequency, the phase about code 0 less the target."""
-    values = _stack(states)
-    target = np.exp(-1j * np.radians(STEP_DEG * np.arange(STATES)))[:, None]
+    """Per state and frequency, the phase about the first state less the target."""
+    codes, values = _stack(states)
+    target = np.exp(-1j * np.radians([target_deg(code) for code in codes]))[:, None]
     return np.degrees(np.angle(values * np.conj(values[0]) * target))
 
 
@@ -119,7 +127,7 @@ def phase_rms_deg(states):
 
 
 def gains_db(states):
-    return 20 * np.log10(np.abs(_stack(states)))
+    return 20 * np.log10(np.abs(_stack(states)[1]))
 
 
 def gain_rms_db(states):

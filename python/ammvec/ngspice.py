@@ -65,6 +65,11 @@ def at_conditions(header, vdd, temp):
     return "\n".join(lines) + "\n"
 
 
+def has_mismatch(header):
+    """True for a header of a mismatch sample."""
+    return any(re.match(r"(?i)\.param\s+mc_mm_switch\s*=\s*1\b", line) for line in header.splitlines())
+
+
 def state_lines(code, qtrim, gtrim_i, gtrim_q, vdd):
     levels = {name: vdd * on for name, on in table.enables(code).items()}
     for name, value in (("qtrim", qtrim), ("gtrim_i", gtrim_i), ("gtrim_q", gtrim_q)):

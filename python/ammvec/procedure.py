@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from ammvec import measure, table, trim
-from ammvec.ngspice import BAND_HZ, at_conditions, command, run_states
+from ammvec.ngspice import BAND_HZ, at_conditions, command, has_mismatch, run_states
 
 SOLVE_VDD = 1.8
 SOLVE_TEMP = 27.0
@@ -32,11 +32,14 @@ def run(folder, header, netlist, vdd, temp):
     quadrature, imbalance = trim.confirm({state[0]: sdd21 for state, (sdd21, _) in confirmed.items()})
 
     # every state at the row's supply and temperature, trimmed and at mid codes
-    # A part that trims to mid codes has one state set, which is measured once.
+    # A part that trims to mid codes has one state set, which is measured once. The odd states
+    # of the 6-bit mode are measured on the nominal part only, to keep the mismatch runs short.
+    fine = not has_mismatch(header)
     trimmed = [(code, *codes) for code in range(table.STATES)]
     untrimmed = [(code, trim.MID, trim.MID, trim.MID) for code in range(table.STATES)]
+    odd = [(table.Fine(index), *codes) for index in range(1, table.FINE_STATES, 2)] if fine else []
     everything = run_states(folder, "verify", at_conditions(header, vdd, temp), netlist,
-                            list(dict.fromkeys(trimmed + untrimmed)), vdd)
+                            list(dict.fromkeys(trimmed + untrimmed + odd)), vdd)
     states = {state[0]: everything[state][0] for state in trimmed}
     mid = {state[0]: everything[state][0] for state in untrimmed}
 
@@ -44,7 +47,7 @@ def run(folder, header, netlist, vdd, temp):
     edges = [n for n, frequency in enumerate(BAND_HZ) if frequency != trim.CENTRE_HZ]
     centre = BAND_HZ.index(trim.CENTRE_HZ)
     quadrature_trimmed, _ = trim.confirm(states)
-    return {
+    figures = {
         "qtrim": solved.qtrim, "gtrim_i": solved.gtrim_i, "gtrim_q": solved.gtrim_q,
         "quadrature_mid_deg": solved.quadrature_deg, "imbalance_mid_db": solved.imbalance_db,
         "predicted_phase_rms_deg": solved.phase_rms_deg,
@@ -57,15 +60,23 @@ def run(folder, header, netlist, vdd, temp):
         "quadrature_edge_max_deg": float(np.max(np.abs(quadrature_trimmed[edges]))),
         "mixing_offset_deg": float(trim.mixing_offset_deg(states)[centre]),
     }
+    if fine:
+        six_bit = {table.Fine(2 * code): value for code, value in states.items()}
+        six_bit |= {state[0]: everything[state][0] for state in odd}
+        write_table(folder / "states_6bit.csv", six_bit)
+        figures |= {"phase_rms_6bit_deg": float(measure.phase_rms_deg(six_bit).max()),
+                    "gain_rms_6bit_db": float(measure.gain_rms_db(six_bit).max())}
+    return figures
 
 
 def write_table(path, states):
     errors = measure.phase_errors_deg(states)
     gains = measure.gains_db(states)
     rows = ["code,target_deg," + ",".join(f"phase_error_{f / 1e9:.1f}ghz_deg,gain_{f / 1e9:.1f}ghz_db" for f in BAND_HZ)]
-    for code in range(table.STATES):
-        cells = [f"{errors[code][n]:.3f},{gains[code][n]:.3f}" for n in range(len(BAND_HZ))]
-        rows.append(f"{code},{table.target_deg(code):.2f}," + ",".join(cells))
+    for row, code in enumerate(measure.state_codes(states)):
+        cells = [f"{errors[row][n]:.3f},{gains[row][n]:.3f}" for n in range(len(BAND_HZ))]
+        number = code.index if isinstance(code, table.Fine) else code
+        rows.append(f"{number},{table.target_deg(code):.3f}," + ",".join(cells))
     path.write_text("\n".join(rows) + "\n")
 
 
