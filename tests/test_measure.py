@@ -7,6 +7,7 @@ import pytest
 
 from ammvec import measure
 from ammvec.measure import DataError
+from ammvec.table import Fine
 
 CASES = Path(__file__).parent / "cases"
 STEP = np.radians(11.25)
@@ -156,6 +157,29 @@ def test_state_set_must_be_complete_and_finite():
         measure.phase_rms_deg(states)
     states = ideal_states()
     states[3] = np.nan
+    with pytest.raises(DataError):
+        measure.gain_rms_db(states)
+
+
+def six_bit_states(errors_deg=None):
+    errors_deg = errors_deg or {}
+    return {Fine(n): np.exp(1j * np.radians(5.625 * n + errors_deg.get(n, 0.0))) for n in range(64)}
+
+
+def test_six_bit_set_is_judged_against_its_own_step():
+    assert np.allclose(measure.phase_rms_deg(six_bit_states()), 0, atol=1e-9)
+    states = six_bit_states({9: 8.0})
+    assert measure.phase_errors_deg(states)[9, 0] == pytest.approx(8.0)
+    assert measure.phase_rms_deg(states)[0] == pytest.approx(1.0)
+
+
+def test_six_bit_set_must_be_complete():
+    states = six_bit_states()
+    del states[Fine(33)]
+    with pytest.raises(DataError, match="33"):
+        measure.phase_rms_deg(states)
+    states = six_bit_states()
+    states[Fine(2)] = 0
     with pytest.raises(DataError):
         measure.gain_rms_db(states)
 

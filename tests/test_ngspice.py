@@ -51,3 +51,9 @@ def test_log_check_catches_errors_and_exit_codes(tmp_path):
     log.write_text("Circuit: ammvec\nError: no such vector S_3_1\n")
     with pytest.raises(ngspice.SimulationError):
         ngspice.check_log(log, 0, "error line")
+
+
+def test_mismatch_is_read_from_the_sample_switch():
+    assert ngspice.has_mismatch("* tt sample 1\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n")
+    assert not ngspice.has_mismatch("* tt\n.param MC_MM_SWITCH=0\n")
+    assert not ngspice.has_mismatch(".lib sky130.lib.spice tt\n.temp 27\n")
