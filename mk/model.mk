@@ -1,4 +1,4 @@
-# Model record: rms phase and gain error after trim across 2.2 to 2.6 GHz at every corner
+# Model record: rms phase and gain error after trim across 2.2 to 2.6 GHz at every corner, 32 and 64 states
 
 BUILD ?= build
 
@@ -14,6 +14,8 @@ model-record: venv rtl layout
 	$(MAKE) --no-print-directory -j$(MODEL_JOBS) model-record-runs
 	head -n 1 $(firstword $(MODEL_RUNS)) > $(MODEL_RECORD)/record.csv
 	tail -q -n +2 $(MODEL_RUNS) >> $(MODEL_RECORD)/record.csv
+	head -n 1 $(firstword $(MODEL_RUNS:.csv=.transistors.csv)) > $(MODEL_RECORD)/transistors.csv
+	tail -q -n +2 $(MODEL_RUNS:.csv=.transistors.csv) >> $(MODEL_RECORD)/transistors.csv
 	@commit=$$(git rev-parse --short HEAD); \
 	changes=$$(git --no-optional-locks status --porcelain -- spice benches python layout rtl signoff | cut -c4- | tr '\n' ' ' | sed 's/ $$//'); \
 	printf 'target = make model-record\ncommand = model bench, %s points from 2.2 to 2.6 GHz\ncommit = %s\nchanges = %s\ncorner = %s\ncircuit = model\n' \
@@ -27,4 +29,5 @@ $(MODEL_RECORD)/%.csv: $(SIMULATED)
 	rm -rf $(MODEL_RECORD)/$*
 	AMMVEC_MODEL_POINTS=$(MODEL_POINTS) signoff sim signoff/ammvec.toml model --corner $* --samples 0 -j 1 \
 		--out $(MODEL_RECORD)/$* > $(MODEL_RECORD)/$*.txt
+	cp $(MODEL_RECORD)/$*/spec/model/$*/transistors.csv $(MODEL_RECORD)/$*.transistors.csv
 	cp $(MODEL_RECORD)/$*/spec/model/$*/record.csv $@

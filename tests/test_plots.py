@@ -92,3 +92,16 @@ def test_limits_from_locked_file():
     assert plots.limit("noise_figure") == ("max", 15.0)
     with pytest.raises(PlotError):
         plots.limit("no_such_row")
+
+
+def test_six_bit_plot_needs_the_transistor_points(tmp_path):
+    record = write(tmp_path, "record.csv", "corner,frequency_hz,phase_rms_deg,phase_rms_6bit_deg\n"
+                   "tt,2.3e9,1.0,1.2\ntt,2.4e9,0.8,1.0\n")
+    transistors = write(tmp_path, "transistors.csv", "corner,frequency_hz,phase_rms_deg,phase_rms_6bit_deg\n"
+                        "tt,2.3e9,1.1,1.3\ntt,2.4e9,0.9,1.1\n")
+    path = tmp_path / "six_bit.png"
+    plots.phase_rms_6bit_against_frequency(record, transistors, "model, test case", path)
+    assert path.exists()
+    other = write(tmp_path, "other.csv", "corner,frequency_hz,phase_rms_deg,phase_rms_6bit_deg\nss_hot,2.3e9,1.1,1.3\n")
+    with pytest.raises(plots.PlotError, match="tt"):
+        plots.phase_rms_6bit_against_frequency(record, other, "model, test case", tmp_path / "missing.png")

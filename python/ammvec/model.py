@@ -101,8 +101,10 @@ def sdd21(parameters, code, qtrim, gtrim_i, gtrim_q):
     return parameters.network[0, qtrim] * gains[0] + parameters.network[1, qtrim] * gains[1]
 
 
-def states(parameters, qtrim, gtrim_i, gtrim_q):
-    return {code: sdd21(parameters, code, qtrim, gtrim_i, gtrim_q) for code in range(table.STATES)}
+def states(parameters, qtrim, gtrim_i, gtrim_q, six_bit=False):
+    """Every state of the 5-bit mode, or the 64 of the 6-bit mode."""
+    codes = map(table.Fine, range(table.FINE_STATES)) if six_bit else range(table.STATES)
+    return {code: sdd21(parameters, code, qtrim, gtrim_i, gtrim_q) for code in codes}
 
 
 # Noise

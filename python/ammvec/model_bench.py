@@ -13,6 +13,7 @@ from ammvec import characterise, measure, model, ngspice, procedure, table, trim
 BAND_HZ = ngspice.BAND_HZ
 POINTS = 17  # 2.2 to 2.6 GHz in 25 MHz steps, which lands on 2.3, 2.4 and 2.5 GHz
 RECORD = "record.csv"
+TRANSISTORS = "transistors.csv"
 
 
 def band_index(frequency):
@@ -29,11 +30,22 @@ def model_trim(parameters):
     return trim.solve(BAND_HZ, measured)
 
 
-def write_record(path, corner, frequency, states):
-    phase = measure.phase_rms_deg(states)
-    gain = measure.gain_rms_db(states)
-    rows = ["corner,frequency_hz,phase_rms_deg,gain_rms_db"]
-    rows += [f"{corner},{f:.6g},{p:.4f},{g:.4f}" for f, p, g in zip(frequency, phase, gain)]
+def write_record(path, corner, frequency, states, six_bit):
+    """rms phase and gain error over the 32 states and over the 64 of the 6-bit mode, per frequency."""
+    columns = (measure.phase_rms_deg(states), measure.gain_rms_db(states),
+               measure.phase_rms_deg(six_bit), measure.gain_rms_db(six_bit))
+    rows = ["corner,frequency_hz,phase_rms_deg,gain_rms_db,phase_rms_6bit_deg,gain_rms_6bit_db"]
+    rows += [f"{corner},{f:.6g}," + ",".join(f"{column[n]:.4f}" for column in columns)
+             for n, f in enumerate(frequency)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def write_transistors(path, corner, states, six_bit):
+    """The transistors' rms phase error over 32 and 64 states at the band points, beside the record."""
+    columns = (measure.phase_rms_deg(states), measure.phase_rms_deg(six_bit))
+    rows = ["corner,frequency_hz,phase_rms_deg,phase_rms_6bit_deg"]
+    rows += [f"{corner},{f:.6g}," + ",".join(f"{column[n]:.4f}" for column in columns)
+             for n, f in enumerate(BAND_HZ)]
     path.write_text("\n".join(rows) + "\n")
 
 
@@ -53,9 +65,14 @@ def run(folder, header, netlist, vdd, temp, corner, points):
                                         points, with_noise=False)
         solved = model_trim(solve)
         codes = (solved.qtrim, solved.gtrim_i, solved.gtrim_q)
-        simulated = ngspice.run_states(folder, "verify", row_header, netlist,
-                                       [(code, *codes) for code in range(table.STATES)], vdd)
-        return solved, codes, {state[0]: sdd21 for state, (sdd21, _) in simulated.items()}
+        odd = [table.Fine(index) for index in range(1, table.FINE_STATES, 2)]
+        measured = ngspice.run_states(folder, "verify", row_header, netlist,
+                                      [(code, *codes) for code in [*range(table.STATES), *odd]], vdd)
+        states = {state[0]: sdd21 for state, (sdd21, _) in measured.items()}
+        five_bit = {code: states[code] for code in range(table.STATES)}
+        six_bit = {table.Fine(2 * code): states[code] for code in range(table.STATES)}
+        six_bit |= {code: states[code] for code in odd}
+        return solved, codes, five_bit, six_bit
 
     # The block runs at the row's point do not depend on the trim, so they run beside it.
     with ThreadPoolExecutor(2) as pool:
@@ -63,12 +80,15 @@ def run(folder, header, netlist, vdd, temp, corner, points):
                               with_noise=True)
         check_job = pool.submit(trimmed_transistors, row_job)
         row, echoes = row_job.result()
-        solved, codes, simulated = check_job.result()
+        solved, codes, simulated, simulated_six_bit = check_job.result()
 
     predicted = model.states(row, *codes)
-    write_record(folder / RECORD, corner, row.frequency, predicted)
+    predicted_six_bit = model.states(row, *codes, six_bit=True)
+    write_record(folder / RECORD, corner, row.frequency, predicted, predicted_six_bit)
+    write_transistors(folder / TRANSISTORS, corner, simulated, simulated_six_bit)
     band = band_index(row.frequency)
     predicted = {code: value[band] for code, value in predicted.items()}
+    predicted_six_bit = {code: value[band] for code, value in predicted_six_bit.items()}
 
     model_rms = measure.phase_rms_deg(predicted)
     transistor_rms = measure.phase_rms_deg(simulated)
@@ -86,6 +106,8 @@ def run(folder, header, netlist, vdd, temp, corner, points):
         "transistor_phase_rms_deg": float(transistor_rms.max()),
         "model_gain_rms_db": float(measure.gain_rms_db(predicted).max()),
         "transistor_gain_rms_db": float(measure.gain_rms_db(simulated).max()),
+        "model_phase_rms_6bit_deg": float(measure.phase_rms_deg(predicted_six_bit).max()),
+        "transistor_phase_rms_6bit_deg": float(measure.phase_rms_deg(simulated_six_bit).max()),
         "model_gain_mean_db": float(measure.gain_mean_db(predicted).min()),
         "transistor_gain_mean_db": float(measure.gain_mean_db(simulated).min()),
         "model_nf_code4_db": model.noise_figure_db(row, 4),

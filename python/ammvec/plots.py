@@ -19,6 +19,7 @@ from ammvec.table import STATES
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "ammvec.limits.toml"
+PROJECT_ROWS = ROOT / "signoff" / "ammvec.toml"
 BAND_GHZ = ("2.3", "2.4", "2.5")
 RECORD_COLUMNS = ("corner", "frequency_hz", "phase_rms_deg")
 RUN_KEYS = ("target", "command", "commit", "changes", "corner", "circuit")
@@ -106,9 +107,9 @@ def read_curves(path, key, x, y):
     return {name: tuple(zip(*sorted(points.items()))) for name, points in curves.items()}
 
 
-def read_model_record(path):
-    """{corner: (frequency_hz, phase_rms_deg)} from the model's record."""
-    curves = read_curves(path, "corner", "frequency_hz", "phase_rms_deg")
+def read_model_record(path, column="phase_rms_deg"):
+    """{corner: (frequency_hz, rms phase error)} from the model's record or the transistors' points."""
+    curves = read_curves(path, "corner", "frequency_hz", column)
     for corner, (frequency, rms) in curves.items():
         if min(frequency) <= 0 or min(rms) < 0:
             raise PlotError(f"{path}: corner {corner} has a frequency or an rms error below zero")
@@ -116,12 +117,13 @@ def read_model_record(path):
 
 
 def limit(row):
-    """(bound, value) of a row of the locked limits, 'min' or 'max'."""
-    for spec in tomllib.loads(LIMITS.read_text()).get("spec", []):
-        if spec["name"] == row:
-            bound = "min" if "min" in spec else "max"
-            return bound, spec[bound]
-    raise PlotError(f"{LIMITS} has no row {row}")
+    """(bound, value) of a row of the locked limits or of the project's own, 'min' or 'max'."""
+    for path in (LIMITS, PROJECT_ROWS):
+        for spec in tomllib.loads(path.read_text()).get("spec", []):
+            if spec["name"] == row:
+                bound = "min" if "min" in spec else "max"
+                return bound, spec[bound]
+    raise PlotError(f"neither {LIMITS} nor {PROJECT_ROWS} has a row {row}")
 
 
 # Drawing
@@ -229,6 +231,25 @@ def phase_rms_against_frequency(record_csv, label, path):
     save(fig, path, label)
 
 
+def phase_rms_6bit_against_frequency(record_csv, transistors_csv, label, path):
+    """The model's 64-state rms across the band, with the transistors' at the band points."""
+    fig, axes = figure()
+    axes = axes[0][0]
+    transistors = read_model_record(transistors_csv, "phase_rms_6bit_deg")
+    for corner, (frequency, rms) in sorted(read_model_record(record_csv, "phase_rms_6bit_deg").items()):
+        line, = axes.plot([f / 1e9 for f in frequency], rms, linewidth=0.8, label=f"{corner}, model")
+        if corner not in transistors:
+            raise PlotError(f"{transistors_csv}: no transistor points at {corner}")
+        points, values = transistors[corner]
+        axes.plot([f / 1e9 for f in points], values, linestyle="none", marker="o", markersize=4,
+                  color=line.get_color(), label=f"{corner}, transistors")
+    limit_line(axes, "phase_rms_6bit")
+    axes.axvspan(2.3, 2.5, color="0.9", zorder=0)
+    finish(axes, "frequency (GHz)", "rms phase error after trim (deg)",
+           "rms phase error over the 64 states of the 6-bit mode after trim, by corner")
+    save(fig, path, label)
+
+
 def finish(axes, xlabel, ylabel, title):
     axes.set_xlabel(xlabel)
     axes.set_ylabel(ylabel)
@@ -284,6 +305,8 @@ def main(argv=None):
         if args.model_record and Path(args.model_record).exists():
             phase_rms_against_frequency(args.model_record, model_label(args.model_record),
                                         out / "phase_rms_model.png")
+            phase_rms_6bit_against_frequency(args.model_record, Path(args.model_record).with_name("transistors.csv"),
+                                             model_label(args.model_record), out / "phase_rms_6bit_model.png")
         else:
             print(f"no model record at {args.model_record}, so the plot of rms phase error against "
                   f"frequency is not drawn")
