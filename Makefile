@@ -22,6 +22,7 @@ $(VENV)/.installed: requirements.txt
 include mk/rtl.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/touchstone.mk
 include mk/model.mk
 include mk/flow.mk
 include mk/datasheet.mk

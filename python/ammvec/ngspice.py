@@ -98,13 +98,16 @@ def simulate(folder, name, lines):
     return log
 
 
-def run_states(folder, name, header, netlist, states, vdd):
-    """Sdd21 and Sdd11 over the band for each (code, qtrim, gtrim_i, gtrim_q), from one ngspice run."""
+def run_sparameters(folder, name, header, netlist, states, vdd, frequencies=BAND_HZ):
+    """Single-ended S-parameters (in_p, in_n, out_p, out_n) for each (code, qtrim, gtrim_i, gtrim_q).
+
+    One ngspice run, on a linear grid from the first to the last frequency.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     control = ["setplot const", "op", "set wr_singlescale", "set wr_vecnames"]
     for number, state in enumerate(states):
         control += state_lines(*state, vdd)
-        control += [f"sp lin {len(BAND_HZ)} {BAND_HZ[0]:g} {BAND_HZ[-1]:g}",
+        control += [f"sp lin {len(frequencies)} {frequencies[0]:g} {frequencies[-1]:g}",
                     f"wrdata {name}_{number}.txt {SPARAMETERS}", "destroy all"]
     deck = [f"* {name}: {len(states)} states", header.rstrip(), f'.include "{netlist}"',
             f'.include "{ROOT / "spice" / "ammvec.spice"}"', f'.include "{ROOT / "benches" / "include" / "rig.spice"}"',
@@ -114,10 +117,17 @@ def run_states(folder, name, header, netlist, states, vdd):
     results = {}
     for number, state in enumerate(states):
         frequency, s = measure.read_sparameters(folder / f"{name}_{number}.txt")
-        if not np.allclose(frequency, BAND_HZ):
-            raise SimulationError(f"{name}_{number}.txt holds {frequency}, not the band")
-        results[state] = measure.mixed_mode(frequency, s)
+        if len(frequency) != len(frequencies) or not np.allclose(frequency, frequencies):
+            raise SimulationError(f"{name}_{number}.txt holds {len(frequency)} points from {frequency[0]:g} Hz, "
+                                  f"not the {len(frequencies)} asked for")
+        results[state] = s
     return results
+
+
+def run_states(folder, name, header, netlist, states, vdd, frequencies=BAND_HZ):
+    """Sdd21 and Sdd11 over the band for each (code, qtrim, gtrim_i, gtrim_q), from one ngspice run."""
+    results = run_sparameters(folder, name, header, netlist, states, vdd, frequencies)
+    return {state: measure.mixed_mode(frequencies, s) for state, s in results.items()}
 
 
 # Benches
