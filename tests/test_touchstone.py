@@ -111,3 +111,44 @@ def test_readback_catches_a_file_that_differs(tmp_path):
     path.write_text(path.read_text().replace("# GHz S RI R 50.0", "# GHz S RI R 75.0"))
     with pytest.raises(measure.DataError):
         touchstone.readback(path, FREQUENCY, s)
+
+
+def test_bench_writes_every_state_with_the_solved_codes(tmp_path, monkeypatch):
+    s, delay = amplifier()
+    solved = type("Solved", (), {"qtrim": 3, "gtrim_i": 5, "gtrim_q": 2})
+    asked = {}
+
+    def sweep(folder, name, header, netlist, states, vdd, frequencies):
+        asked.update(states=states, vdd=vdd, header=header, points=len(frequencies))
+        grid = np.interp(frequencies, FREQUENCY, np.arange(len(FREQUENCY)))
+        rows = np.rint(grid).astype(int)
+        return {state: s[rows] for state in states}
+
+    monkeypatch.setattr(touchstone.procedure, "solve", lambda folder, header, netlist: solved)
+    monkeypatch.setattr(touchstone, "run_sparameters", sweep)
+    monkeypatch.setattr(touchstone, "made_by", lambda: "made by a test")
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    header = ".lib models ss\n.temp 85\n.param vdd=1.62\n"
+    figures = touchstone.run(tmp_path, header, tmp_path / "cells.spice", 1.62, 85.0)
+
+    assert asked["vdd"] == 1.62 and ".temp 85" in asked["header"] and asked["points"] == 301
+    assert [state[1:] for state in asked["states"]] == [(3, 5, 2)] * 65
+    files = sorted((tmp_path / "s4p").glob("*.s4p"))
+    assert len(files) == 65 and figures["files"] == 65
+    assert (figures["qtrim"], figures["gtrim_i"], figures["gtrim_q"]) == (3, 5, 2)
+    assert "trim qtrim 3, gtrim_i 5, gtrim_q 2" in files[0].read_text()
+    assert "corner ss_hot: process ss, 1.62 V, 85 C" in files[0].read_text()
+    assert abs(figures["gain_code0_2p4ghz_db"] - 20 * np.log10(2)) < 1e-9
+
+
+def test_bench_stops_when_a_state_is_missing(tmp_path, monkeypatch):
+    s, _ = amplifier()
+    solved = type("Solved", (), {"qtrim": 4, "gtrim_i": 4, "gtrim_q": 4})
+    monkeypatch.setattr(touchstone.procedure, "solve", lambda folder, header, netlist: solved)
+    monkeypatch.setattr(touchstone, "run_sparameters",
+                        lambda folder, name, header, netlist, states, vdd, frequencies: {})
+    monkeypatch.setattr(touchstone, "made_by", lambda: "made by a test")
+    header = ".temp 27\n.param vdd=1.8\n"
+    with pytest.raises(measure.DataError):
+        touchstone.run(tmp_path, header, tmp_path / "cells.spice", 1.8, 27.0)

@@ -139,6 +139,9 @@ def run(folder, header, netlist, vdd, temp):
     states = [(state, *codes) for state in STATES]
     results = run_sparameters(folder, "views", at_conditions(header, vdd, temp), netlist, states, vdd,
                               FREQUENCIES_HZ)
+    missing = [state_name(state[0]) for state in states if state not in results]
+    if missing:
+        raise measure.DataError(f"no S-parameters for {', '.join(missing)}")
 
     conditions = f"process {process}, {vdd:g} V, {temp:g} C"
     stamp = made_by()
