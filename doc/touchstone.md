@@ -61,25 +61,26 @@ at 2.4 GHz.
 ### Which run made them
 
 The files are never committed. `make touchstone` writes them for the four corners, two at a
-time, and makes a corner again only when its circuit, a bench, the Python or the run's
-configuration has changed. Each corner is one run of the `touchstone` bench of
-`crossings/touchstone.toml` under `signoff sim`, which trims, simulates the 65 states in one
-ngspice run, writes the files and reads every one back with scikit-rf before it ends.
+time (about 3 minutes in all), and makes a corner again only when its circuit, a bench, the
+Python or the run's configuration has changed. Each corner is one run of the `touchstone`
+bench of `crossings/touchstone.toml` under `signoff sim`, which trims, simulates the 65 states
+in one ngspice run, writes the files and reads every one back with scikit-rf before it ends.
 
-The figures below come from `make touchstone` on commit c109fc3. The core is simulated from
+The figures below come from `make touchstone` on commit e74a36b. The core is simulated from
 its extraction (Magic, capacitance only), with the network, the DACs and the bias as
 schematic and lumped Q = 10 inductors, as in the main sign-off configuration.
 
 | Corner | Sdd21, index 0, 2.4 GHz | Phase error of index 8 at 2.4 GHz | Mute under index 0, least over 2.3 to 2.5 GHz | Run time, one core |
 |---|---|---|---|---|
-| tt | 2.31 dB | +0.01 deg | 47.8 dB | 88 s |
-| ss_hot | 0.69 dB | -0.99 deg | 47.0 dB | 84 s |
-| ss_cold | 2.97 dB | -1.86 deg | 48.8 dB | 98 s |
-| ff_cold | 4.46 dB | -0.27 deg | 48.8 dB | 123 s |
+| tt | 2.31 dB | +0.01 deg | 47.8 dB | 74 s |
+| ss_hot | 0.69 dB | -0.99 deg | 47.0 dB | 75 s |
+| ss_cold | 2.97 dB | -1.86 deg | 48.8 dB | 83 s |
+| ff_cold | 4.46 dB | -0.27 deg | 48.8 dB | 113 s |
 
 At tt the files were checked against the trim bench (`signoff sim signoff/ammvec.toml trim
---corner tt`, commit 00e357f, whose circuit and benches are those of c109fc3). Sdd21 of
+--corner tt`, commit 00e357f, whose circuit and benches are those of e74a36b). Sdd21 of
 indices 0 and 8 agrees with its table of codes 0 and 4 at 2.3, 2.4 and 2.5 GHz to the table's
-last digit (0.001 dB and 0.001 degree). Sdd11 of index 0 agrees with the return-loss bench at
+last digit (0.001 dB and 0.001 degree), on files from commit c109fc3 that are the same as
+those of e74a36b but for the commit line. Sdd11 of index 0 agrees with the return-loss bench at
 tt to the seven digits that ngspice prints (a copy of that deck with a print of each code's Sdd11
 added). The other corners were not compared with a trim run.
