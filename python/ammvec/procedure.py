@@ -31,17 +31,17 @@ def run(folder, header, netlist, vdd, temp):
     confirmed = run_states(folder, "confirm", solve_header, netlist, confirm_states, SOLVE_VDD)
     quadrature, imbalance = trim.confirm({state[0]: sdd21 for state, (sdd21, _) in confirmed.items()})
 
-    # every state at the row's supply and temperature, trimmed and at mid codes
-    # A part that trims to mid codes has one state set, which is measured once. The odd states
-    # of the 6-bit mode are measured on the nominal part only, to keep the mismatch runs short.
-    fine = not has_mismatch(header)
+    # every state at the row's supply and temperature, trimmed, and at mid codes or in 6-bit mode
+    # Only the mismatch samples carry rows before trim, and only the nominal part carries the
+    # 6-bit rows, so each run measures the set that its rows read. A part that trims to mid
+    # codes has one state set, which is measured once.
+    sample = has_mismatch(header)
     trimmed = [(code, *codes) for code in range(table.STATES)]
-    untrimmed = [(code, trim.MID, trim.MID, trim.MID) for code in range(table.STATES)]
-    odd = [(table.Fine(index), *codes) for index in range(1, table.FINE_STATES, 2)] if fine else []
+    untrimmed = [(code, trim.MID, trim.MID, trim.MID) for code in range(table.STATES)] if sample else []
+    odd = [] if sample else [(table.Fine(index), *codes) for index in range(1, table.FINE_STATES, 2)]
     everything = run_states(folder, "verify", at_conditions(header, vdd, temp), netlist,
                             list(dict.fromkeys(trimmed + untrimmed + odd)), vdd)
     states = {state[0]: everything[state][0] for state in trimmed}
-    mid = {state[0]: everything[state][0] for state in untrimmed}
 
     write_table(folder / "states.csv", states)
     edges = [n for n, frequency in enumerate(BAND_HZ) if frequency != trim.CENTRE_HZ]
@@ -56,11 +56,13 @@ def run(folder, header, netlist, vdd, temp):
         "phase_rms_deg": float(measure.phase_rms_deg(states).max()),
         "gain_rms_db": float(measure.gain_rms_db(states).max()),
         "gain_mean_db": float(measure.gain_mean_db(states).min()),
-        "phase_rms_untrimmed_deg": float(measure.phase_rms_deg(mid).max()),
         "quadrature_edge_max_deg": float(np.max(np.abs(quadrature_trimmed[edges]))),
         "mixing_offset_deg": float(trim.mixing_offset_deg(states)[centre]),
     }
-    if fine:
+    if sample:
+        mid = {state[0]: everything[state][0] for state in untrimmed}
+        figures["phase_rms_untrimmed_deg"] = float(measure.phase_rms_deg(mid).max())
+    else:
         six_bit = {table.Fine(2 * code): value for code, value in states.items()}
         six_bit |= {state[0]: everything[state][0] for state in odd}
         write_table(folder / "states_6bit.csv", six_bit)
