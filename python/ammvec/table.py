@@ -7,6 +7,7 @@ the 5-bit code k is the index 2k with the same weights.
 """
 
 import math
+import sys
 from typing import NamedTuple
 
 STATES = 32
@@ -120,6 +121,23 @@ def spice_vectors():
     return "\n".join(lines) + "\n"
 
 
+def markdown_6bit():
+    """The 64-entry table of the 6-bit mode for the datasheet, four columns of 16 indices."""
+    groups = FINE_STATES // 16
+    lines = ["| " + " | ".join(["Index | w_i | w_q"] * groups) + " |",
+             "|" + "---|" * (3 * groups)]
+    for row in range(16):
+        cells = []
+        for group in range(groups):
+            index = group * 16 + row
+            cells += [str(index), *(f"{weight:+d}" if weight else "0" for weight in weights(Fine(index)))]
+        lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
 if __name__ == "__main__":
     _check()
-    print(spice_vectors(), end="")
+    if sys.argv[1:] == ["--markdown"]:
+        print(markdown_6bit(), end="")
+    else:
+        print(spice_vectors(), end="")
