@@ -9,7 +9,9 @@ module ammvec_ctrl_reset_tb;
 
    logic       clk = 1'bx;
    logic       rst_n = 1'bx;
-   logic [4:0] phase = 'x;
+   logic [5:0] phase = 'x;
+   logic       mode = 1'bx;
+   logic       mute = 1'bx;
    logic       trim_load = 1'bx;
    logic [2:0] qtrim_in = 'x;
    logic [2:0] gtrim_i_in = 'x;
@@ -46,6 +48,17 @@ module ammvec_ctrl_reset_tb;
       clk = 1'b1;
       #(PERIOD / 4);
       count("after a rising edge under reset");
+
+      // The first edge after reset moves the reset index and mute registers into the enables. The
+      // phase, mode and mute inputs stay unknown, so a register that reset missed shows here.
+      clk = 1'b0;
+      trim_load = 1'b0;
+      #(PERIOD / 4);
+      rst_n = 1'b1;
+      #(PERIOD / 4);
+      clk = 1'b1;
+      #(PERIOD / 4);
+      count("after the first edge out of reset");
 
       $display("reset_unknowns = %0d", unknowns);
       $finish;
