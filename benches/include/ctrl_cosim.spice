@@ -1,7 +1,7 @@
 * ammvec_ctrl in d_cosim (Icarus) with kit buffers on every output
 
-.subckt ctrl_cosim clk rst_n trim_load phase0 phase1 phase2 phase3 phase4 qtrim_in0
-+ qtrim_in1 qtrim_in2 gtrim_i_in0 gtrim_i_in1 gtrim_i_in2 gtrim_q_in0 gtrim_q_in1
+.subckt ctrl_cosim clk rst_n trim_load mode mute phase0 phase1 phase2 phase3 phase4 phase5
++ qtrim_in0 qtrim_in1 qtrim_in2 gtrim_i_in0 gtrim_i_in1 gtrim_i_in2 gtrim_q_in0 gtrim_q_in1
 + gtrim_q_in2 en_st_i0 en_st_i1 en_st_i2 en_st_i3 en_cr_i0 en_cr_i1 en_cr_i2 en_cr_i3
 + en_bl_i0 en_bl_i1 en_bl_i2 en_bl_i3 en_st_q0 en_st_q1 en_st_q2 en_st_q3 en_cr_q0
 + en_cr_q1 en_cr_q2 en_cr_q3 en_bl_q0 en_bl_q1 en_bl_q2 en_bl_q3 qtrim0 qtrim1 qtrim2
@@ -13,20 +13,21 @@
 * take a third of the clock. The kit buffers give the real output delay and edges.
 
 * input bridges
-aadc [ %vd(clk vss) %vd(rst_n vss) %vd(trim_load vss) %vd(phase4 vss) %vd(phase3 vss)
-+ %vd(phase2 vss) %vd(phase1 vss) %vd(phase0 vss) %vd(qtrim_in2 vss) %vd(qtrim_in1 vss)
-+ %vd(qtrim_in0 vss) %vd(gtrim_i_in2 vss) %vd(gtrim_i_in1 vss) %vd(gtrim_i_in0 vss)
-+ %vd(gtrim_q_in2 vss) %vd(gtrim_q_in1 vss) %vd(gtrim_q_in0 vss) ]
-+ [ d_clk d_rst_n d_trim_load d_phase4 d_phase3 d_phase2 d_phase1 d_phase0 d_qtrim_in2
-+ d_qtrim_in1 d_qtrim_in0 d_gtrim_i_in2 d_gtrim_i_in1 d_gtrim_i_in0 d_gtrim_q_in2
-+ d_gtrim_q_in1 d_gtrim_q_in0 ] ctrl_adc
+aadc [ %vd(clk vss) %vd(rst_n vss) %vd(trim_load vss) %vd(mode vss) %vd(mute vss)
++ %vd(phase5 vss) %vd(phase4 vss) %vd(phase3 vss) %vd(phase2 vss) %vd(phase1 vss)
++ %vd(phase0 vss) %vd(qtrim_in2 vss) %vd(qtrim_in1 vss) %vd(qtrim_in0 vss)
++ %vd(gtrim_i_in2 vss) %vd(gtrim_i_in1 vss) %vd(gtrim_i_in0 vss) %vd(gtrim_q_in2 vss)
++ %vd(gtrim_q_in1 vss) %vd(gtrim_q_in0 vss) ]
++ [ d_clk d_rst_n d_trim_load d_mode d_mute d_phase5 d_phase4 d_phase3 d_phase2 d_phase1
++ d_phase0 d_qtrim_in2 d_qtrim_in1 d_qtrim_in0 d_gtrim_i_in2 d_gtrim_i_in1 d_gtrim_i_in0
++ d_gtrim_q_in2 d_gtrim_q_in1 d_gtrim_q_in0 ] ctrl_adc
 .model ctrl_adc adc_bridge in_low={0.3*vsupply} in_high={0.7*vsupply}
 + rise_delay=1p fall_delay=1p
 
 * decoder, $ROOT is replaced with the project root by signoff
-alogic [ d_clk d_rst_n d_trim_load d_phase4 d_phase3 d_phase2 d_phase1 d_phase0
-+ d_qtrim_in2 d_qtrim_in1 d_qtrim_in0 d_gtrim_i_in2 d_gtrim_i_in1 d_gtrim_i_in0
-+ d_gtrim_q_in2 d_gtrim_q_in1 d_gtrim_q_in0 ]
+alogic [ d_clk d_rst_n d_trim_load d_mode d_mute d_phase5 d_phase4 d_phase3 d_phase2
++ d_phase1 d_phase0 d_qtrim_in2 d_qtrim_in1 d_qtrim_in0 d_gtrim_i_in2 d_gtrim_i_in1
++ d_gtrim_i_in0 d_gtrim_q_in2 d_gtrim_q_in1 d_gtrim_q_in0 ]
 + [ d_en_st_i3 d_en_st_i2 d_en_st_i1 d_en_st_i0 d_en_cr_i3 d_en_cr_i2 d_en_cr_i1
 + d_en_cr_i0 d_en_bl_i3 d_en_bl_i2 d_en_bl_i1 d_en_bl_i0 d_en_st_q3 d_en_st_q2 d_en_st_q1
 + d_en_st_q0 d_en_cr_q3 d_en_cr_q2 d_en_cr_q1 d_en_cr_q0 d_en_bl_q3 d_en_bl_q2 d_en_bl_q1

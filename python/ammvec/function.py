@@ -13,12 +13,16 @@ FREQUENCY = 2.4e9
 PERIOD = 3e-9
 FIRST_EDGE = 1.55e-9
 CODES = (0, 4, 8, 12, 16, 20, 24, 28)
-# the first code is captured at edge 8, 18 ns after the trims load, to leave the bias nodes time to settle
-# from the operating point at time zero
+# The enables take the first code at edge 8, 18 ns after the trims load, to leave the bias nodes time
+# to settle from the operating point at time zero.
 FIRST_CODE = 8
+# edges from the decoder's inputs to its enables
+STAGES = 2
 FIT = 1.25e-9
 SOURCE_PEAK = 0.05
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+# Enables settle this long after their clock edge (decoder, bridge and kit buffer).
+SWITCH_DELAY = 0.25e-9
 
 
 def edge(number):
@@ -26,22 +30,35 @@ def edge(number):
     return FIRST_EDGE + number * PERIOD
 
 
-def bit_source(name, node, levels, vdd):
-    """PWL source whose level changes half a clock before each capture edge."""
+def input_edge(enable_edge):
+    """Edge at which the decoder must take a code for its enables to show it at enable_edge."""
+    return enable_edge - (STAGES - 1)
+
+
+def bit_source(name, node, levels, vdd, first=input_edge(FIRST_CODE)):
+    """PWL source holding levels[n] at edge first + n; each change comes half a clock before its edge."""
     points = [f"0 {vdd * levels[0]:g}"]
     for change, (before, after) in enumerate(zip(levels, levels[1:]), start=1):
         if before != after:
-            at = edge(FIRST_CODE + change) - PERIOD / 2
+            at = edge(first + change) - PERIOD / 2
             points += [f"{at:.4g} {vdd * before:g}", f"{at + 100e-12:.4g} {vdd * after:g}"]
     return f"{name} {node} 0 pwl({' '.join(points)})"
 
 
-def deck(header, netlist, codes, vdd, model):
-    qtrim, gtrim_i, gtrim_q = codes
-    stop = edge(FIRST_CODE + len(CODES)) + 0.1e-9
+def stimulus(codes, mutes, vdd, first):
+    """Phase and mute sources for one code and one mute level per edge from edge first, in 5-bit mode."""
+    lines = [bit_source(f"vphase{bit}", f"phase{bit}", [code >> bit & 1 for code in codes], vdd, first)
+             for bit in range(5)]
+    lines += [bit_source("vmute", "mute", list(mutes), vdd, first), "vphase5 phase5 0 dc 0", "vmode mode 0 dc 0"]
+    return lines
+
+
+def deck(header, netlist, trims, vdd, model, title, inputs, stop, data):
+    """Transient deck through the decoder: inputs are the phase and mute sources, data the file written."""
+    qtrim, gtrim_i, gtrim_q = trims
     cosim = (ROOT / "benches" / "include" / "ctrl_cosim.spice").read_text().replace(
         "$ROOT/build/rtl/ammvec_ctrl_cosim.vvp", model)
-    lines = [f"* function: codes {' '.join(map(str, CODES))} through the decoder", header.rstrip(),
+    lines = [f"* {title}", header.rstrip(),
              f'.include "{netlist}"', f'.include "{os.environ["PDK_ROOT"]}/{STANDARD_CELLS}"',
              f'.include "{ROOT / "spice" / "ammvec.spice"}"', cosim,
              "vsup vdd 0 {vdd}", "iref vdd iref 100u",
@@ -50,11 +67,10 @@ def deck(header, netlist, codes, vdd, model):
              f"vload trim_load 0 pwl(0 0 5n 0 5.1n {vdd:g} 8n {vdd:g} 8.1n 0)"]
     for name, value in (("qtrim_in", qtrim), ("gtrim_i_in", gtrim_i), ("gtrim_q_in", gtrim_q)):
         lines += [f"v{name}{bit} {name}{bit} 0 dc {vdd * (value >> bit & 1):g}" for bit in range(3)]
-    for bit in range(5):
-        lines.append(bit_source(f"vphase{bit}", f"phase{bit}", [code >> bit & 1 for code in CODES], vdd))
+    lines += inputs
     lines += [
-        "xctrl clk rst_n trim_load phase0 phase1 phase2 phase3 phase4 qtrim_in0 qtrim_in1 qtrim_in2",
-        "+ gtrim_i_in0 gtrim_i_in1 gtrim_i_in2 gtrim_q_in0 gtrim_q_in1 gtrim_q_in2",
+        "xctrl clk rst_n trim_load mode mute phase0 phase1 phase2 phase3 phase4 phase5",
+        "+ qtrim_in0 qtrim_in1 qtrim_in2 gtrim_i_in0 gtrim_i_in1 gtrim_i_in2 gtrim_q_in0 gtrim_q_in1 gtrim_q_in2",
         "+ en_st_i0 en_st_i1 en_st_i2 en_st_i3 en_cr_i0 en_cr_i1 en_cr_i2 en_cr_i3 en_bl_i0 en_bl_i1 en_bl_i2 en_bl_i3",
         "+ en_st_q0 en_st_q1 en_st_q2 en_st_q3 en_cr_q0 en_cr_q1 en_cr_q2 en_cr_q3 en_bl_q0 en_bl_q1 en_bl_q2 en_bl_q3",
         "+ qtrim0 qtrim1 qtrim2 gtrim_i0 gtrim_i1 gtrim_i2 gtrim_q0 gtrim_q1 gtrim_q2 vdd 0 ctrl_cosim vsupply={vdd}",
@@ -70,14 +86,15 @@ def deck(header, netlist, codes, vdd, model):
         "rl out_p out_n 100",
         ".control", "set wr_singlescale", "set wr_vecnames",
         f"tran 5p {stop:.4g} 0 10p",
-        "wrdata function.txt v(out_p) v(out_n) v(xdut.vg)", ".endc", ".end", ""]
+        f"wrdata {data} v(out_p) v(out_n) v(xdut.vg)", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def run(folder, header, netlist, vdd, temp):
+def simulate(folder, header, netlist, vdd, name, title, inputs, stop):
+    """Trim solved as the trim bench does, then the transient; the trims and (time, out_p, out_n, vg)."""
     folder = Path(folder)
     solved = procedure.solve(folder, header, netlist)
-    codes = (solved.qtrim, solved.gtrim_i, solved.gtrim_q)
+    trims = (solved.qtrim, solved.gtrim_i, solved.gtrim_q)
 
     # ngspice lowers the case of sim_args, so the model is reached through a plain local name
     model = folder / "ctrl.vvp"
@@ -85,12 +102,62 @@ def run(folder, header, netlist, vdd, temp):
     model.symlink_to(ROOT / "build" / "rtl" / "ammvec_ctrl_cosim.vvp")
     if not model.exists():
         raise ngspice.SimulationError("build/rtl/ammvec_ctrl_cosim.vvp is missing: run make rtl")
-    ngspice.simulate(folder, "function", deck(header, netlist, codes, vdd, "./ctrl.vvp").splitlines())
+    data = f"{name}.txt"
+    ngspice.simulate(folder, name, deck(header, netlist, trims, vdd, "./ctrl.vvp", title, inputs, stop, data)
+                     .splitlines())
+    return trims, read_data(folder / data)
 
-    data = np.loadtxt(folder / "function.txt", skiprows=1)
-    if data.ndim != 2 or data.shape[1] != 4 or not np.all(np.isfinite(data)):
-        raise measure.DataError("function.txt does not hold time, v(out_p), v(out_n) and v(xdut.vg)")
-    time, out_p, out_n, gate_bias = data.T
+
+def read_data(path):
+    try:
+        data = np.loadtxt(path, skiprows=1)
+    except (OSError, ValueError) as error:
+        raise measure.DataError(f"{path.name} is unreadable: {error}") from None
+    if data.ndim != 2 or data.shape[1] != 4 or len(data) < 2 or not np.all(np.isfinite(data)):
+        raise measure.DataError(f"{path.name} does not hold time, v(out_p), v(out_n) and v(xdut.vg)")
+    return data.T
+
+
+# Common mode
+
+def window_mean(time, values, start, stop):
+    """Time average of values from start to stop, interpolated between the samples."""
+    time = np.asarray(time, dtype=float)
+    if not stop > start or len(time) < 2 or time[0] > start or time[-1] < stop:
+        raise measure.DataError(f"the samples do not cover {start:.4g} to {stop:.4g} s")
+    if np.count_nonzero((time >= start) & (time <= stop)) < measure.SAMPLES_PER_PERIOD * (stop - start) * FREQUENCY:
+        raise measure.DataError(f"too few samples from {start:.4g} to {stop:.4g} s")
+    grid = start + (np.arange(1024) + 0.5) * (stop - start) / 1024
+    return float(np.mean(np.interp(grid, time, values)))
+
+
+def common_mode_step(time, common_mode, at):
+    """Change of the common mode across the enables' change at clock edge time at.
+
+    Each side is averaged over FIT, three whole RF periods, so the RF ripple drops out. The side
+    before ends at the edge, and the side after starts SWITCH_DELAY later, once the enables have moved.
+    """
+    before = window_mean(time, common_mode, at - FIT, at)
+    after = window_mean(time, common_mode, at + SWITCH_DELAY, at + SWITCH_DELAY + FIT)
+    return after - before
+
+
+def largest_step(steps):
+    """The step of largest magnitude, with its sign."""
+    if not len(steps):
+        raise measure.DataError("no common-mode step to compare")
+    return max(steps, key=abs)
+
+
+# Eight-code transient
+
+def run(folder, header, netlist, vdd, temp):
+    stop = edge(FIRST_CODE + len(CODES)) + 0.1e-9
+    inputs = stimulus(CODES, [0] * len(CODES), vdd, input_edge(FIRST_CODE))
+    trims, (time, out_p, out_n, gate_bias) = simulate(
+        folder, header, netlist, vdd, "function", f"function: codes {' '.join(map(str, CODES))} through the decoder",
+        inputs, stop)
+
     phases, amplitudes = [], []
     for number in range(len(CODES)):
         stop = edge(FIRST_CODE + number) + PERIOD
@@ -99,12 +166,16 @@ def run(folder, header, netlist, vdd, temp):
         amplitudes.append(amplitude)
     errors, worst = measure.transient_errors_deg(phases, CODES)
 
+    common_mode = (out_p + out_n) / 2
+    steps = [common_mode_step(time, common_mode, edge(FIRST_CODE + number)) for number in range(1, len(CODES))]
+
     settled = (time >= edge(FIRST_CODE - 1)) & (time < edge(FIRST_CODE))
     stepping = time >= edge(FIRST_CODE)
     droop = 1e3 * (np.mean(gate_bias[settled]) - np.min(gate_bias[stepping]))
-    figures = {"qtrim": codes[0], "gtrim_i": codes[1], "gtrim_q": codes[2],
+    figures = {"qtrim": trims[0], "gtrim_i": trims[1], "gtrim_q": trims[2],
                "phase_error_max_deg": worst, "bias_droop_mv": droop,
-               "amplitude_min_mv": 1e3 * min(amplitudes), "amplitude_max_mv": 1e3 * max(amplitudes)}
+               "amplitude_min_mv": 1e3 * min(amplitudes), "amplitude_max_mv": 1e3 * max(amplitudes),
+               "cm_step_max_mv": 1e3 * abs(largest_step(steps))}
     figures |= {f"error_code{code}_deg": error for code, error in zip(CODES, errors)}
     return figures
 
