@@ -1,0 +1,67 @@
+import numpy as np
+import pytest
+
+from ammvec import function, measure, unmute
+from ammvec.function import FREQUENCY, edge
+
+UNMUTE = unmute.MUTE_EDGE + unmute.HOLD
+AMPLITUDE = 0.2
+
+
+def waveforms(first_phase=3.0, first_gain_db=-1.0, last_phase=1.0, stop=None):
+    """Outputs with a known phase, amplitude and common mode in each part of the sequence."""
+    stop = stop or edge(UNMUTE + unmute.HOLD) + 0.1e-9
+    time = np.arange(0, stop, 5e-12)
+    # the enables move a little after their clock edge
+    after = time - 0.1e-9
+    muted = (after >= edge(unmute.MUTE_EDGE)) & (after < edge(UNMUTE))
+    first = (after >= edge(UNMUTE)) & (after < edge(UNMUTE + 1))
+    later = after >= edge(UNMUTE + 1)
+    phase = np.select([first, later], [first_phase, last_phase], 0.0)
+    amplitude = np.select([muted, first], [1e-4, AMPLITUDE * 10 ** (first_gain_db / 20)], AMPLITUDE)
+    common_mode = np.select([after < edge(unmute.MUTE_EDGE), muted, time < edge(UNMUTE + unmute.HOLD) - 2e-9],
+                            [0.70, 0.72, 0.33], 0.69)
+    differential = amplitude * np.cos(2 * np.pi * FREQUENCY * time + np.radians(phase))
+    return time, common_mode + differential / 2, common_mode - differential / 2
+
+
+def test_figures_known_answer():
+    found = unmute.figures(*waveforms())
+    assert found["phase_error_deg"] == pytest.approx(3.0, abs=0.01)
+    assert found["first_window_phase_deg"] == pytest.approx(2.0, abs=0.01)
+    assert found["first_window_gain_db"] == pytest.approx(-1.0, abs=0.01)
+    assert found["cm_step_mv"] == pytest.approx(-390.0, abs=0.5)
+    assert found["cm_left_mv"] == pytest.approx(-10.0, abs=0.5)
+
+
+def test_phase_error_is_a_magnitude_either_way():
+    assert unmute.figures(*waveforms(first_phase=-7.0))["phase_error_deg"] == pytest.approx(7.0, abs=0.01)
+    assert unmute.figures(*waveforms(first_phase=7.0))["phase_error_deg"] == pytest.approx(7.0, abs=0.01)
+
+
+def test_phase_wraps_across_180_degrees():
+    found = unmute.figures(*waveforms(first_phase=179.0, last_phase=-179.0))
+    assert found["first_window_phase_deg"] == pytest.approx(-2.0, abs=0.01)
+
+
+def test_waveform_that_stops_early_fails():
+    with pytest.raises(measure.DataError):
+        unmute.figures(*waveforms(stop=edge(UNMUTE + unmute.HOLD) - 0.5e-9))
+
+
+def test_mute_reaches_the_enables_for_the_hold():
+    codes, mutes = unmute.levels()
+    assert set(codes) == {unmute.CODE}
+    shown = [number + function.STAGES - 1 for number, muted in enumerate(mutes) if muted]
+    assert shown == list(range(unmute.MUTE_EDGE, UNMUTE))
+    assert len(mutes) + function.STAGES - 1 > UNMUTE + unmute.HOLD - 1
+
+
+def test_mute_source_changes_half_a_clock_before_its_input_edges():
+    codes, mutes = unmute.levels()
+    source = next(line for line in function.stimulus(codes, mutes, 1.8, 0) if line.startswith("vmute "))
+    numbers = [float(word) for word in source.split("pwl(")[1].rstrip(")").split()]
+    changes = numbers[2::4]
+    on, off = (edge(unmute.MUTE_EDGE - function.STAGES + 1), edge(UNMUTE - function.STAGES + 1))
+    assert changes[0] + function.PERIOD / 2 == pytest.approx(on, abs=1e-12)
+    assert changes[1] + function.PERIOD / 2 == pytest.approx(off, abs=1e-12)
