@@ -21,7 +21,9 @@ aadc [ %vd(clk vss) %vd(rst_n vss) %vd(trim_load vss) %vd(mode vss) %vd(mute vss
 + [ d_clk d_rst_n d_trim_load d_mode d_mute d_phase5 d_phase4 d_phase3 d_phase2 d_phase1
 + d_phase0 d_qtrim_in2 d_qtrim_in1 d_qtrim_in0 d_gtrim_i_in2 d_gtrim_i_in1 d_gtrim_i_in0
 + d_gtrim_q_in2 d_gtrim_q_in1 d_gtrim_q_in0 ] ctrl_adc
-.model ctrl_adc adc_bridge in_low={0.3*vsupply} in_high={0.7*vsupply}
+* One threshold at half the supply, so that no edge passes through an unknown level. Icarus
+* counts 0 to x and x to 1 as two rising edges, which clocks both register stages at one edge.
+.model ctrl_adc adc_bridge in_low={0.5*vsupply} in_high={0.5*vsupply}
 + rise_delay=1p fall_delay=1p
 
 * decoder, $ROOT is replaced with the project root by signoff
