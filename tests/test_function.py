@@ -59,6 +59,12 @@ def test_common_mode_step_known_answer():
     assert function.common_mode_step(time, values, 10e-9) == pytest.approx(-0.18, abs=1e-5)
 
 
+def test_common_mode_step_leaves_out_the_switching_transient():
+    time, values = wave(0.70, 0.52, 10e-9)
+    values = values + np.where((time > 10e-9) & (time < 11.5e-9), 0.3, 0.0)
+    assert function.common_mode_step(time, values, 10e-9) == pytest.approx(-0.18, abs=1e-5)
+
+
 def test_window_outside_the_samples_fails():
     time, values = wave(0.7, 0.7, 30e-9, stop=10e-9)
     with pytest.raises(measure.DataError, match="do not cover"):

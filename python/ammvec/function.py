@@ -21,8 +21,6 @@ STAGES = 2
 FIT = 1.25e-9
 SOURCE_PEAK = 0.05
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-# Enables settle this long after their clock edge (decoder, bridge and kit buffer).
-SWITCH_DELAY = 0.25e-9
 
 
 def edge(number):
@@ -134,11 +132,12 @@ def window_mean(time, values, start, stop):
 def common_mode_step(time, common_mode, at):
     """Change of the common mode across the enables' change at clock edge time at.
 
-    Each side is averaged over FIT, three whole RF periods, so the RF ripple drops out. The side
-    before ends at the edge, and the side after starts SWITCH_DELAY later, once the enables have moved.
+    Each side is the mean over the last FIT of its clock period, three whole RF periods, which is
+    where the phase is fitted. The RF ripple drops out, and so does the switching transient that
+    follows the edge for about a nanosecond.
     """
     before = window_mean(time, common_mode, at - FIT, at)
-    after = window_mean(time, common_mode, at + SWITCH_DELAY, at + SWITCH_DELAY + FIT)
+    after = window_mean(time, common_mode, at + PERIOD - FIT, at + PERIOD)
     return after - before
 
 
