@@ -65,3 +65,20 @@ def test_mute_source_changes_half_a_clock_before_its_input_edges():
     on, off = (edge(unmute.MUTE_EDGE - function.STAGES + 1), edge(UNMUTE - function.STAGES + 1))
     assert changes[0] + function.PERIOD / 2 == pytest.approx(on, abs=1e-12)
     assert changes[1] + function.PERIOD / 2 == pytest.approx(off, abs=1e-12)
+
+
+def test_operating_point_holds_code_4_and_the_trims():
+    levels = unmute.held_levels((4, 5, 3), 1.8)
+    assert len(levels) == 24 + 9
+    # code 4 is +11 -11: cells 0, 1 and 3 on, straight in I and cross in Q
+    assert [levels[f"en_st_i{bit}"] for bit in range(4)] == [1.8, 1.8, 0.0, 1.8]
+    assert [levels[f"en_cr_q{bit}"] for bit in range(4)] == [1.8, 1.8, 0.0, 1.8]
+    assert levels["en_bl_i2"] == levels["en_bl_q2"] == 1.8
+    assert [levels[f"gtrim_i{bit}"] for bit in range(3)] == [1.8, 0.0, 1.8]
+    assert [levels[f"gtrim_q{bit}"] for bit in range(3)] == [1.8, 1.8, 0.0]
+
+
+def test_reset_and_trim_load_come_before_the_first_edge():
+    assert unmute.RESET_RELEASE < edge(0) - 0.1e-9
+    start, stop = unmute.TRIM_LOAD
+    assert start < edge(0) < stop < edge(1)

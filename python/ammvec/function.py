@@ -51,9 +51,15 @@ def stimulus(codes, mutes, vdd, first):
     return lines
 
 
-def deck(header, netlist, trims, vdd, model, title, inputs, stop, data):
-    """Transient deck through the decoder: inputs are the phase and mute sources, data the file written."""
+def deck(header, netlist, trims, vdd, model, title, inputs, stop, data, reset_release=4.1e-9,
+         trim_load=(5.05e-9, 8.05e-9), initial=None):
+    """Transient deck through the decoder: inputs are the phase and mute sources, data the file written.
+
+    reset_release and the trim_load pulse are mid-edge times. initial maps nodes to the voltages
+    that the operating point holds them at.
+    """
     qtrim, gtrim_i, gtrim_q = trims
+    edge_ns = [time * 1e9 + offset for time in (reset_release, *trim_load) for offset in (-0.05, 0.05)]
     cosim = (ROOT / "benches" / "include" / "ctrl_cosim.spice").read_text().replace(
         "$ROOT/build/rtl/ammvec_ctrl_cosim.vvp", model)
     lines = [f"* {title}", header.rstrip(),
@@ -61,11 +67,14 @@ def deck(header, netlist, trims, vdd, model, title, inputs, stop, data):
              f'.include "{ROOT / "spice" / "ammvec.spice"}"', cosim,
              "vsup vdd 0 {vdd}", "iref vdd iref 100u",
              f"vclk clk 0 pulse(0 {vdd:g} 1.5n 100p 100p 1.4n 3n)",
-             f"vrst rst_n 0 pwl(0 0 4.05n 0 4.15n {vdd:g})",
-             f"vload trim_load 0 pwl(0 0 5n 0 5.1n {vdd:g} 8n {vdd:g} 8.1n 0)"]
+             f"vrst rst_n 0 pwl(0 0 {edge_ns[0]:.4g}n 0 {edge_ns[1]:.4g}n {vdd:g})",
+             f"vload trim_load 0 pwl(0 0 {edge_ns[2]:.4g}n 0 {edge_ns[3]:.4g}n {vdd:g} {edge_ns[4]:.4g}n {vdd:g} "
+             f"{edge_ns[5]:.4g}n 0)"]
     for name, value in (("qtrim_in", qtrim), ("gtrim_i_in", gtrim_i), ("gtrim_q_in", gtrim_q)):
         lines += [f"v{name}{bit} {name}{bit} 0 dc {vdd * (value >> bit & 1):g}" for bit in range(3)]
     lines += inputs
+    if initial:
+        lines.append(".ic " + " ".join(f"v({node})={volts:g}" for node, volts in initial.items()))
     lines += [
         "xctrl clk rst_n trim_load mode mute phase0 phase1 phase2 phase3 phase4 phase5",
         "+ qtrim_in0 qtrim_in1 qtrim_in2 gtrim_i_in0 gtrim_i_in1 gtrim_i_in2 gtrim_q_in0 gtrim_q_in1 gtrim_q_in2",
@@ -88,11 +97,15 @@ def deck(header, netlist, trims, vdd, model, title, inputs, stop, data):
     return "\n".join(lines)
 
 
-def simulate(folder, header, netlist, vdd, name, title, inputs, stop):
-    """Trim solved as the trim bench does, then the transient; the trims and (time, out_p, out_n, vg)."""
+def solve(folder, header, netlist):
+    """Trim codes (qtrim, gtrim_i, gtrim_q) solved as the trim bench solves them."""
+    solved = procedure.solve(Path(folder), header, netlist)
+    return solved.qtrim, solved.gtrim_i, solved.gtrim_q
+
+
+def transient(folder, header, netlist, vdd, trims, name, title, inputs, stop, **timing):
+    """The transient of deck, with timing passed on to it; (time, out_p, out_n, vg)."""
     folder = Path(folder)
-    solved = procedure.solve(folder, header, netlist)
-    trims = (solved.qtrim, solved.gtrim_i, solved.gtrim_q)
 
     # ngspice lowers the case of sim_args, so the model is reached through a plain local name
     model = folder / "ctrl.vvp"
@@ -101,9 +114,9 @@ def simulate(folder, header, netlist, vdd, name, title, inputs, stop):
     if not model.exists():
         raise ngspice.SimulationError("build/rtl/ammvec_ctrl_cosim.vvp is missing: run make rtl")
     data = f"{name}.txt"
-    ngspice.simulate(folder, name, deck(header, netlist, trims, vdd, "./ctrl.vvp", title, inputs, stop, data)
-                     .splitlines())
-    return trims, read_data(folder / data)
+    ngspice.simulate(folder, name, deck(header, netlist, trims, vdd, "./ctrl.vvp", title, inputs, stop, data,
+                                        **timing).splitlines())
+    return read_data(folder / data)
 
 
 def read_data(path):
@@ -152,10 +165,11 @@ def largest_step(steps):
 
 def run(folder, header, netlist, vdd, temp):
     stop = edge(FIRST_CODE + len(CODES)) + 0.1e-9
+    trims = solve(folder, header, netlist)
     inputs = stimulus(CODES, [0] * len(CODES), vdd, input_edge(FIRST_CODE))
-    trims, (time, out_p, out_n, gate_bias) = simulate(
-        folder, header, netlist, vdd, "function", f"function: codes {' '.join(map(str, CODES))} through the decoder",
-        inputs, stop)
+    time, out_p, out_n, gate_bias = transient(
+        folder, header, netlist, vdd, trims, "function",
+        f"function: codes {' '.join(map(str, CODES))} through the decoder", inputs, stop)
 
     phases, amplitudes = [], []
     for number in range(len(CODES)):
