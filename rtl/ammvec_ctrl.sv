@@ -1,8 +1,9 @@
 // Phase decoder and trim registers for the ammvec phase shifter.
-// We register the 6-bit phase index (in 5-bit mode, with mode low, code k becomes index 2k) with the
-// mute request, and on the next edge look the index up in the generated weight table and register the
-// straight, cross and bleed enable of every cell, so the enables follow the inputs two edges later.
-// Mute sends every cell to bleed, and the trims load only with trim_load, never on a phase change.
+// The first register stage takes the 6-bit phase index (in 5-bit mode, with mode low, code k is index
+// 2k) as its quadrant and the weight magnitudes of its place in the first quadrant, with the mute request.
+// On the next edge we turn those magnitudes into the quadrant, sign them and register the straight,
+// cross and bleed enable of every cell, or every bleed in mute, so the enables follow the inputs two edges later.
+// The trims load only with trim_load, never on a phase change.
 
 `default_nettype none
 
@@ -39,34 +40,41 @@ module ammvec_ctrl (
 
    // The select is a conditional operator rather than an if, so that an unknown mute register
    // shows as unknown enables in simulation.
-   function automatic logic [23:0] decode(input logic [5:0] index, input logic muted);
-      logic       negative_i, negative_q;
+   function automatic logic [23:0] decode(input logic [1:0] quadrant, input logic [7:0] magnitudes,
+                                          input logic muted);
       logic [3:0] magnitude_i, magnitude_q;
-      {negative_i, magnitude_i, negative_q, magnitude_q} = phase_weights(index);
+      {magnitude_i, magnitude_q} = quadrant[0] ? {magnitudes[3:0], magnitudes[7:4]} : magnitudes;
       decode = muted ? {2{CHANNEL_MUTED}}
-                     : {cell_enables(negative_i, magnitude_i), cell_enables(negative_q, magnitude_q)};
+                     : {cell_enables(^quadrant, magnitude_i), cell_enables(~quadrant[1], magnitude_q)};
    endfunction
 
-   // index and mute
-   // The mode is resolved here, ahead of the register, to keep it off the table's decode path.
+   // first stage: quadrant, first-quadrant magnitudes and mute
+   // The table is split across the two stages to balance them. With the whole table after the
+   // register, the slow corner misses setup by 0.48 ns, and with it all ahead, by 0.23 ns.
    logic [5:0] index;
+   logic [1:0] quadrant;
+   logic [7:0] magnitudes;
    logic       muted;
+
+   assign index = mode ? phase : {phase[4:0], 1'b0};
 
    always_ff @(posedge clk or negedge rst_n)
       if (!rst_n) begin
-         index <= 6'd0;
-         muted <= 1'b0;
+         quadrant   <= 2'd0;
+         magnitudes <= quadrant_weights(4'd0);
+         muted      <= 1'b0;
       end else begin
-         index <= mode ? phase : {phase[4:0], 1'b0};
-         muted <= mute;
+         quadrant   <= index[5:4];
+         magnitudes <= quadrant_weights(index[3:0]);
+         muted      <= mute;
       end
 
    // enables
    always_ff @(posedge clk or negedge rst_n)
       if (!rst_n)
-         {en_st_i, en_cr_i, en_bl_i, en_st_q, en_cr_q, en_bl_q} <= decode(6'd0, 1'b0);
+         {en_st_i, en_cr_i, en_bl_i, en_st_q, en_cr_q, en_bl_q} <= decode(2'd0, quadrant_weights(4'd0), 1'b0);
       else
-         {en_st_i, en_cr_i, en_bl_i, en_st_q, en_cr_q, en_bl_q} <= decode(index, muted);
+         {en_st_i, en_cr_i, en_bl_i, en_st_q, en_cr_q, en_bl_q} <= decode(quadrant, magnitudes, muted);
 
    // trims
    always_ff @(posedge clk or negedge rst_n)

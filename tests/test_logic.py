@@ -1,3 +1,6 @@
+import shutil
+import subprocess
+
 import pytest
 
 from ammvec import logic, rtl_table, table
@@ -65,12 +68,12 @@ def test_mute_row_sends_every_cell_to_bleed():
     assert rows()[rtl_table.MUTE_ROW] == "0000_0000_1111_0000_0000_1111"
 
 
-def test_weight_table_has_every_index():
+def test_weight_table_holds_the_first_quadrant():
     text = rtl_table.render()
-    assert "input logic [5:0] index" in text
-    assert text.count("phase_weights = {") == table.FINE_STATES
-    assert "6'd1 : phase_weights = {1'b0, 4'd15, 1'b1, 4'd1 };" in text
-    assert "6'd63: phase_weights = {1'b0, 4'd15, 1'b0, 4'd1 };" in text
+    assert "input logic [3:0] step" in text
+    assert text.count("quadrant_weights = {") == table.FINE_STATES // 4
+    assert "4'd1 : quadrant_weights = {4'd15, 4'd1 };" in text
+    assert "4'd15: quadrant_weights = {4'd1 , 4'd15};" in text
 
 
 # The bench itself in Icarus
@@ -93,3 +96,33 @@ def test_garbled_enables_row_stops_the_bench(tmp_path):
     enables.write_text(rtl_table.render_enables().replace("0000_0000_1111_0000_0000_1111  // mute", "0000_0000_1111_0000_0000_1x11"))
     with pytest.raises(BenchError, match="failed"):
         logic.run_bench(tmp_path, "ammvec_ctrl_tb", enables)
+
+
+# Planted faults
+
+@pytest.mark.parametrize("fault", ["mute_leaves_cell_straight", "phase_reloads_trims"])
+def test_planted_fault_is_counted(tmp_path, monkeypatch, fault):
+    root = tmp_path / "copy"
+    shutil.copytree(logic.ROOT / "rtl", root / "rtl")
+    shutil.copytree(logic.ROOT / "tb", root / "tb")
+    patch = logic.ROOT / "tests" / "faults" / f"{fault}.patch"
+    done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=root, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    monkeypatch.setattr(logic, "ROOT", root)
+    monkeypatch.setattr(logic, "RTL", root / "rtl")
+    results = logic.run(tmp_path / "run")
+    assert results["failures"] > 0
+
+
+# Quarter turns of the weight table
+
+def test_table_follows_from_its_first_quadrant():
+    rtl_table.check_quarter_turns()
+    assert rtl_table.turned(2, 4) == table.weights(table.Fine(36)) == (-14, 6)
+
+
+def test_table_that_breaks_the_quarter_turns_is_refused(monkeypatch):
+    weights = table.weights
+    monkeypatch.setattr(table, "weights", lambda code: (9, 9) if code == table.Fine(40) else weights(code))
+    with pytest.raises(ValueError, match="index 40"):
+        rtl_table.render()

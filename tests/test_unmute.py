@@ -82,3 +82,9 @@ def test_reset_and_trim_load_come_before_the_first_edge():
     assert unmute.RESET_RELEASE < edge(0) - 0.1e-9
     start, stop = unmute.TRIM_LOAD
     assert start < edge(0) < stop < edge(1)
+
+
+def test_waveform_that_misses_the_operating_point_fails():
+    time, out_p, out_n = waveforms()
+    with pytest.raises(measure.DataError, match="operating point"):
+        unmute.figures(time[1:], out_p[1:], out_n[1:])
