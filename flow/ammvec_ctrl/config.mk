@@ -27,8 +27,11 @@ export SLOW_LIB_FILES = $(SC_HD_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SC_HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # floorplan and placement
-export CORE_UTILIZATION = 30
-export PLACE_DENSITY = 0.55
+# The denser floorplan shortens the wires from the first register stage to the enables, which
+# gives 0.1 ns more setup slack than 30 % and 0.55. At 50 % and 0.7 the CTS step's detailed
+# placement fails.
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.65
 
 # timing repair
 # The CTS step keeps none of its own repair: post_cts.tcl sources the SDC again with the tree built,
