@@ -68,7 +68,7 @@ def test_mute_source_changes_half_a_clock_before_its_input_edges():
 
 
 def test_operating_point_holds_code_4_and_the_trims():
-    levels = unmute.held_levels((4, 5, 3), 1.8)
+    levels = function.held_levels(unmute.CODE, (4, 5, 3), 1.8)
     assert len(levels) == 24 + 9
     # code 4 is +11 -11: cells 0, 1 and 3 on, straight in I and cross in Q
     assert [levels[f"en_st_i{bit}"] for bit in range(4)] == [1.8, 1.8, 0.0, 1.8]
@@ -79,8 +79,8 @@ def test_operating_point_holds_code_4_and_the_trims():
 
 
 def test_reset_and_trim_load_come_before_the_first_edge():
-    assert unmute.RESET_RELEASE < edge(0) - 0.1e-9
-    start, stop = unmute.TRIM_LOAD
+    assert function.RESET_RELEASE < edge(0) - 0.1e-9
+    start, stop = function.TRIM_LOAD
     assert start < edge(0) < stop < edge(1)
 
 

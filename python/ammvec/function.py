@@ -6,16 +6,19 @@ from pathlib import Path
 
 import numpy as np
 
-from ammvec import measure, ngspice, procedure, trim
+from ammvec import measure, ngspice, procedure, table, trim
 
 ROOT = ngspice.ROOT
 FREQUENCY = 2.4e9
 PERIOD = 3e-9
 FIRST_EDGE = 1.55e-9
 CODES = (0, 4, 8, 12, 16, 20, 24, 28)
-# The enables take the first code at edge 8, 18 ns after the trims load, to leave the bias nodes time
-# to settle from the operating point at time zero.
-FIRST_CODE = 8
+# The operating point is solved with the enables in the first code and the solved trims held, and
+# reset and the trim load come before edge 0, so the bias nodes start settled. The enables take the
+# first code at edge 4, which leaves the trim load of edge 0 three clocks to settle.
+FIRST_CODE = 4
+RESET_RELEASE = 0.8e-9
+TRIM_LOAD = (0.3e-9, 3.05e-9)
 # edges from the decoder's inputs to its enables
 STAGES = 2
 FIT = 1.25e-9
@@ -97,6 +100,14 @@ def deck(header, netlist, trims, vdd, model, title, inputs, stop, data, reset_re
     return "\n".join(lines)
 
 
+def held_levels(code, trims, vdd):
+    """Voltages of the enables in code and of the trim lines, for the operating point."""
+    levels = {name: vdd * on for name, on in table.enables(code).items()}
+    for name, value in zip(("qtrim", "gtrim_i", "gtrim_q"), trims):
+        levels |= {f"{name}{bit}": vdd * (value >> bit & 1) for bit in range(3)}
+    return levels
+
+
 def solve(folder, header, netlist):
     """Trim codes (qtrim, gtrim_i, gtrim_q) solved as the trim bench solves them."""
     solved = procedure.solve(Path(folder), header, netlist)
@@ -169,7 +180,8 @@ def run(folder, header, netlist, vdd, temp):
     inputs = stimulus(CODES, [0] * len(CODES), vdd, input_edge(FIRST_CODE))
     time, out_p, out_n, gate_bias = transient(
         folder, header, netlist, vdd, trims, "function",
-        f"function: codes {' '.join(map(str, CODES))} through the decoder", inputs, stop)
+        f"function: codes {' '.join(map(str, CODES))} through the decoder", inputs, stop,
+        reset_release=RESET_RELEASE, trim_load=TRIM_LOAD, initial=held_levels(CODES[0], trims, vdd))
 
     phases, amplitudes = [], []
     for number in range(len(CODES)):

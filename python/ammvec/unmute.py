@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from ammvec import function, measure, ngspice, table, trim
+from ammvec import function, measure, ngspice, trim
 from ammvec.function import FIT, FREQUENCY, edge
 
 CODE = 4
@@ -14,10 +14,8 @@ MUTE_EDGE = 5
 HOLD = 10
 
 # The operating point is solved with the enables and trims held where the decoder puts them at
-# edge 1, and reset and the trim load come before edge 0. Otherwise the operating point sees every
-# enable low, and the output common mode takes about 60 ns to recover from it at ss_hot.
-RESET_RELEASE = 0.8e-9
-TRIM_LOAD = (0.3e-9, 3.05e-9)
+# edge 1 (function.held_levels). Otherwise the operating point sees every enable low, and the output
+# common mode takes about 60 ns to recover from it at ss_hot.
 
 
 def window_end(number):
@@ -64,21 +62,14 @@ def figures(time, out_p, out_n):
     }
 
 
-def held_levels(trims, vdd):
-    """Voltages of the enables in CODE and of the trim lines, for the operating point."""
-    levels = {name: vdd * on for name, on in table.enables(CODE).items()}
-    for name, value in zip(("qtrim", "gtrim_i", "gtrim_q"), trims):
-        levels |= {f"{name}{bit}": vdd * (value >> bit & 1) for bit in range(3)}
-    return levels
-
-
 def run(folder, header, netlist, vdd, temp):
     trims = function.solve(folder, header, netlist)
     codes, mutes = levels()
     time, out_p, out_n, _ = function.transient(
         folder, header, netlist, vdd, trims, "unmute", f"unmute: code {CODE}, mute for {HOLD} clocks, code {CODE}",
         function.stimulus(codes, mutes, vdd, 0), edge(MUTE_EDGE + 2 * HOLD) + 0.1e-9,
-        reset_release=RESET_RELEASE, trim_load=TRIM_LOAD, initial=held_levels(trims, vdd))
+        reset_release=function.RESET_RELEASE, trim_load=function.TRIM_LOAD,
+        initial=function.held_levels(CODE, trims, vdd))
     return {"qtrim": trims[0], "gtrim_i": trims[1], "gtrim_q": trims[2]} | figures(time, out_p, out_n)
 
 
