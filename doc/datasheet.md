@@ -150,7 +150,9 @@ flip-flop, so the cells see one clean step per code change and never a decoding 
 |---|---|---|
 | clk | in | Clock, 3.0 ns period |
 | rst_n | in | Reset, active low, asynchronous |
-| phase[4:0] | in | Phase code, taken on every rising edge of clk |
+| phase[5:0] | in | Phase code, taken on every rising edge of clk. With mode low only phase[4:0] is read |
+| mode | in | Low for the 5-bit code k (the 6-bit index 2k), high for the 6-bit index |
+| mute | in | When high, every cell bleeds, whatever the code and mode |
 | trim_load | in | When high at a rising edge of clk, the three trim codes are loaded |
 | qtrim_in[2:0], gtrim_i_in[2:0], gtrim_q_in[2:0] | in | Trim codes to load |
 | en_st_i[3:0] to en_bl_q[3:0] | out | The 24 per-cell enables of the macro |
@@ -158,22 +160,28 @@ flip-flop, so the cells see one clean step per code change and never a decoding 
 
 | Register | Bits | Loaded | Value after reset |
 |---|---|---|---|
-| enables | 24 | every rising edge of clk, decoded from phase[4:0] | code 0 (I cells straight, Q cells bleed) |
+| quadrant, first-quadrant magnitudes, mute | 2, 8, 1 | every rising edge of clk, from phase, mode and mute | index 0, mute off |
+| enables | 24 | every rising edge of clk, from the first stage | code 0 (I cells straight, Q cells bleed) |
 | qtrim | 3 | rising edge of clk with trim_load high | 4 |
 | gtrim_i | 3 | rising edge of clk with trim_load high | 4 |
 | gtrim_q | 3 | rising edge of clk with trim_load high | 4 |
 
-A new phase code must be set up at phase[4:0] before the rising edge that takes it. The
-enables change one clock-to-output delay after that edge, and the cascode gate drivers in
-the DACs follow. In the transient
-testbench each code is presented half a clock (1.5 ns) before its edge and held for one
-clock, and the output phase is fitted over the last 1.25 ns of each 3.0 ns window. Eight
-codes 45 degrees apart land within 1.98 degrees of their targets at tt and within
-2.41 degrees at every corner (run CI, extracted core).
+The mode selects the 6-bit index ahead of the first register, which also looks up the
+index's place in the first quadrant. The second stage turns those magnitudes into the
+quadrant, signs them, applies mute and registers the enables. The table is split this way
+to balance the two stages, because with the whole table after the first register the
+routed decoder missed setup at the slow corner by 0.48 ns. A new phase code, mode or mute
+must be set up before the rising edge that takes it, and the enables change one
+clock-to-output delay after the next rising edge, so they follow the inputs two edges
+later. The cascode gate drivers in the DACs follow the enables. In the transient
+testbench each code is presented half a clock (1.5 ns) before its edge, and the output
+phase is fitted over the last 1.25 ns of each 3.0 ns window. Eight codes 45 degrees apart
+land within @@TRAN_TT@@ degrees of their targets at tt and within @@TRAN_WORST@@ degrees at every
+corner (run CI, extracted core).
 
 Phase changes never touch the trim registers. Reset is asynchronous. While rst_n is low,
-the macro is held at code 0 with every trim at mid code 4. The trim codes of the part must
-therefore be loaded again with trim_load after every reset.
+the macro is held at code 0 with every trim at mid code 4 and mute off. The trim codes of
+the part must therefore be loaded again with trim_load after every reset.
 
 ## Electrical characteristics
 
@@ -262,25 +270,37 @@ below the highest supply, so hold at 1.98 V is not timed.
 
 ## Output common mode
 
-The follower gates are AC-coupled from the sum nodes and biased at VDD, so the output
-common mode is one follower's gate-source voltage below VDD in every state and does not
-move with the phase code. The sum nodes still fall by about 190 mV in a 45 degree state
-(22 units routed against 15), but the outputs do not see it. The figures below are over
-the 32 states at mid trims, from the headroom testbench (run CI schematic). That
-testbench reads devices by their schematic names, so it runs on the schematic.
+The follower gates are AC-coupled from the sum nodes and biased at VDD, so in a settled
+state the output common mode is one follower's gate-source voltage below VDD and does not
+depend on the phase code. The figures below are over the 32 states at mid trims, from the
+headroom testbench (run CI schematic). That testbench reads devices by their schematic
+names, so it runs on the schematic.
 
-| Corner | Output common mode (mV) | Spread over the 32 states (mV) |
+| Corner | Output common mode (mV) | Spread over the 32 settled states (mV) |
 |---|---|---|
 | tt | 922 | 0 |
 | ss_hot | 734 | 0 |
 | ss_cold | 684 | 0 |
 | ff_cold | 1129 | 0 |
 
+This holds at DC only. The sum nodes fall by about 190 mV in a 45 degree state (22 units
+routed against 15), and at a code change between a cardinal and a 45 degree state that
+step passes through the coupling MIMs to the follower gates. It then decays with the
+bias resistor's time constant, about 5 kohm against 1.9 pF or 10 ns. The eight-code
+transient prints the largest step of the output common mode across a code change, taken
+between the last 1.25 ns of the clock periods on each side of it: @@CM_STEP@@ (run CI,
+extracted core). Over the eight codes, each held for one clock, the common mode therefore
+moves up and down by that much around its settled level.
+
+Mute moves every unit out of the loads, so the sum nodes rise by up to 0.44 V from a
+45 degree state. After a mute longer than the coupling's time constant, an unmute drops
+the output common mode by @@UNMUTE_STEP@@, and 30 ns later @@UNMUTE_LEFT@@ of that step is
+left (run unmute). At ss_hot the lowest instant of the output is about 0.2 V, 1.5 ns after
+the edge, where the follower sinks keep little margin.
+
 The next stage should load the outputs with 100 ohm differential, as every testbench here
-does. Before the followers were coupled, the outputs stepped by 110 to 140 mV on a change
-between a cardinal and a 45 degree state, and a common-mode termination behind a DC block
-once took the followers out of class A (see the note "Transient load took the followers
-out of class A"). With the coupled followers a code change no longer moves the outputs.
+does, with no common-mode path. A common-mode termination behind a DC block once took the
+followers out of class A (see the note "Transient load took the followers out of class A").
 
 ## Trim
 
@@ -344,6 +364,93 @@ The quadrature error left after the trim is largest at the band edges. The netwo
 fitted to hold quadrature across the band, but at the slow corner its slope is still about
 4 degrees from 2.3 to 2.5 GHz, and the trim's steps of 3.4 to 5 degrees can leave the
 centre up to half a step off.
+
+## Touchstone views
+
+For system simulation the macro is given as one Touchstone file per state and corner. Each
+file holds the single-ended 4-port S-parameters of the whole macro after trim, with a 50 ohm
+reference on every port, from 1 to 4 GHz in 10 MHz steps (301 points). The files are written
+by scikit-rf in Touchstone 1.0, as real and imaginary parts with the frequency in GHz.
+
+| Port | Net |
+|---|---|
+| 1 | in_p |
+| 2 | in_n |
+| 3 | out_p |
+| 4 | out_n |
+
+Each corner has 65 files: the 64 states of the 6-bit mode and mute. Index n targets
+n x 5.625 degrees, and index 2k has the weights of the 5-bit code k, so the 5-bit states are
+the even files. Mute steers every cell to bleed.
+
+| File | State |
+|---|---|
+| `build/touchstone/CORNER/ammvec_CORNER_phase6_NN.s4p` | 6-bit index NN, 00 to 63 |
+| `build/touchstone/CORNER/ammvec_CORNER_mute.s4p` | mute |
+| `build/touchstone/CORNER/run.txt` | the command, commit, trim codes and run time of the corner's run |
+
+All files of a corner share one set of trim codes. They are solved as in test: the cardinal
+states are measured at 1.8 V and 27 C on the corner's process, res and cap, and the codes are
+then held while every state is simulated at the corner's own supply and temperature. The
+comment lines at the top of each file give the ports, the state with its target and its I and
+Q weights, the corner with its conditions, the trim codes and the commit that made it.
+
+| Corner | Process, res and cap | Supply | Temperature | qtrim, gtrim_i, gtrim_q |
+|---|---|---|---|---|
+| tt | tt, typical | 1.8 V | 27 C | 4, 4, 4 |
+| ss_hot | ss, high | 1.62 V | 85 C | 4, 5, 3 |
+| ss_cold | ss, high | 1.62 V | -40 C | 4, 5, 3 |
+| ff_cold | ff, low | 1.98 V | -40 C | 3, 3, 5 |
+
+Note that the outputs are measured through 100 pF series DC blocks, as in every S-parameter
+testbench of the project (0.66 ohm of reactance at 2.4 GHz), and that the files include them.
+
+### Using the files
+
+The files load directly into scikit-rf. Its `se2gmm(p=2)` pairs ports 1 with 2 and 3 with 4,
+plus side first, which is already the file's order, so no renumbering is needed. The
+differential ports then have a 100 ohm reference, which is the source and load the macro is
+specified for. The conversion works in place.
+
+```python
+import skrf
+
+network = skrf.Network("build/touchstone/tt/ammvec_tt_phase6_08.s4p")
+network.se2gmm(p=2)
+sdd21 = network.s[:, 1, 0]
+sdd11 = network.s[:, 0, 0]
+```
+
+A state's phase is read against index 0 of the same corner. For example, at tt Sdd21 of
+`ammvec_tt_phase6_08.s4p` (the 5-bit code 4) leads `ammvec_tt_phase6_00.s4p` by 45.01 degrees
+at 2.4 GHz.
+
+### Which run made them
+
+The files are never committed. `make touchstone` writes them for the four corners, two at a
+time (about 3 minutes in all), and makes a corner again only when its circuit, a bench, the
+Python or the run's configuration has changed. Each corner is one run of the `touchstone`
+bench of `crossings/touchstone.toml` under `signoff sim`, which trims, simulates the 65 states
+in one ngspice run, writes the files and reads every one back with scikit-rf before it ends.
+
+The figures below come from `make touchstone` on commit e74a36b. The core is simulated from
+its extraction (Magic, capacitance only), with the network, the DACs and the bias as
+schematic and lumped Q = 10 inductors, as in the main sign-off configuration.
+
+| Corner | Sdd21, index 0, 2.4 GHz | Phase error of index 8 at 2.4 GHz | Mute under index 0, least over 2.3 to 2.5 GHz | Run time, one core |
+|---|---|---|---|---|
+| tt | 2.31 dB | +0.01 deg | 47.8 dB | 74 s |
+| ss_hot | 0.69 dB | -0.99 deg | 47.0 dB | 75 s |
+| ss_cold | 2.97 dB | -1.86 deg | 48.8 dB | 83 s |
+| ff_cold | 4.46 dB | -0.27 deg | 48.8 dB | 113 s |
+
+At tt the files were checked against the trim bench (`signoff sim signoff/ammvec.toml trim
+--corner tt`, commit 00e357f, whose circuit and benches are those of e74a36b). Sdd21 of
+indices 0 and 8 agrees with its table of codes 0 and 4 at 2.3, 2.4 and 2.5 GHz to the table's
+last digit (0.001 dB and 0.001 degree), on files from commit c109fc3 that are the same as
+those of e74a36b but for the commit line. Sdd11 of index 0 agrees with the return-loss bench at
+tt to the seven digits that ngspice prints (a copy of that deck with a print of each code's Sdd11
+added). The other corners were not compared with a trim run.
 
 ## Plots
 
