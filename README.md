@@ -8,7 +8,8 @@ their drain currents into one shared resistive load, and source followers drive 
 100 ohm differential next stage. A 3-bit MIM trim on the Q arm and a 3-bit gain trim in
 each current DAC are set once per part by a trim procedure that measures the four
 cardinal states, as a tester with a network analyser would. A registered decoder
-(SystemVerilog) turns the 5-bit phase code into the per-cell enables.
+(SystemVerilog) turns the 5-bit phase code, or a 6-bit code in its 6-bit mode, into the
+per-cell enables, and mutes the element for array calibration.
 
 ```
  in_p/in_n --|C|--+------- qaf -------+-- i_p/i_n --> vm_amp I --+
@@ -16,7 +17,7 @@ cardinal states, as a tester with a network analyser would. A registered decoder
               vg -+ qtrim[2:0] on Q   +-- q_p/q_n --> vm_amp Q --+   (R_D loads,      (source     100 ohm diff
                                                         ^    ^        shared)          followers)
  iref --> bias --> vg, vsf, ibias --> dac I, dac Q: binary tails, cascode gate drivers, gtrim[2:0] each
- phase[4:0], trims --> ammvec_ctrl (SystemVerilog) --> per-cell enables, trim lines
+ phase[5:0], mode, mute, trims --> ammvec_ctrl (SystemVerilog) --> per-cell enables, trim lines
 ```
 
 What sets the design apart is the amplifier. Each binary cell has its own input pair,
@@ -29,8 +30,10 @@ network that is centred once stays centred for all 32 states.
 The states that mix I and Q route up to 22 of the 30 units into the loads, against 15 in
 a cardinal state, so the sum nodes' common mode falls by about 190 mV in the 45 degree
 states. The followers take only the signal: each follower gate is AC-coupled from its sum
-node through a MIM and biased at VDD, so the followers and their sinks sit at one
-operating point in every state. A small nfet varactor on each sum node, biased near
+node through a MIM and biased at VDD, so in a settled state the followers and their
+sinks sit at one operating point whatever the code. At a code change the sum nodes' step
+still passes through the coupling MIMs and decays in about 10 ns (the datasheet's section
+on the output common mode has the figures). A small nfet varactor on each sum node, biased near
 threshold, loses about as much capacitance as the cascode drains gain when the common
 mode falls. Together they keep the mixing states within 0.3 degree of the vector sum of
 the cardinal states after trim.
@@ -217,31 +220,43 @@ for flat quadrature). The datasheet plots it.
 
 ## Decoder
 
-ammvec_ctrl (`rtl/ammvec_ctrl.sv`) registers the 24 enables decoded from the phase code
-and the three trim codes, which load only with trim_load. Its testbench
-(`tb/ammvec_ctrl_tb.sv`) walks every code in several orders, loads trims with and
-without trim_load, changes the phase while the trim inputs move, and resets in the
-middle of activity, checking every output on every cycle against the enables that the
-table generator writes from `python/ammvec/table.py`. The reset test
-(`tb/ammvec_ctrl_reset_tb.sv`) drives every input unknown, asserts reset and counts the
-unknown or floating output bits. Both run in Icarus from the `logic` bench. The planted
-fault `tests/faults/phase_reloads_trims.patch` (a phase change that reloads the trims)
-gives 329 failures.
+ammvec_ctrl (`rtl/ammvec_ctrl.sv`) takes the phase code with mode and mute, and the
+three trim codes, which load only with trim_load. With mode low it reads phase[4:0] as
+the 5-bit code k, which is the 6-bit index 2k, and with mode high it reads phase[5:0] as
+the 6-bit index. Mute sends every cell to bleed. The first register stage takes the index's
+quadrant, the weight magnitudes of its place in the first quadrant and mute, and the
+second turns the magnitudes into the quadrant, signs them and registers the 24 enables,
+so the enables follow the inputs two clock edges later. We split the table this way
+because the plan's split, with the whole 64-entry table after the first register,
+missed setup at the slow corner by 0.48 ns, and the whole table ahead of it by 0.23 ns.
+`rtl/ammvec_table.svh` holds the first quadrant, and its generator refuses a table from
+which the 64 entries of `python/ammvec/table.py` do not follow by quarter turns.
+
+The testbench (`tb/ammvec_ctrl_tb.sv`) walks every code in both modes, changes mode, mutes
+and unmutes in every mode, loads trims with and without trim_load, and resets in the
+middle of each, checking every output on every cycle against the enables that the table
+generator writes. The reset test (`tb/ammvec_ctrl_reset_tb.sv`) drives every input
+unknown, asserts reset and counts the unknown or floating output bits, also after the
+first edge out of reset. Both run in Icarus from the `logic` bench: 0 failures in
+@@VECTORS@@ vectors and 0 unknown bits. The planted fault
+`tests/faults/phase_reloads_trims.patch` (a phase change that reloads the trims) gives
+1160 failures and `tests/faults/mute_leaves_cell_straight.patch` (cell 3 of I left
+straight in mute) gives 204 (`make logic` on a patched copy of commit f036714).
 
 The `flow` bench takes the decoder through the stock OpenROAD flow on sky130_fd_sc_hd
 (`flow/ammvec_ctrl/`), with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
 Liberty views, a 3.0 ns clock and a 5 % derate. These are the kit's nearest views to the
 specification's range. The slow one is harsher, and the fast one is 30 mV below the
-highest supply.
+highest supply. The floorplan is at 40 % utilisation for setup margin.
 
-| Figure (flow bench, CI run of commit 4ed1916) | Value |
+| Figure (flow bench, @@CI_RUN@@) | Value |
 |---|---|
-| worst setup slack | 0.086 ns (phase to en_cr_q[2], slow corner) |
-| worst hold slack | 0.165 ns (reset removal, slow corner) |
+| worst setup slack | @@SETUP@@ |
+| worst hold slack | @@HOLD@@ |
 | router and DRC violations | 0 |
-| standard cells, with 50 well taps and without fillers | 239 |
-| cell area | 2370 um² |
-| core area | 4086 um² |
+| standard cells, with 52 well taps and without fillers | 299 |
+| cell area | 3002 um² |
+| core area | 4444 um² |
 
 ## Drawn core
 
@@ -321,8 +336,10 @@ Each command does all set-up on a machine with the tools below:
 | `make datasheet-plots` | Runs the main job and the return loss and noise sweeps at tt, draws the core, and writes the datasheet's plots to `doc/datasheet/`, with the model record's plot where `make model-record` has run |
 | `make logic` | The decoder's testbench and reset test in Icarus, as the `logic` bench runs them |
 | `make flow` | The decoder through the stock OpenROAD flow into `build/flow`, as the `flow` bench runs it (about 4 minutes) |
+| `make unmute` | Outside CI: the unmute transient at the four corners (`crossings/unmute.toml`), two at a time, and writes `doc/unmute.rst` with its row `unmute_phase_error` (about @@UNMUTE_CPU@@ CPU minutes) |
+| `make touchstone` | Outside CI: the 4-port S-parameters of the 64 states of the 6-bit mode and mute after trim, 1 to 4 GHz, at the four corners, into `build/touchstone/` (`crossings/touchstone.toml`, about @@TS_CPU@@ CPU minutes). The datasheet says how to use them |
 
-Both targets outside CI make again only the runs whose circuits, benches or configuration
+The targets outside CI make again only the runs whose circuits, benches or configuration
 changed, and exit non-zero while any binding result in their table is not met.
 
 `make` creates `build/venv` and installs numpy, scipy, scikit-rf, matplotlib, pillow
@@ -380,6 +397,6 @@ network's fit (see the note on flat quadrature).
 | `tb/` | The decoder's testbench and reset test |
 | `flow/` | The decoder's settings and constraints for the stock OpenROAD flow |
 | `signoff/` | The sign-off configurations, the locked limits and the pending list |
-| `crossings/` | Configurations of the runs outside CI (crossings, mismatch at ss_hot and ff_cold) and the text of their pages |
+| `crossings/` | Configurations of the runs outside CI (crossings, mismatch at ss_hot and ff_cold, the unmute transient, the Touchstone views) and the text of their pages |
 | `tests/` | pytest cases, and planted faults in `tests/faults/` |
-| `doc/` | The datasheet with its plots, the design review table, the crossings and mismatch pages, notes on each design failure met, and the picture of the drawn core |
+| `doc/` | The datasheet with its plots, the design review table, the crossings, mismatch and unmute pages, notes on each design failure met, and the picture of the drawn core |
