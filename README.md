@@ -353,7 +353,8 @@ accuracy work took 2378 s, and the note on the CI time says what was cut and wha
 The study benches in `benches/` with their own small configurations (`phase_state`,
 `mixing_states`, `gain_split` and `compression`) are not part of CI. Each runs one
 corner at a time with `signoff sim benches/NAME.toml NAME --corner CORNER`, and the notes
-that use them name their runs. `python -m ammvec.network_fit --out DIR` repeats the
+that use them name their runs. `benches/mute.toml` holds two (`mute_isolation` and
+`mute_skew`), which the note on mute describes. `python -m ammvec.network_fit --out DIR` repeats the
 network's fit (see the note on flat quadrature).
 
 ## Ports
