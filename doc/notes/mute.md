@@ -10,7 +10,8 @@ and the first windows after it come out low in gain.
 
 ## The unmute bench
 
-The unmute bench (`python/ammvec/unmute.py`) solves the trim as the transient bench does,
+The unmute bench (`python/ammvec/unmute.py`, run at the four corners by `make unmute` from
+`crossings/unmute.toml`, because CI has no room for it) solves the trim as the transient bench does,
 then holds code 4, mutes for 30 ns and holds code 4 for 30 ns more, through the decoder in
 d_cosim. It prints these figures:
 
@@ -234,3 +235,12 @@ decoder's hold slack. The decoder's testbench, planted fault and flow were not r
 kept. Before either channel's mute lands, the fast phase error should be understood and
 the isolation run with the kit's mismatch draw. Attempt 1 is not recommended, because the
 gain it costs is more than core_gain_i's room at ss_hot.
+
+## Where it stands
+
+The product keeps the mute that sends every cell to bleed, which is the mute input's
+definition in the decoder and the one that the isolation row and the planted fault were
+built for. The gain target after unmute stays missed at ss_hot, ss_cold and tt, and
+`make unmute` prints it at every corner (doc/unmute.rst). A mute that keeps the I channel
+in the loads is the way to meet it, once the fast phase error above is understood and the
+isolation has been run under mismatch.
