@@ -68,3 +68,42 @@ def test_network_file_round_trip(tmp_path):
     path.write_text("\n".join(line for line in network_fit.network_lines(values) if not line.startswith("xri_nb")))
     with pytest.raises(network_fit.FitError):
         network_fit.values_from(path)
+
+
+@pytest.mark.parametrize("arm", ["i", "q"])
+def test_line_resistor_and_joined_shunt_round_trip(tmp_path, arm):
+    values = network_fit.Values(cq=0.0, re_count=24, re_length=0.62, line_arm=arm)
+    lines = network_fit.network_lines(values)
+    assert not any(line.startswith("xcq") for line in lines)
+    assert sum(line.startswith("xre_p") for line in lines) == 24
+    path = tmp_path / "qaf.spice"
+    path.write_text("\n".join(lines) + "\n")
+    assert network_fit.values_from(path) == values
+    assert "cq" not in values.free_names and "re_length" in values.free_names
+
+
+def test_joined_shunt_with_a_mim_left_in_is_refused(tmp_path):
+    lines = network_fit.network_lines(network_fit.Values(cq=0.0))
+    lines.insert(-1, "xcq rq_p rq_n sky130_fd_pr__cap_mim_m3_1 w=20 l=20")
+    path = tmp_path / "qaf.spice"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(network_fit.FitError):
+        network_fit.values_from(path)
+
+
+def test_line_resistor_in_no_arm_is_refused(tmp_path):
+    lines = [line.replace("xre_pa ci_p", "xre_pa n_p") for line in
+             network_fit.network_lines(network_fit.Values(re_count=2))]
+    path = tmp_path / "qaf.spice"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(network_fit.FitError):
+        network_fit.values_from(path)
+    with pytest.raises(network_fit.FitError):
+        network_fit.Values(line_arm="x")
+
+
+def test_segment_resistance_at_tt():
+    # the I shunt of four w = 5.73 um, l = 0.5 um segments reads 25.3 ohm in ngspice at tt
+    assert network_fit.segment_ohms(5.73, 0.5) / 4 == pytest.approx(25.29, abs=0.01)
+    # most of a short segment is its head, which a wider segment thins
+    assert network_fit.segment_ohms(5.73, 0.5) < network_fit.segment_ohms(2.85, 0.5) / 1.9

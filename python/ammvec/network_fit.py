@@ -239,7 +239,9 @@ SEGMENT_NAMES = "abcdefghijklmnopqrstuvwxyz"
 class Values:
     """The network's geometry: MIM sides and resistor lengths in um, inductors in nH.
 
-    Every new resistor segment is w = 5.73 um, so a shunt resistance is a length and a count.
+    Every new resistor segment is w = 5.73 um, so a resistance is a length and a count. The
+    line resistor sits in the I line after the series MIM (line_arm "i") or in the Q line after
+    the series inductor ("q"). cq = 0 joins the Q shunt resistor halves without a MIM.
     """
 
     cac: float = 54.62
@@ -255,16 +257,31 @@ class Values:
     re_count: int = 0
     re_length: float = 0.5
     re_width: float = SEGMENT_WIDTH
+    line_arm: str = "i"
 
-    FREE = ("cac", "ci", "li", "ri_length", "lq", "rq_length", "cq")
-    LOWER = {"cac": 20.0, "ci": 8.0, "li": 1.0, "ri_length": 0.5, "lq": 1.0, "rq_length": 0.5, "cq": 8.0}
-    UPPER = {"cac": 90.0, "ci": 80.0, "li": 15.0, "ri_length": 12.0, "lq": 15.0, "rq_length": 12.0, "cq": 80.0}
+    LOWER = {"cac": 20.0, "ci": 8.0, "li": 1.0, "ri_length": 0.5, "lq": 1.0, "rq_length": 0.5, "cq": 8.0,
+             "re_length": 0.5}
+    UPPER = {"cac": 90.0, "ci": 80.0, "li": 15.0, "ri_length": 12.0, "lq": 15.0, "rq_length": 12.0, "cq": 80.0,
+             "re_length": 12.0}
+
+    def __post_init__(self):
+        if self.line_arm not in ("i", "q"):
+            raise FitError(f"line resistor arm {self.line_arm!r} is neither i nor q")
+
+    @property
+    def free_names(self):
+        names = ["cac", "ci", "li", "ri_length", "lq", "rq_length"]
+        if self.cq:
+            names.append("cq")
+        if self.re_count:
+            names.append("re_length")
+        return tuple(names)
 
     def free(self):
-        return np.array([getattr(self, name) for name in self.FREE])
+        return np.array([getattr(self, name) for name in self.free_names])
 
     def with_free(self, x):
-        return Values(**{**self.__dict__, **dict(zip(self.FREE, (float(v) for v in x)))})
+        return Values(**{**self.__dict__, **dict(zip(self.free_names, (float(v) for v in x)))})
 
     def rounded(self):
         """Values as drawn: sides and lengths on a 10 nm grid, inductors in 50 pH steps."""
@@ -274,18 +291,27 @@ class Values:
         return Values(**{**self.__dict__, **grid, **coils})
 
 
+def segment_name(n):
+    """a to z, then aa, ab and on."""
+    letters = len(SEGMENT_NAMES)
+    return SEGMENT_NAMES[n] if n < letters else SEGMENT_NAMES[n // letters - 1] + SEGMENT_NAMES[n % letters]
+
+
 def _segments(prefix, a, b, count, length, width=SEGMENT_WIDTH):
-    return [f"{prefix}{SEGMENT_NAMES[n]} {a} {b} vss sky130_fd_pr__res_high_po w={width} l={length}"
+    if count > len(SEGMENT_NAMES) * (len(SEGMENT_NAMES) + 1):
+        raise FitError(f"{count} segments of {prefix} are more than the names allow")
+    return [f"{prefix}{segment_name(n)} {a} {b} vss sky130_fd_pr__res_high_po w={width} l={length}"
             for n in range(count)]
 
 
 def network_lines(values, name="qaf", symbolic=False):
     """The network subcircuit; symbolic leaves the free values as subcircuit parameters."""
-    v = {key: (f"{{{key}}}" if symbolic and key in Values.FREE else getattr(values, key))
+    v = {key: (f"{{{key}}}" if symbolic and key in values.free_names else getattr(values, key))
          for key in values.__dict__}
     coil = (lambda key: f"{{{key}*1n}}") if symbolic else (lambda key: f"{v[key]:g}n")
     ports = "in_p in_n i_p i_n q_p q_n vg qtrim0 qtrim1 qtrim2 vss"
-    params = (" params: " + " ".join(f"{key}={getattr(values, key):g}" for key in Values.FREE)) if symbolic else ""
+    params = (" params: " + " ".join(f"{key}={getattr(values, key):g}" for key in values.free_names)) if symbolic else ""
+    line = {"i": bool(values.re_count) and values.line_arm == "i", "q": bool(values.re_count) and values.line_arm == "q"}
     lines = [f".subckt {name} {ports}{params}", ""]
     lines += ["* input coupling",
               f"xcac_p in_p n_p sky130_fd_pr__cap_mim_m3_1 w={v['cac']} l={v['cac']}",
@@ -296,9 +322,10 @@ def network_lines(values, name="qaf", symbolic=False):
 
     lines += ["* I arm: series C, shunt R + L to the vg centre tap",
               "* The shunt resistor is parallel segments, because the head resistance dominates a short one."]
-    if values.re_count:
+    if line["i"]:
         lines += [f"xci_p n_p ci_p sky130_fd_pr__cap_mim_m3_1 w={v['ci']} l={v['ci']}",
-                  f"xci_n n_n ci_n sky130_fd_pr__cap_mim_m3_1 w={v['ci']} l={v['ci']}"]
+                  f"xci_n n_n ci_n sky130_fd_pr__cap_mim_m3_1 w={v['ci']} l={v['ci']}",
+                  *LINE_NOTE]
         lines += _segments("xre_p", "ci_p", "i_p", values.re_count, v["re_length"], v["re_width"])
         lines += _segments("xre_n", "ci_n", "i_n", values.re_count, v["re_length"], v["re_width"])
     else:
@@ -310,16 +337,35 @@ def network_lines(values, name="qaf", symbolic=False):
               "* stands in for the Q bank at mid code, so both arms carry the same load",
               f"xcfix i_p i_n sky130_fd_pr__cap_mim_m3_1 w={v['cfix']} l={v['cfix']}", ""]
 
-    lines += ["* Q arm: series L, shunt R + C across the pair",
-              "* The shunt C is large, so the branch is mostly its resistor and the gates' capacitance",
-              "* sets the arm's phase slope in the band.",
-              f"xlq_p n_p q_p ind_q10 l={coil('lq')}", f"xlq_n n_n q_n ind_q10 l={coil('lq')}"]
-    lines += _segments("xrq_p", "q_p", "rq_p", values.rq_count, v["rq_length"])
-    lines += _segments("xrq_n", "q_n", "rq_n", values.rq_count, v["rq_length"])
-    lines += [f"xcq rq_p rq_n sky130_fd_pr__cap_mim_m3_1 w={v['cq']} l={v['cq']}", ""]
+    if values.cq:
+        lines += ["* Q arm: series L, shunt R + C across the pair",
+                  "* The shunt C is large, so the branch is mostly its resistor and the gates' capacitance",
+                  "* sets the arm's phase slope in the band."]
+    else:
+        lines += ["* Q arm: series L, shunt R across the pair",
+                  "* q_p and q_n both sit at vg through the series inductors, so the shunt halves join",
+                  "* directly and carry no DC current."]
+    if line["q"]:
+        lines += [f"xlq_p n_p lq_p ind_q10 l={coil('lq')}", f"xlq_n n_n lq_n ind_q10 l={coil('lq')}", *LINE_NOTE]
+        lines += _segments("xre_p", "lq_p", "q_p", values.re_count, v["re_length"], v["re_width"])
+        lines += _segments("xre_n", "lq_n", "q_n", values.re_count, v["re_length"], v["re_width"])
+    else:
+        lines += [f"xlq_p n_p q_p ind_q10 l={coil('lq')}", f"xlq_n n_n q_n ind_q10 l={coil('lq')}"]
+    if values.cq:
+        lines += _segments("xrq_p", "q_p", "rq_p", values.rq_count, v["rq_length"])
+        lines += _segments("xrq_n", "q_n", "rq_n", values.rq_count, v["rq_length"])
+        lines += [f"xcq rq_p rq_n sky130_fd_pr__cap_mim_m3_1 w={v['cq']} l={v['cq']}", ""]
+    else:
+        lines += _segments("xrq_p", "q_p", "rq_c", values.rq_count, v["rq_length"])
+        lines += _segments("xrq_n", "q_n", "rq_c", values.rq_count, v["rq_length"])
+        lines += [""]
     lines += BANK.strip("\n").splitlines()
     lines += [f".ends {name}"]
     return lines
+
+
+LINE_NOTE = ["* line resistor, equalises the I and Q gain",
+             "* Each segment carries about 60 ohm of head resistance, so a few ohm take many of them."]
 
 
 BANK = """
@@ -368,15 +414,26 @@ class Sweep:
     noise: dict = field(default_factory=dict)    # k -> network output noise, V^2/Hz
 
 
+def structures(candidates):
+    """Subcircuit name of every candidate, one subcircuit for each distinct structure."""
+    names, bodies = [], {}
+    for values in candidates:
+        body = tuple(network_lines(values, "qaf_fit", symbolic=True)[1:])
+        bodies.setdefault(body, (f"qaf_fit{len(bodies)}", values))
+        names.append(bodies[body][0])
+    return names, [network_lines(values, name, symbolic=True) for name, values in bodies.values()]
+
+
 def network_deck(cond, load, candidates, with_noise):
+    names, subcircuits = structures(candidates)
     lines = [f"* network fit at {cond.label}, {len(candidates)} candidates", header(cond).rstrip(),
              f'.include "{ROOT / "spice" / "ind_q10.spice"}"',
-             *network_lines(candidates[0], "qaf_fit", symbolic=True),
+             *(line for subcircuit in subcircuits for line in subcircuit),
              "vin src_p 0 dc 0 ac 1", "ein src_n 0 src_p 0 -1", f"vvg vg 0 dc {load.vg:g}",
              "vqtrim0 qtrim0 0 dc 0", "vqtrim1 qtrim1 0 dc 0", f"vqtrim2 qtrim2 0 dc {cond.vdd:g}"]
     vectors = []
     for k, values in enumerate(candidates):
-        params = " ".join(f"{name}={getattr(values, name):.6g}" for name in Values.FREE)
+        params = " ".join(f"{name}={getattr(values, name):.6g}" for name in values.free_names)
         for label, codes in LOAD_SETS.items():
             if label == "n" and not with_noise:
                 continue
@@ -385,7 +442,7 @@ def network_deck(cond, load, candidates, with_noise):
                 tag = f"{k}{label}{m}"
                 omega = 2 * np.pi * frequency
                 lines += [f"rs_p{tag} src_p in_p{tag} 50 noisy=0", f"rs_n{tag} src_n in_n{tag} 50 noisy=0",
-                          f"x{tag} in_p{tag} in_n{tag} i_p{tag} i_n{tag} q_p{tag} q_n{tag} vg qtrim0 qtrim1 qtrim2 0 qaf_fit {params}"]
+                          f"x{tag} in_p{tag} in_n{tag} i_p{tag} i_n{tag} q_p{tag} q_n{tag} vg qtrim0 qtrim1 qtrim2 0 {names[k]} {params}"]
                 for arm, name in enumerate("iq"):
                     y = side_admittance(gates, arm)[m]
                     if y.imag <= 0:
@@ -635,10 +692,9 @@ def smooth_figures(study, sweeps, k):
     """Quadrature error at each frequency of every condition with the trim at its continuous null."""
     errors = {}
     for group, solve_label in study.solve.items():
-        # The solve takes the I arm at mid qtrim only, so its null is where the Q arm at each
-        # code meets that one I arm, and the input node's own shift with qtrim is not seen.
+        # both arms at each code, as the procedure measures them
         by_qtrim = [arms(study.loads[solve_label], sweeps[solve_label], k, q) for q in QTRIMS]
-        seen = np.array([trim.quadrature_deg(by_qtrim[trim.MID][0], a_q) for _, a_q in by_qtrim])
+        seen = np.array([trim.quadrature_deg(a_i, a_q) for a_i, a_q in by_qtrim])
         position = trim_position(seen[:, CENTRE])
         errors[f"{group}.position"] = position
         for label in [solve_label, *study.points[group]]:
@@ -687,7 +743,7 @@ def fit(study, start, evaluations, log=print):
         figures, smooth = figures_of([x])[0]
         value = residuals(study, figures, smooth)
         log(f"evaluation {len(seen)}: cost {0.5 * value @ value:.3f}, "
-            + ", ".join(f"{name} {v:.3f}" for name, v in zip(Values.FREE, x)))
+            + ", ".join(f"{name} {v:.3f}" for name, v in zip(start.free_names, x)))
         return value
 
     def jacobian(x):
@@ -697,8 +753,8 @@ def fit(study, start, evaluations, log=print):
         return np.column_stack([(other - base) / step for other, step in zip(others, steps)])
 
     x0 = start.free()
-    lower = [Values.LOWER[name] for name in Values.FREE]
-    upper = [Values.UPPER[name] for name in Values.FREE]
+    lower = [Values.LOWER[name] for name in start.free_names]
+    upper = [Values.UPPER[name] for name in start.free_names]
     solution = least_squares(misses, x0, jac=jacobian, bounds=(lower, upper), x_scale=x0,
                              max_nfev=evaluations, method="trf")
     return start.with_free(solution.x)
@@ -723,22 +779,46 @@ def values_from(path=ROOT / "spice" / "qaf.spice"):
         return float(match.group(1))
 
     def count(prefix):
-        return len(re.findall(rf"^{prefix}[a-z]\s", text, re.M | re.I))
+        return len(re.findall(rf"^{prefix}[a-z]+\s", text, re.M | re.I))
 
+    def nodes(name):
+        match = re.search(rf"^{name}\s+(\S+)\s+(\S+)", text, re.M | re.I)
+        if not match:
+            raise FitError(f"{path}: no {name}")
+        return match.group(1).lower(), match.group(2).lower()
+
+    joined = nodes("xrq_pa")[1] == nodes("xrq_na")[1]
     values = Values(cac=geometry("xcac_p")[0], ci=geometry("xci_p")[0], li=coil("xli_p"),
                     ri_length=geometry("xri_pa")[1], cfix=geometry("xcfix")[0], lq=coil("xlq_p"),
-                    rq_length=geometry("xrq_pa")[1], cq=geometry("xcq")[0],
+                    rq_length=geometry("xrq_pa")[1], cq=0.0 if joined else geometry("xcq")[0],
                     ri_count=count("xri_p"), rq_count=count("xrq_p"), re_count=count("xre_p"))
+    if joined and re.search(r"^xcq\s", text, re.M | re.I):
+        raise FitError(f"{path}: the Q shunt halves are joined and a Q shunt MIM is still there")
     if values.re_count:
         values.re_width, values.re_length = geometry("xre_pa")
+        arm = {"ci_p": "i", "lq_p": "q"}.get(nodes("xre_pa")[0])
+        if arm is None:
+            raise FitError(f"{path}: xre_pa sits neither after the I series MIM nor after the Q series inductor")
+        values.line_arm = arm
     if count("xri_n") != values.ri_count or count("xrq_n") != values.rq_count or count("xre_n") != values.re_count:
         raise FitError(f"{path}: the p and n halves differ in segment counts")
     return values
 
 
+def segment_ohms(width, length):
+    """One res_high_po segment at tt and 30 C, head and body, as the kit's model adds them."""
+    weff = width - 0.001
+    return 345.8312 / (weff + 0.1558) + 325.0 * (length + 0.247) / weff
+
+
 def resistance_note(values):
-    return (f"I shunt {values.ri_count} x l={values.ri_length}, Q shunt {values.rq_count} x l={values.rq_length}"
-            + (f", I line {values.re_count} x w={values.re_width} l={values.re_length}" if values.re_count else ""))
+    note = (f"I shunt {values.ri_count} x l={values.ri_length} ({segment_ohms(SEGMENT_WIDTH, values.ri_length) / values.ri_count:.1f} ohm), "
+            f"Q shunt {values.rq_count} x l={values.rq_length} ({segment_ohms(SEGMENT_WIDTH, values.rq_length) / values.rq_count:.1f} ohm), "
+            + (f"Q shunt MIM {values.cq} um" if values.cq else "Q shunt halves joined"))
+    if values.re_count:
+        note += (f", {values.line_arm.upper()} line {values.re_count} x w={values.re_width} l={values.re_length} "
+                 f"({segment_ohms(values.re_width, values.re_length) / values.re_count:.2f} ohm)")
+    return note + ", at tt"
 
 
 # Report
@@ -757,6 +837,29 @@ def summary(study, figures, smooth):
                     f"{figures[f'{corner}.return_loss_min_db']:.2f}, span_min_deg {figures[f'{corner}.span_min_deg']:.2f}, "
                     f"null_code {figures[f'{corner}.null_code']}, quad_code4_deg {figures[f'{corner}.quad_code4_deg']:+.2f}, "
                     f"imbalance_mid_db {figures[f'{corner}.gate_imbalance_mid_db']:+.2f}")
+    misses = residuals(study, figures, smooth)
+    rows.append(f"cost {0.5 * misses @ misses:.3f}")
+    return rows
+
+
+def line_study(study, start, counts, length):
+    """The start without a line resistor and with one in each arm at each segment count, unfitted."""
+    candidates = [Values(**{**start.__dict__, "re_count": 0})]
+    candidates += [Values(**{**start.__dict__, "re_count": count, "re_length": length, "line_arm": arm})
+                   for arm in ("i", "q") for count in counts]
+    rows = []
+    for values, (figures, smooth) in zip(candidates, study.evaluate(candidates)):
+        misses = residuals(study, figures, smooth)
+        ohms = segment_ohms(values.re_width, values.re_length) / values.re_count if values.re_count else 0.0
+        edges = max(figures[f"{label}.quadrature_edge_max_deg"] for label in study.conditions
+                    if f"{label}.quadrature_edge_max_deg" in figures)
+        rows.append(f"{values.line_arm if values.re_count else '-'} {values.re_count:3d} x l={values.re_length:g} "
+                    f"({ohms:5.2f} ohm): cost {0.5 * misses @ misses:.3f}, edge max {edges:.2f}, imbalance "
+                    + " ".join(f"{figures[f'{group}.imbalance_mid_db']:+.2f}" for group in study.solve)
+                    + ", nf " + " ".join(f"{figures[f'{corner}.nf_db']:.2f}" for corner in study.nominal)
+                    + ", span " + " ".join(f"{figures[f'{corner}.span_min_deg']:.2f}" for corner in study.nominal)
+                    + f", null tt {figures['tt.null_code']}, return loss "
+                    + f"{min(figures[f'{corner}.return_loss_min_db'] for corner in study.nominal):.2f}")
     return rows
 
 
@@ -767,8 +870,13 @@ def main(argv=None):
     parser.add_argument("--start", default=str(ROOT / "spice" / "qaf.spice"), help="network to start from")
     parser.add_argument("--evaluations", type=int, default=12, help="most evaluations of the fit; 0 reports the start alone")
     parser.add_argument("--reuse-loads", action="store_true", help="take the loads from the run folder's last characterisation")
-    parser.add_argument("--line-segments", type=int, help="I line resistor segments at w = 5.73 um, l = 0.5 um (0 for none)")
+    parser.add_argument("--line-segments", type=int, help="line resistor segments at w = 5.73 um (0 for none)")
+    parser.add_argument("--line-length", type=float, default=0.5, help="starting length of each line resistor segment, um")
+    parser.add_argument("--line-arm", choices=("i", "q"), help="arm of the line resistor")
+    parser.add_argument("--join-q-shunt", action="store_true", help="join the Q shunt resistor halves without the MIM")
     parser.add_argument("--i-shunt-segments", type=int, help="segments of the I shunt resistor")
+    parser.add_argument("--line-study", help="segment counts, comma separated: report the start with a line resistor "
+                        "of each count in each arm, without fitting")
     parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at once")
     args = parser.parse_args(argv)
 
@@ -782,16 +890,27 @@ def main(argv=None):
         start = values_from(args.start)
         if args.line_segments is not None:
             start = Values(**{**start.__dict__, "re_count": args.line_segments,
-                              "re_width": SEGMENT_WIDTH, "re_length": 0.5})
+                              "re_width": SEGMENT_WIDTH, "re_length": args.line_length})
+        if args.line_arm:
+            start = Values(**{**start.__dict__, "line_arm": args.line_arm})
+        if args.join_q_shunt:
+            start = Values(**{**start.__dict__, "cq": 0.0})
         if args.i_shunt_segments:
             start = Values(**{**start.__dict__, "ri_count": args.i_shunt_segments})
         print(f"start: {start}")
+        print(f"start: {resistance_note(start)}")
+        if args.line_study:
+            counts = [int(count) for count in args.line_study.split(",")]
+            for row in line_study(study, start, counts, args.line_length):
+                print(row)
+            return 0
         for row in summary(study, *study.evaluate([start])[0]):
             print(row)
         if not args.evaluations:
             return 0
         fitted = fit(study, start, args.evaluations, log=lambda row: print(row, flush=True)).rounded()
         print(f"fitted: {fitted}")
+        print(f"fitted: {resistance_note(fitted)}")
         for row in summary(study, *study.evaluate([fitted])[0]):
             print(row)
     except (FitError, measure.DataError, trim.TrimError) as problem:
