@@ -107,3 +107,7 @@ def test_segment_resistance_at_tt():
     assert network_fit.segment_ohms(5.73, 0.5) / 4 == pytest.approx(25.29, abs=0.01)
     # most of a short segment is its head, which a wider segment thins
     assert network_fit.segment_ohms(5.73, 0.5) < network_fit.segment_ohms(2.85, 0.5) / 1.9
+
+
+def test_segment_length_inverts_segment_resistance():
+    assert network_fit.segment_length(5.73, network_fit.segment_ohms(5.73, 3.3)) == pytest.approx(3.3)

@@ -365,7 +365,8 @@ def network_lines(values, name="qaf", symbolic=False):
 
 
 LINE_NOTE = ["* line resistor, equalises the I and Q gain",
-             "* Each segment carries about 60 ohm of head resistance, so a few ohm take many of them."]
+             "* The segments' capacitance to substrate is part of the fit, so keep their count and size",
+             "* when drawing. Fewer, shorter segments of the same resistance move the null and the noise."]
 
 
 BANK = """
@@ -842,11 +843,28 @@ def summary(study, figures, smooth):
     return rows
 
 
+def segment_length(width, ohms):
+    """Length of one segment of the given resistance at tt, the inverse of segment_ohms."""
+    weff = width - 0.001
+    return (ohms - 345.8312 / (weff + 0.1558)) * weff / 325.0 - 0.247
+
+
 def line_study(study, start, counts, length):
-    """The start without a line resistor and with one in each arm at each segment count, unfitted."""
+    """The start without a line resistor and with one in each arm at each segment count, unfitted.
+
+    Where the start has a line resistor, every count is drawn at its resistance, and counts too
+    few for it are left out; otherwise every segment is `length` long.
+    """
     candidates = [Values(**{**start.__dict__, "re_count": 0})]
-    candidates += [Values(**{**start.__dict__, "re_count": count, "re_length": length, "line_arm": arm})
-                   for arm in ("i", "q") for count in counts]
+    for arm in ("i", "q"):
+        for count in counts:
+            if start.re_count:
+                ohms = segment_ohms(start.re_width, start.re_length) / start.re_count
+                length = round(segment_length(SEGMENT_WIDTH, ohms * count), 2)
+                if length < Values.LOWER["re_length"]:
+                    continue
+            candidates.append(Values(**{**start.__dict__, "re_count": count, "re_length": length,
+                                        "re_width": SEGMENT_WIDTH, "line_arm": arm}))
     rows = []
     for values, (figures, smooth) in zip(candidates, study.evaluate(candidates)):
         misses = residuals(study, figures, smooth)
@@ -873,7 +891,7 @@ def main(argv=None):
     parser.add_argument("--line-segments", type=int, help="line resistor segments at w = 5.73 um (0 for none)")
     parser.add_argument("--line-length", type=float, default=0.5, help="starting length of each line resistor segment, um")
     parser.add_argument("--line-arm", choices=("i", "q"), help="arm of the line resistor")
-    parser.add_argument("--join-q-shunt", action="store_true", help="join the Q shunt resistor halves without the MIM")
+    parser.add_argument("--q-shunt-mim", type=float, help="side of the Q shunt MIM, um (0 joins the resistor halves)")
     parser.add_argument("--i-shunt-segments", type=int, help="segments of the I shunt resistor")
     parser.add_argument("--line-study", help="segment counts, comma separated: report the start with a line resistor "
                         "of each count in each arm, without fitting")
@@ -893,8 +911,8 @@ def main(argv=None):
                               "re_width": SEGMENT_WIDTH, "re_length": args.line_length})
         if args.line_arm:
             start = Values(**{**start.__dict__, "line_arm": args.line_arm})
-        if args.join_q_shunt:
-            start = Values(**{**start.__dict__, "cq": 0.0})
+        if args.q_shunt_mim is not None:
+            start = Values(**{**start.__dict__, "cq": args.q_shunt_mim})
         if args.i_shunt_segments:
             start = Values(**{**start.__dict__, "ri_count": args.i_shunt_segments})
         print(f"start: {start}")
