@@ -30,6 +30,7 @@ NOISE_FREQUENCY = 2.4e9
 KT0 = measure.BOLTZMANN * measure.T0
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 JOBS = 2
+IMBALANCE_DB = 0.7
 
 
 class FitError(RuntimeError):
@@ -574,6 +575,7 @@ class Study:
     loads: dict = field(default_factory=dict)        # label -> Load
     runs: int = 0
     jobs: int = JOBS
+    imbalance_db: float = IMBALANCE_DB
 
     @classmethod
     def plan(cls, folder, core, names=None):
@@ -712,7 +714,7 @@ def residuals(study, figures, smooth):
         for label in [solve_label, *study.points[group]]:
             misses += list(smooth[label][EDGES])
             misses.append(smooth[label][CENTRE])
-        misses.append(figures[f"{group}.imbalance_mid_db"] / 0.7)
+        misses.append(figures[f"{group}.imbalance_mid_db"] / study.imbalance_db)
         # keeps the null near mid code at every corner, so the trim keeps reach both ways
         misses.append(figures[f"{solve_label}.quadrature_mid_deg"] / 3)
     misses.append(figures["tt.quad_code4_deg"])
@@ -896,6 +898,8 @@ def main(argv=None):
     parser.add_argument("--line-study", help="segment counts, comma separated: report the start with a line resistor "
                         "of each count in each arm, without fitting")
     parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at once")
+    parser.add_argument("--imbalance-db", type=float, default=IMBALANCE_DB,
+                        help="imbalance at mid codes that weighs as much as a degree of quadrature")
     args = parser.parse_args(argv)
 
     folder = Path(args.out).resolve()
@@ -904,6 +908,7 @@ def main(argv=None):
         core = Path(args.core) if args.core else extract(folder)
         study = Study.plan(folder, core)
         study.jobs = args.jobs
+        study.imbalance_db = args.imbalance_db
         study.characterise(reuse=args.reuse_loads)
         start = values_from(args.start)
         if args.line_segments is not None:

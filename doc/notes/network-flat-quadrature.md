@@ -1,10 +1,12 @@
 # Flat quadrature across the band
 
-The quadrature network's values now come from `python/ammvec/network_fit.py`, which fits
-them against the load that the real next stage presents, at every corner and at every
-supply and temperature point of the trim. This note describes the fit, what it changed in
-spice/qaf.spice, and how far the result is from the design target of 2 degrees of
-quadrature error at 2.3 and 2.5 GHz after trim.
+The quadrature network's values come from `python/ammvec/network_fit.py`, which fits them
+against the load that the real next stage presents, at every corner and at every supply
+and temperature point of the trim. The present values are those of run fit6. It put back
+a series resistor in the Q line, which equalises the I and Q gain, and it joins the two Q
+shunt resistor halves directly, without the Q shunt MIM. This note describes the fit, what
+it changed in spice/qaf.spice, and how far the result is from the design target of
+2 degrees of quadrature error at 2.3 and 2.5 GHz after trim.
 
 ## Why the old values sloped
 
@@ -12,12 +14,12 @@ The ideal network holds 90 degrees at every frequency when each shunt resistance
 sqrt(L/C) and nothing loads it ("High Frequency Receiver Front-End Module for Active
 Antenna Applications", section 3.3.1). A capacitive load on the I output only adds to the
 I arm's series capacitance in the arm's denominator, so it can be re-centred away. The
-same load on the Q output, in parallel with a series R + C shunt branch, adds a third
-order term to the Q arm's denominator, which no choice of values cancels. Each Q output
-carries about 345 fF of gate, Miller and extracted wiring load plus about 230 fF of trim
-bank at mid code, and with the old 110 ohm Q shunt that term was large. The previous fit
-worked at tt and 2.4 GHz only, so it centred the network without seeing the slope, and
-the I and Q arms' phase difference moved by about 7.5 degrees from 2.3 to 2.5 GHz.
+same load on the Q output, in parallel with the Q shunt branch, adds a third order term
+to the Q arm's denominator, which no choice of values cancels. Each Q output carries
+about 345 fF of gate, Miller and extracted wiring load plus about 230 fF of trim bank at
+mid code. The fit before fit3 worked at tt and 2.4 GHz only, so it centred the network
+without seeing the slope, and the I and Q arms' phase difference moved by about 7.5
+degrees from 2.3 to 2.5 GHz.
 
 ## The fit
 
@@ -35,198 +37,258 @@ The fit runs in three stages.
 2. Network runs. The network alone, with the kit's devices at the condition's header,
    drives per-side conductances and capacitors that stand for the gates, in one ngspice
    run per condition that holds a copy for every candidate and every band frequency and
-   steps qtrim through its eight codes. The trim solve is imitated as the procedure
-   does it (qtrim from the cardinal states, both arms at each code), and the noise
-   figure of code 4 adds the core's noise to the network's own. Fits 1 to 5 below ran
-   while the procedure still took the I arm at mid qtrim, and imitated that.
+   steps qtrim through its eight codes. Candidates of different structure (line resistor
+   arm, segment counts, with or without the Q shunt MIM) get a subcircuit each in the same
+   run. The trim solve is imitated as the procedure does it, with both arms taken at each
+   qtrim code, and the noise figure of code 4 adds the core's noise to the network's own.
 3. Least squares (scipy, trust region, at most `--evaluations` evaluations) over the
    input MIM, the I series MIM and shunt inductor, the I shunt segment length, the Q
-   series inductor, the Q shunt segment length and the Q shunt MIM. Each Jacobian is one
-   batch of candidates per condition. The misses are the quadrature error at the three
-   band frequencies with the trim at its continuous null, the imbalance and quadrature at
-   mid codes, the null at tt, and the trim reach, noise figure and return loss against
-   their targets less a margin.
+   series inductor, the Q shunt segment length, the Q shunt MIM where there is one and the
+   line resistor's segment length where there is one. The segment counts and the line
+   resistor's arm are set on the command line. Each Jacobian is one batch of candidates
+   per condition. The misses are the quadrature error at the three band frequencies with
+   the trim at its continuous null, the imbalance and quadrature at mid codes, the null at
+   tt, and the trim reach, noise figure and return loss against their targets less a
+   margin (0.25 dB of noise figure, 1 dB of return loss, 1 degree of reach). An imbalance
+   of 0.7 dB weighs as much as a degree of quadrature (`--imbalance-db`).
 
-The header of each condition is written as sign-off writes it, without mismatch. The
-model was checked against the benches on the old network, all on the extracted core:
+The header of each condition is written as sign-off writes it, without mismatch. On
+fit6's network the model and the benches agree as follows (bench figures from commit
+f3c0b56, extracted core):
 
-| Figure | Model | Bench |
-|---|---|---|
-| qaf_trim quad_code4_deg, tt / ss_hot / ss_cold / ff_cold | +0.08 / +1.45 / +0.20 / -2.54 | +0.09 / +1.45 / +0.21 / -2.52 |
-| qaf_trim span_min_deg, same corners | 12.84 / 15.26 / 15.56 / 10.03 | 12.84 / 15.26 / 15.56 / 10.03 |
-| noise nf_db, same corners | 11.19 / 13.13 / 10.06 / 8.76 | 11.28 / 13.22 / 10.15 / 8.86 |
-| slope of codes 8 and 24 from 2.3 to 2.5 GHz after trim, ss_hot, -40 C, 1.98 V | 7.5 deg | 7.5 deg |
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| qaf_trim quad_code4_deg, model / bench | -0.88 / -0.83 | -0.61 / -0.57 | -1.12 / -1.08 | -2.63 / -2.56 |
+| qaf_trim span_min_deg, model / bench | 11.73 / 11.73 | 13.31 / 13.31 | 13.79 / 13.79 | 9.45 / 9.45 |
+| noise nf_db, model / bench | 11.21 / 11.21 | 13.25 / 13.26 | 10.19 / 10.19 | 8.78 / 8.78 |
+| s11 return_loss_min_db, model / bench | 19.13 / 19.08 | not run | not run | 20.51 / 20.46 |
 
-The model reads the noise figure 0.09 dB low at every corner, which the fit's noise
-margin (0.25 dB) covers. It does not see the gain trim's phase (about 1 to 1.6 degrees
-per dB through the cascode-source pole), so it reads the trimmed quadrature error 0.3 to
-1.5 degrees low at ss_hot.
+The model takes an ideal gain trim and does not see the real one's phase (about 1 to
+1.6 degrees per dB through the cascode-source pole). On fit6 the trim moves one gain code
+at tt and ff_cold, and there the bench reads the band-edge error after trim 0.9 to 1.1
+degrees above the model. At ss_hot the bench's trim picks qtrim 3 where the model picks 4,
+and the two differ by -0.4 to +0.5 degrees.
 
-To repeat the fit (about 9 minutes of load runs on two jobs, then about a minute per
-evaluation):
+To repeat fit6 (the load runs take about 5 minutes on two jobs, then each evaluation about
+a minute):
 
 ```
-signoff extract signoff/ammvec.toml ammvec_core --to /tmp/runs/net/extract
-PYTHONPATH=python build/venv/bin/python -m ammvec.network_fit --out /tmp/runs/net/study \
-    --core /tmp/runs/net/extract/ammvec_core.spice --line-segments 0 --evaluations 10
+signoff extract signoff/ammvec.toml ammvec_core --to DIR/extract
+PYTHONPATH=python build/venv/bin/python -m ammvec.network_fit --out DIR \
+    --core DIR/extract/ammvec_core.spice --start FIT3 --q-shunt-mim 0 \
+    --line-arm q --line-segments 24 --evaluations 12
 ```
 
-`--reuse-loads` takes the loads from the run folder's previous characterisation, and the
-fitted network is written beside them as qaf_fitted.spice.
+FIT3 is spice/qaf.spice as it stood at commit 00e357f. `--reuse-loads` takes the loads
+from the run folder's previous characterisation, and the fitted network is written beside
+them as qaf_fitted.spice. `--evaluations 0` reports the model's figures of any network
+file without fitting, and `--line-study COUNTS` reports the start without a line
+resistor and with one of each segment count in each arm, unfitted.
 
-## What changed
+## The network now
 
-| Part | Before | Now |
+| Part | fit3 (commit 00e357f) | fit6 (now) |
 |---|---|---|
-| input coupling MIM | 54.62 um | 53.65 um |
-| I series MIM | 31.46 um | 18.68 um |
-| I line resistor | 3.3 ohm, three w = 60 um segments | none |
-| I shunt resistor | four segments, l = 2.1 um (48 ohm) | four segments, l = 0.5 um (25 ohm) |
-| I shunt inductor | 6.0 nH | 6.3 nH |
-| Q series inductor | 6.3 nH | 5.55 nH |
-| Q shunt resistor | two segments, l = 2.6 um (110 ohm) | two segments, l = 2.48 um (106 ohm) |
-| Q shunt MIM | 37.84 um (2.9 pF) | 79.37 um (12.6 pF) |
-| fixed MIM on I, trim bank | as before | as before |
+| input coupling MIM | 53.65 um | 46.61 um |
+| I series MIM | 18.68 um | 17.09 um |
+| I shunt resistor | four segments, l = 0.5 um (25.3 ohm) | four segments, l = 0.51 um (25.4 ohm) |
+| I shunt inductor | 6.3 nH | 6.3 nH |
+| Q series inductor | 5.55 nH | 5.1 nH |
+| Q line resistor | none | 24 segments, l = 5.87 um (16.9 ohm) |
+| Q shunt resistor, each half | two segments, l = 2.48 um (106.7 ohm) | two segments, l = 3.3 um (130.0 ohm) |
+| Q shunt MIM | 79.37 um (12.6 pF) | none, the halves are joined |
+| fixed MIM on I, trim bank, bias resistors | as before | as before |
 
-Resistances are at tt. The topology and the ports are unchanged. The I line resistor is
-gone because, with the shunt resistors free, the fit balances I and Q without it at tt
-(0.2 dB), and the w = 60 um segments could not have been drawn (Magic recognises
-res_high_po only at widths 0.35, 0.69, 1.41, 2.85 and 5.73 um). The fit drove the Q shunt
-MIM to its bound, so the Q shunt branch is now mostly its resistor at 2.4 GHz, and the
-I shunt resistor to its shortest segment. Both move the arms' phase slope in the same
-direction as a lower Q-side load.
+Every resistor segment is res_high_po at w = 5.73 um, a width that Magic recognises, and
+resistances are at tt. The ports and the rest of the topology are unchanged. The Q line
+resistor sits between each Q series inductor and its Q output (nodes lq_p and lq_n on the
+inductor side), so when the inductors move out of the drawn cell those two nodes become
+ports of it in place of q_p and q_n.
+
+## The line resistor
+
+The specification asks for a small series resistor in the lower-loss arm to equalise I
+and Q gain. With fit3's values the Q arm was the stronger one at tt and ss (Q above I by
+0.20 dB at tt and 1.40 dB at ss_hot at mid codes), so the resistor belongs in the Q line.
+Two fits tried both arms from fit3's values with the Q shunt halves joined:
+
+| Run | Line resistor | Fit cost | qaf_trim imbalance_mid_db, tt / ss_hot / ff_cold | trim at ss_hot, -40 C, 1.62 V: phase_rms_deg, quadrature_edge_max_deg | noise nf_db, ss_hot | s11 return_loss_min_db, ff_cold |
+|---|---|---|---|---|---|---|
+| fit6 | Q line, 24 segments, l = 5.87 um (16.9 ohm) | 31.07 | +0.47 / +1.30 / -0.76 | 1.92, 2.82 | 13.26 | 20.46 |
+| fit7 | I line, 12 segments, l = 3.15 um (21.0 ohm) | 31.13 | +0.66 / +1.98 / -1.04 | 2.19, 3.43 | 13.32 | 14.93 |
+
+Both ran twelve evaluations (fit7 with `--line-arm i --line-segments 12 --jobs 1`). Both
+drove the resistor well above the few ohms that would only balance the gain at tt,
+because in the model a larger series resistance also lowered the band-edge error (and in
+the Q line raised the return loss), until the noise figure reached the fit's 13.25 dB
+limit at ss_hot. In the I
+line it weakens the arm that is already the weaker one, so the imbalance grew. fit6 is
+taken. The bench figures of both come from the same commit with only spice/qaf.spice
+changed, on the extracted core.
+
+The resistor's part in the gain balance shows when it is taken out of fit6 alone (Q
+series inductor straight to the Q output, every other value kept). Q then sits above I by
+1.93 dB at tt and 3.11 dB at ss_hot at mid codes, against 0.47 and 1.30 dB with it.
+
+Its cost in noise figure, noise bench at code 4, commit f3c0b56 with and without the 48
+line segments (extracted core, network as schematic):
+
+| Corner | nf_db with the line resistor | nf_db without it | Cost | Before, fit3 (commit 00e357f) |
+|---|---|---|---|---|
+| tt | 11.21 | 10.86 | 0.35 dB | 10.78 |
+| ss_hot | 13.26 | 12.87 | 0.39 dB | 12.81 |
+| ss_cold | 10.19 | 9.81 | 0.38 dB | 9.75 |
+| ff_cold | 8.78 | 8.43 | 0.35 dB | 8.30 |
+
+The rest of the refit, the joined Q shunt among it, adds about 0.06 to 0.13 dB. The
+noise figure at ss_hot is now 0.24 dB under the 13.5 dB target, against 0.69 dB before.
+
+The segment count is not free. Each segment's capacitance to the substrate (about 4.8 fF
+at l = 5.87 um, half at each end) is part of the fitted network, about 58 fF on each of
+lq_p and q_p with 24 segments. The same 16.9 ohm built from fewer, shorter segments
+moves the null and raises the noise figure in the model (`--start spice/qaf.spice
+--line-study 6,8,12,16,24` on fit6's values, unfitted):
+
+| Q line segments | Length | Fit cost | Model nf_db, ss_hot | Model null code, tt |
+|---|---|---|---|---|
+| 6 | 0.51 um | 186.7 | 13.73 | 6 |
+| 8 | 1.10 um | 168.9 | 13.71 | 6 |
+| 12 | 2.29 um | 125.9 | 13.63 | 5 |
+| 16 | 3.49 um | 80.4 | 13.53 | 5 |
+| 24 | 5.87 um | 31.1 | 13.25 | 4 |
+
+When the network is drawn, the 24 segments must keep their size, and the extracted
+network is re-centred once more in any case. The resistance follows the res corner from
+14.5 ohm (res low) to 19.2 ohm (res high) at 30 C.
+
+## The Q shunt without its MIM
+
+q_p and q_n both reach vg through the series inductors, so the Q shunt branch carries no
+DC current and the two resistor halves join at one node. fit3 had already driven the MIM
+to its 80 um bound, where its 5 ohm of reactance at 2.4 GHz is small against the 107 ohm
+halves. Put back at 79.37 um on fit6's values, the MIM raises the fit cost from 31.07 to
+32.32 and the model's worst band-edge error at ss_hot from 3.27 to 3.83 degrees, and it
+moves the noise figure by 0.02 to 0.04 dB (`--start spice/qaf.spice --q-shunt-mim 79.37
+--evaluations 0`). Every target below is met without it, so no figure calls for the MIM,
+and its 6300 um² are gone.
 
 ## Result
 
-All figures are from `signoff sim signoff/ammvec.toml BENCH --corner C --samples 0`, on
-the extracted core with the network, DACs and bias as schematic, at commit c868f2f.
+All figures are from `signoff sim signoff/ammvec.toml BENCH --corner C` on the extracted
+core with the network, DACs and bias as schematic, at commit f3c0b56. The earlier
+figures are from the same benches on fit3's network (commit 00e357f for the network's
+own benches, commit abe73c8 for the trim).
 
-Trim bench at the points of the phase rows (`trim --at temp=-40,85 --at vdd=1.62,1.98`).
-The trim codes are qtrim / gtrim_i / gtrim_q.
-
-| Corner | Point | Trim codes | quadrature_edge_max_deg | phase_rms_deg | gain_rms_db | gain_mean_db | mixing_offset_deg |
-|---|---|---|---|---|---|---|---|
-| tt | -40 C, 1.62 V | 4 / 4 / 4 | 2.27 | 1.98 | 0.28 | 3.22 | -0.32 |
-| tt | -40 C, 1.98 V | 4 / 4 / 4 | 2.40 | 2.10 | 0.29 | 4.48 | -0.32 |
-| tt | 85 C, 1.62 V | 4 / 4 / 4 | 1.74 | 1.88 | 0.30 | 0.87 | -0.44 |
-| tt | 85 C, 1.98 V | 4 / 4 / 4 | 1.85 | 1.98 | 0.30 | 2.00 | -0.39 |
-| ss_hot | -40 C, 1.62 V | 4 / 5 / 3 | 3.75 | 2.81 | 0.33 | 2.73 | -0.41 |
-| ss_hot | -40 C, 1.98 V | 4 / 5 / 3 | 3.63 | 2.69 | 0.32 | 3.96 | -0.34 |
-| ss_hot | 85 C, 1.62 V | 4 / 5 / 3 | 3.05 | 2.59 | 0.34 | 0.30 | -0.64 |
-| ss_hot | 85 C, 1.98 V | 4 / 5 / 3 | 3.06 | 2.45 | 0.32 | 1.65 | -0.45 |
-| ff_cold | -40 C, 1.62 V | 3 / 3 / 5 | 1.42 | 1.34 | 0.29 | 3.67 | -0.29 |
-| ff_cold | -40 C, 1.98 V | 3 / 3 / 5 | 0.96 | 1.42 | 0.28 | 5.05 | -0.32 |
-| ff_cold | 85 C, 1.62 V | 3 / 3 / 5 | 2.14 | 1.36 | 0.30 | 1.07 | -0.32 |
-| ff_cold | 85 C, 1.98 V | 3 / 3 / 5 | 1.84 | 1.27 | 0.30 | 2.17 | -0.34 |
-
-The stretch row phase_rms_fine (2.8 degrees) is met at 11 of the 12 points and missed by
-0.01 degrees at ss_hot, -40 C, 1.62 V. At that point the eight mismatch samples
-(`--samples 8`) read 2.68 to 3.01 degrees rms after trim, 0.32 to 0.34 dB rms gain error,
-3.44 to 4.21 degrees rms before trim and 3.51 to 4.02 degrees of band-edge quadrature
-error.
-
-Before the fit, the worst point (ss_hot, -40 C, 1.98 V) read 4.49 degrees of band-edge
-quadrature error and 3.24 degrees rms. There, codes 8 and 24 now land +0.1 and +0.5
-degrees from code 0 at 2.3 GHz and -4.0 and -3.6 degrees at 2.5 GHz, a slope of about 4
-degrees against 7.5 before.
-
-The network's own benches at each corner's own supply and temperature, before and after:
+The network's own benches at each corner's own supply and temperature, fit3 in
+parentheses:
 
 | Corner | qaf_trim null_code | span_min_deg | imbalance_mid_db | noise nf_db | s11 return_loss_min_db |
 |---|---|---|---|---|---|
-| tt | 4 (was 4) | 12.24 (12.84) | +0.20 (+0.40) | 10.65 (11.28) | 17.02 |
-| ss_hot | 4 (4) | 14.96 (15.26) | +1.40 (+1.36) | 12.69 (13.22) | 19.08 |
-| ss_cold | 4 (4) | 15.19 (15.56) | +1.38 (+1.26) | 9.66 (10.15) | 18.64 |
-| ff_cold | 3 (3) | 9.38 (10.03) | -1.35 (-0.91) | 8.17 (8.86) | 14.82 |
+| tt | 4 (4) | 11.73 (12.24) | +0.47 (+0.20) | 11.21 (10.78) | 19.08 (17.03) |
+| ss_hot | 4 (4) | 13.31 (14.96) | +1.30 (+1.40) | 13.26 (12.81) | not run |
+| ss_cold | 4 (4) | 13.79 (15.19) | +1.39 (+1.37) | 10.19 (9.75) | not run |
+| ff_cold | 3 (3) | 9.45 (9.38) | -0.76 (-1.37) | 8.78 (8.30) | 20.46 (14.83) |
 
-The noise figure fell by about half a decibel at every corner. In the model a fifth of a
-decibel of that comes from taking out the I line resistor alone (fit1's start against the
-old network, ss_hot), and the rest from the fitted values. The return loss was not run on
-the old network. The quadrature reach at ff_cold is the tightest figure, 0.4 degrees over
-the 9 degree target.
+Every target of the network holds: the null at tt within codes 3 to 5, the reach at 9
+degrees or more (ff_cold is the tightest, 0.45 degrees over), the noise figure at 13.5 dB
+or less and the return loss at 14 dB or more.
 
-Other rows that the network can move, after the fit:
+Trim bench at the points of the phase rows (`trim --corner C --samples 0 --at temp=T --at
+vdd=V`, one point a run). The trim codes are qtrim / gtrim_i / gtrim_q.
 
-| Bench, corners | Figure | After | Before |
+| Corner | Point | Trim codes | quadrature_edge_max_deg | phase_rms_deg | gain_rms_db | gain_mean_db | mixing_offset_deg |
+|---|---|---|---|---|---|---|---|
+| tt | -40 C, 1.62 V | 4 / 5 / 4 | 2.88 | 2.05 | 0.33 | 2.63 | -0.04 |
+| tt | -40 C, 1.98 V | 4 / 5 / 4 | 2.95 | 1.91 | 0.31 | 3.56 | +0.17 |
+| tt | 85 C, 1.62 V | 4 / 5 / 4 | 2.58 | 1.90 | 0.32 | 0.40 | +0.07 |
+| tt | 85 C, 1.98 V | 4 / 5 / 4 | 2.60 | 1.83 | 0.31 | 1.21 | -0.00 |
+| ss_hot | -40 C, 1.62 V | 3 / 5 / 3 | 2.82 | 1.92 | 0.32 | 1.99 | -0.08 |
+| ss_hot | -40 C, 1.98 V | 3 / 5 / 3 | 2.85 | 2.04 | 0.32 | 2.93 | +0.26 |
+| ss_hot | 85 C, 1.62 V | 3 / 5 / 3 | 2.94 | 1.90 | 0.31 | -0.27 | +0.03 |
+| ss_hot | 85 C, 1.98 V | 3 / 5 / 3 | 3.13 | 2.02 | 0.31 | 0.71 | +0.05 |
+| ff_cold | -40 C, 1.62 V | 3 / 4 / 5 | 2.65 | 1.85 | 0.33 | 3.07 | +0.08 |
+| ff_cold | -40 C, 1.98 V | 3 / 4 / 5 | 2.25 | 1.79 | 0.32 | 4.12 | -0.04 |
+| ff_cold | 85 C, 1.62 V | 3 / 4 / 5 | 3.06 | 1.95 | 0.31 | 0.50 | +0.13 |
+| ff_cold | 85 C, 1.98 V | 3 / 4 / 5 | 2.79 | 1.70 | 0.31 | 1.34 | -0.08 |
+
+Against fit3's trim run (commit abe73c8):
+
+| Corner | quadrature_edge_max_deg, four points | phase_rms_deg, worst |
+|---|---|---|
+| tt | 2.58 to 2.95 (1.73 to 2.38) | 2.05 (1.76) |
+| ss_hot | 2.82 to 3.13 (3.32 to 3.96) | 2.04 (2.66) |
+| ff_cold | 2.25 to 3.06 (1.09 to 2.42) | 1.95 (1.70) |
+
+The worst rms phase error after trim fell from 2.66 to 2.05 degrees, so the stretch row
+of 2.8 degrees holds with 0.75 degrees to spare, and the worst band-edge error fell from
+3.96 to 3.13 degrees. Both got worse at tt and ff_cold, though. The band-edge target of
+2 degrees, met before at tt at 85 C and at three ff_cold points, is now met at none of the
+12 points. The mixing offset stays within its 0.3 degree target everywhere.
+
+At ss_hot, -40 C, 1.62 V the eight mismatch samples of the same network (the same run
+without `--samples 0`, on the working tree that became commit f3c0b56, which differs
+from it in comments only) read 1.81 to 2.04 degrees rms after trim, 0.30 to 0.34 dB rms
+gain error, 3.91 to 4.63 degrees rms before trim and 2.53 to 3.03 degrees of band-edge
+error.
+
+Other rows that the network can move, at commit f3c0b56:
+
+| Bench, corner | Figure | fit6 | fit3 (CI run of commit 4ed1916) |
 |---|---|---|---|
-| kstab, four corners | k_min_i / k_min_q, worst | 13.7 / 114 (ff_cold) | not run |
-| dac_trim, four corners | span_min_db, worst | 1.51 (ss_hot) | not run |
-| model, tt | phase_rms_delta_deg | 0.13 | not run |
-| p1db, tt | op1db_dbm | -11.17 | -11.17 |
-| tran, tt | phase_error_max_deg | 1.72 | not run |
+| dac_trim, ss_hot | span_min_db | 1.80 | 1.82 |
+| kstab, ff_cold | k_min_i / k_min_q | 15.1 / 118 | 13.0 / 107 |
+| model, tt | phase_rms_delta_deg | 0.10 | 0.16 |
+| model, tt | trim codes, transistor phase rms | 3 / 5 / 4, 2.14 deg | 4 / 4 / 4, 1.57 deg |
+| model, tt | model / transistor nf_code4_db | 11.05 / 11.21 | 10.63 / 10.78 |
+| model, tt | dac_step_error_lsb | 0.072 | 0.060 |
 
-The output compression point is a stretch row that was missed before the fit as well.
+The model bench's own solve picks qtrim 3 at tt, where the trim bench picks 4. kstab and
+dac_trim ran at their worst corner only, the model at tt only, and p1db, tran and idd were
+not run on fit6.
 
 ## Attempts
 
-1. Fit with the null left free (run fit1 in /tmp/runs/net/study). The fit moved the null
-   to qtrim 1 at tt and 0 at ff_cold, where the bank adds the least capacitance to the Q
-   outputs and the slope is smallest, so the trim lost its reach. A miss on the mid-code
-   quadrature at every corner now holds the null near code 4.
+1. Fit with the null left free (run fit1). The fit moved the null to qtrim 1 at tt and 0
+   at ff_cold, where the bank adds the least capacitance to the Q outputs and the slope is
+   smallest, so the trim lost its reach. A miss on the mid-code quadrature at every corner
+   now holds the null near code 4.
 2. Fit with the solve's view of the trim (run fit2). The procedure then measured the I
-   arm at mid qtrim only, and with a smaller input MIM the input node's phase moved with qtrim,
-   so the model's procedure picked qtrim 3 at tt and left 3.2 degrees at 2.4 GHz. The
-   misses now use the procedure's choice of code with the true quadrature at it, and the
-   fit raised the input MIM again.
+   arm at mid qtrim only, and the fit imitated that. The procedure now takes both arms at
+   every qtrim, and the fit does too.
 3. Fit with six I shunt segments and the Q shunt MIM allowed to 120 um (run fit4, stopped
-   after 27 evaluations). The Q shunt MIM went to 120 um and the cost fell by about 10 %,
-   which was not worth a MIM of that size. Not taken.
+   after 27 evaluations). The MIM went to 120 um and the cost fell by about 10 %, which was
+   not worth a MIM of that size. Not taken.
 4. Edge errors past 1.5 degrees weighted four times and the imbalance weighted less (run
-   fit5, model only, from fit3). The model's ss_hot band edges came to 2.0 degrees, but
-   ff_cold's imbalance at mid codes went to -2.7 dB (the trim refuses 3 dB), its reach to
-   8.1 degrees and its null to code 2, and tt's trimmed centre to 2.3 degrees off. Not
-   taken and not run on the benches.
-
-The values in spice/qaf.spice are fit3's. fit3 started from fit2's result, and fit2 ran
-before the trim imitation took the procedure's view, so a fresh fit from the old network
-takes a somewhat different path. `--evaluations 0` reports the model's figures of any
-network file without fitting.
+   fit5, model only, from fit3). ff_cold's imbalance at mid codes went to -2.7 dB (the
+   trim refuses 3 dB), its reach to 8.1 degrees and its null to code 2. Not taken.
+5. fit3, ten evaluations from fit2's result, without a line resistor and with the Q shunt
+   MIM. Taken at the time, replaced by fit6.
+6. fit6 and fit7, the line resistor in the Q and the I line (above). fit6 taken.
+7. Imbalance weighted twice as heavily (run fit8, `--imbalance-db 0.35`, ten evaluations
+   from fit6, 18.1 ohm). tt then balanced to +0.26 dB, the trim kept mid gain codes there
+   and tt at -40 C, 1.98 V read 1.66 degrees at the band edges and 1.81 degrees rms. But
+   ss_hot read 3.12 and 3.43 degrees at the band edges and 2.27 and 2.36 degrees rms at
+   -40 C, 1.62 V and 85 C, 1.98 V, and ff_cold at 85 C, 1.62 V read 3.51 and 2.12 degrees
+   (trim bench on the same commit with only spice/qaf.spice changed, four points run).
+   The worst figures were worse than fit6's, so it was not taken.
 
 ## What limits the band edges
 
-The 2 degree target is met at 5 of the 12 points. It is missed at ss_hot (3.05 to 3.75
-degrees at all four points), at tt at -40 C (2.27 and 2.40) and at ff_cold at 85 C and
-1.62 V (2.14). Codes 8 and 24 after trim now move by about 1.9 degrees from 2.3 to 2.5 GHz
-at tt, 4.1 degrees at ss_hot and 1.3 degrees the other way at ff_cold, and three terms
+Codes 8 and 24 after trim still move across the band by several degrees, and three terms
 remain.
 
 - The slope still follows the process corner, because the gates' capacitance does not
   track the poly resistors and MIMs.
-- The trim's steps are 3.4 to 5.1 degrees, so the trimmed centre can miss by half a step.
-- The gain trim corrects up to 1.4 dB of imbalance at ss and ff and turns Q by about a
-  degree on the way.
+- The trim's largest steps are 3.4 to 4.8 degrees (qaf_trim step_max_deg), so the
+  trimmed centre can miss by half a step.
+- The gain trim turns the arm that it trims, which the fit does not see. On fit6 it moves
+  one gain code at tt and ff_cold and two at ss_hot, and at tt and ff_cold the bench's
+  band edges sit 0.9 to 1.1 degrees above the model's.
 
-A finer trim (a fourth bit, or steps near 2.5 degrees with the same reach) and a solve that
-measures the I arm at each qtrim would take the second term and part of the third. The
-first needs a load on the Q outputs that tracks the network's passives, for example more
-of the Q output's capacitance as MIM and less as gate.
-
-## With the coupled followers and the I arm measured at every qtrim
-
-Two later changes moved these figures. The combiner's follower gates are now AC-coupled
-with a varactor on each sum node (see the note on the state-dependent phase), and on that
-circuit the trim at ss_hot chose qtrim 3 and left 3.5 degrees of quadrature at 2.4 GHz,
-with 4.7 to 5.4 degrees at the band edges (`trim --corner ss_hot --at temp=-40,85 --at
-vdd=1.62,1.98`, commit 6b31488). The solver had predicted 2.0 degrees there. The cause
-was the procedure, not the network: it measured the I states at mid qtrim only, and the
-Q bank loads the input node that both arms share, so each qtrim code turns the I arm too,
-by about 1.5 degrees a code at ss_hot. A quadrature built from the I arm at mid qtrim and
-the Q arm at another code was then wrong by that turn. The procedure now measures codes 0
-and 16 at every qtrim as well (60 cardinal states instead of 46), and the solver takes
-both arms at the same qtrim. A known-answer test with a turn shared by both arms covers it.
-
-On the extracted core with the network of fit3, the coupled followers and the new solve
-(`signoff sim signoff/ammvec.toml trim --corner C --samples 0 --at temp=-40,85 --at
-vdd=1.62,1.98`, commit abe73c8):
-
-| Corner | Codes | quadrature_edge_max_deg, four points | phase_rms_deg, worst | mixing_offset_deg, range |
-|---|---|---|---|---|
-| tt | 4 / 4 / 4 | 1.73 to 2.38 | 1.76 | -0.02 to +0.12 |
-| ss_hot | 4 / 5 / 3 | 3.32 to 3.96 | 2.66 | -0.08 to +0.25 |
-| ff_cold | 3 / 3 / 5 | 1.09 to 2.42 | 1.70 | -0.08 to +0.13 |
-
-The rms phase error after trim is now at most 2.66 degrees at every point, so the
-stretch row of 2.8 degrees holds. The band-edge target of 2 degrees is still missed at
-ss_hot, at tt at -40 C and at ff_cold at 85 C and 1.62 V, for the first and second
-reasons above. Every attempt on the network that reached 2 degrees at ss_hot in the model
-(fit5) lost the trim's reach or the imbalance at ff_cold.
+fit8 shows the third term directly. With tt balanced the trim keeps mid gain codes there,
+and tt at -40 C, 1.98 V reads 1.66 degrees at the band edges against the model's 1.70,
+but the other corners move the other way. A fit
+that carries the gain trim's phase, from load runs at the gain trim codes next to mid,
+would see that trade. A finer trim would take the second term. The first needs a load
+on the Q outputs that tracks the network's passives, for example more of the Q output's
+capacitance as MIM and less as gate.
