@@ -111,3 +111,40 @@ def test_segment_resistance_at_tt():
 
 def test_segment_length_inverts_segment_resistance():
     assert network_fit.segment_length(5.73, network_fit.segment_ohms(5.73, 3.3)) == pytest.approx(3.3)
+
+
+def test_candidates_of_one_structure_share_a_subcircuit():
+    candidates = [network_fit.Values(), network_fit.Values(ci=20.0), network_fit.Values(re_count=3, line_arm="q")]
+    names, subcircuits = network_fit.structures(candidates)
+    assert names == ["qaf_fit0", "qaf_fit0", "qaf_fit1"]
+    assert [lines[0].split()[1] for lines in subcircuits] == ["qaf_fit0", "qaf_fit1"]
+    assert any(line.startswith("xre_pc lq_p q_p") for line in subcircuits[1])
+
+
+def test_segment_names_run_out_loudly():
+    assert network_fit.segment_name(25) == "z" and network_fit.segment_name(26) == "aa"
+    with pytest.raises(network_fit.FitError):
+        network_fit.network_lines(network_fit.Values(re_count=1000))
+
+
+def _turns(i_db, i_deg, q_db, q_deg):
+    """Gain trim law of both arms: dB and degrees per code away from mid."""
+    return {(arm, code): 10 ** (db * (code - 4) / 20) * np.exp(1j * np.radians(deg * (code - 4)))
+            for arm, db, deg in (("i", i_db, i_deg), ("q", q_db, q_deg)) for code in network_fit.GAIN_CODES}
+
+
+def test_trim_codes_take_the_gain_trims_turn():
+    # Q is 0.7 dB strong and 1.15 degrees late at qtrim 4, which gtrim_i 5 corrects exactly
+    # and gtrim_q 3 corrects in gain only, since the Q arm's steps are 0.8 dB and 1.4 degrees.
+    load = network_fit.Load({}, {}, gain_trim=_turns(0.7, 1.15, 0.8, 1.4))
+    a_i = np.ones(3, dtype=complex)
+    by_qtrim = [(a_i, 1j * 10 ** (0.7 / 20) * np.exp(1j * np.radians(1.15 - 3.0 * (qtrim - 4))) * a_i)
+                for qtrim in range(8)]
+    assert network_fit.trim.quadrature_deg(*network_fit.gain_trimmed(load, *by_qtrim[4], 5, 4)) == pytest.approx([0, 0, 0], abs=1e-9)
+    assert network_fit.trim_codes(by_qtrim, load) == (4, 5, 4)
+
+
+def test_trim_codes_refuse_a_load_without_gain_trim_runs():
+    by_qtrim = [(np.ones(3, dtype=complex), 1j * np.ones(3))] * 8
+    with pytest.raises(network_fit.FitError):
+        network_fit.trim_codes(by_qtrim, network_fit.Load({}, {}))

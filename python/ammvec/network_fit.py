@@ -169,12 +169,14 @@ class Load:
     gates[code] is the 4 x 4 admittance at i_p, i_n, q_p, q_n with the outputs in 50 ohm, and
     transfer[code] the 2 x 4 map from gate voltages to o_p, o_n. core_noise is the output noise
     density of the core, DACs and bias alone in code 4 at 2.4 GHz, in V^2/Hz across o_p, o_n.
+    gain_trim[arm, code] is the arm's complex gain at that gain trim code against mid code.
     """
 
     gates: dict
     transfer: dict
     core_noise: float = 0.0
     vg: float = 0.0
+    gain_trim: dict = field(default_factory=dict)
 
 
 LOAD_CODES = CARDINAL + (NOISE_CODE,)
@@ -204,6 +206,38 @@ def characterise(folder, cond, core):
         gates[code] = y[:, :4, :4] - y[:, :4, 4:] @ np.linalg.solve(y[:, 4:, 4:] + np.eye(2) / measure.Z0, y[:, 4:, :4])
         transfer[code] = -np.linalg.solve(y[:, 4:, 4:] + np.eye(2) / measure.Z0, y[:, 4:, :4])
     return Load(gates, transfer, core_noise(log), printed(log, ["vg_dc"])["vg_dc"])
+
+
+# A DAC step moves the arm's gain by about 0.7 dB and turns it by about a degree through the
+# cascode-source pole. The solve meets that turn with qtrim's coarse steps, so the fit must see it.
+GAIN_CODES = range(2, 7)
+
+
+def characterise_gain_trim(folder, cond, core):
+    """Each arm's gain at every code in GAIN_CODES against mid code, gates driven as in codes 0 and 8."""
+    control = ["op", "set wr_singlescale", "set wr_vecnames"]
+    for arm, code in (("i", 0), ("q", 8)):
+        for gtrim in GAIN_CODES:
+            codes = (gtrim, trim.MID) if arm == "i" else (trim.MID, gtrim)
+            control += ngspice.state_lines(code, trim.MID, *codes, cond.vdd)
+            control += [f"sp lin {len(BAND_HZ)} {BAND_HZ[0]:g} {BAND_HZ[-1]:g}",
+                        f"wrdata gain_{arm}{gtrim}.txt {SIX_PORT}", "destroy all"]
+    deck = [f"* gain trim of the arms at {cond.label}", header(cond).rstrip(), *cells_lines(core),
+            *core_lines(), LOAD_PORTS, ngspice.OP_OPTIONS, ".control", *control, ".endc", ".end", ""]
+    run_deck(folder, "gain_trim", deck)
+
+    turns = {}
+    for arm, drive in (("i", [0.5, -0.5, 0, 0]), ("q", [0, 0, 0.5, -0.5])):
+        gains = {}
+        for gtrim in GAIN_CODES:
+            frequency, s = measure.read_sparameters(folder / f"gain_{arm}{gtrim}.txt", 6)
+            if not np.allclose(frequency, BAND_HZ):
+                raise FitError(f"gain_{arm}{gtrim}.txt holds {frequency}, not the band")
+            y = s_to_y(s)
+            transfer = -np.linalg.solve(y[:, 4:, 4:] + np.eye(2) / measure.Z0, y[:, 4:, :4])
+            gains[gtrim] = (transfer[:, 0, :] - transfer[:, 1, :]) @ np.array(drive)
+        turns |= {(arm, gtrim): gains[gtrim] / gains[trim.MID] for gtrim in GAIN_CODES}
+    return turns
 
 
 def s_to_y(s, z0=measure.Z0):
@@ -550,16 +584,29 @@ def noise_figure_db(load, result, k):
     return float(10 * np.log10(1 + (result.noise[k] + load.core_noise) / (gain * KT0 * 100)))
 
 
-def trim_code(arms_by_qtrim):
-    """qtrim that the trim solve picks from both arms at each code, with an ideal gain trim
-    standing in for the DACs."""
-    best = None
+def gain_trimmed(load, a_i, a_q, gtrim_i, gtrim_q):
+    """Both arms at the given gain trim codes, each with its measured gain and turn."""
+    turns = getattr(load, "gain_trim", None) or {}
+    missing = [key for key in (("i", gtrim_i), ("q", gtrim_q)) if key not in turns]
+    if missing:
+        raise FitError(f"the load holds no gain trim run for {missing}")
+    return a_i * turns["i", gtrim_i], a_q * turns["q", gtrim_q]
+
+
+def trim_codes(arms_by_qtrim, load):
+    """qtrim, gtrim_i and gtrim_q as the trim solve picks them, from both arms at each qtrim and
+    the DACs' measured gain and turn at each gain code."""
+    results = []
     for qtrim, (a_i, a_q) in enumerate(arms_by_qtrim):
-        scale = abs(a_i[CENTRE]) / abs(a_q[CENTRE])
-        rms = measure.phase_rms_deg(trim.predict(a_i, a_q * scale)).max()
-        if best is None or rms < best[0]:
-            best = (rms, qtrim)
-    return best[1]
+        for gtrim_i in GAIN_CODES:
+            for gtrim_q in GAIN_CODES:
+                if abs(gtrim_i + gtrim_q - 2 * trim.MID) > trim.SPLIT_SLACK:
+                    continue
+                states = trim.predict(*gain_trimmed(load, a_i, a_q, gtrim_i, gtrim_q))
+                results.append((measure.phase_rms_deg(states).max(), measure.gain_rms_db(states).max(),
+                                (qtrim, gtrim_i, gtrim_q)))
+    best = min(result[0] for result in results)
+    return min((result for result in results if result[0] <= best + trim.TIE_DEG), key=lambda result: result[1])[2]
 
 
 # Study over every corner and trim point
@@ -611,12 +658,19 @@ class Study:
             missing = set(self.conditions) - set(self.loads)
             if missing:
                 raise FitError(f"{stored} holds no load for {sorted(missing)}")
-            return
+        else:
+            def one(label):
+                return label, characterise(self.folder / "load" / label, self.conditions[label], self.core)
+            with ThreadPoolExecutor(self.jobs) as pool:
+                self.loads = dict(pool.map(one, sorted(self.conditions)))
 
-        def one(label):
-            return label, characterise(self.folder / "load" / label, self.conditions[label], self.core)
+        # loads stored before the gain trim runs existed get them added
+        def turns(label):
+            return label, characterise_gain_trim(self.folder / "load" / label, self.conditions[label], self.core)
+        bare = sorted(label for label in self.conditions if not getattr(self.loads[label], "gain_trim", None))
         with ThreadPoolExecutor(self.jobs) as pool:
-            self.loads = dict(pool.map(one, sorted(self.conditions)))
+            for label, found in pool.map(turns, bare):
+                self.loads[label].gain_trim = found
         with open(stored, "wb") as handle:
             pickle.dump(self.loads, handle)
 
@@ -630,19 +684,24 @@ class Study:
             return label, sweep(folder, self.conditions[label], self.loads[label], candidates, label in noisy)
         with ThreadPoolExecutor(self.jobs) as pool:
             sweeps = dict(pool.map(one, sorted(self.conditions)))
-        return [(self.figures(sweeps, k), smooth_figures(self, sweeps, k)) for k in range(len(candidates))]
+        results = []
+        for k in range(len(candidates)):
+            figures = self.figures(sweeps, k)
+            results.append((figures, smooth_figures(self, sweeps, k, figures)))
+        return results
 
     def figures(self, sweeps, k):
         figures = {}
         for group, solve_label in self.solve.items():
             load, result = self.loads[solve_label], sweeps[solve_label]
             by_qtrim = [arms(load, result, k, qtrim) for qtrim in QTRIMS]
-            qtrim = trim_code(by_qtrim)
-            figures[f"{group}.qtrim"] = qtrim
+            qtrim, gtrim_i, gtrim_q = trim_codes(by_qtrim, load)
+            figures |= {f"{group}.qtrim": qtrim, f"{group}.gtrim_i": gtrim_i, f"{group}.gtrim_q": gtrim_q}
             figures[f"{group}.imbalance_mid_db"] = float(trim.imbalance_db(*by_qtrim[trim.MID])[CENTRE])
             figures[f"{solve_label}.quadrature_mid_deg"] = float(trim.quadrature_deg(*by_qtrim[trim.MID])[CENTRE])
             for label in [solve_label, *self.points[group]]:
-                a_i, a_q = arms(self.loads[label], sweeps[label], k, qtrim)
+                a_i, a_q = gain_trimmed(self.loads[label], *arms(self.loads[label], sweeps[label], k, qtrim),
+                                        gtrim_i, gtrim_q)
                 quadrature = trim.quadrature_deg(a_i, a_q)
                 figures[f"{label}.quadrature_edge_max_deg"] = float(np.max(np.abs(quadrature[EDGES])))
                 figures[f"{label}.quadrature_centre_deg"] = float(quadrature[CENTRE])
@@ -691,19 +750,21 @@ RETURN_LOSS_MARGIN_DB = 1.0
 SPAN_MARGIN_DEG = 1.0
 
 
-def smooth_figures(study, sweeps, k):
-    """Quadrature error at each frequency of every condition with the trim at its continuous null."""
+def smooth_figures(study, sweeps, k, figures):
+    """Quadrature error at each frequency of every condition with qtrim at its continuous null
+    and the gain trim at the codes that the solve picked."""
     errors = {}
     for group, solve_label in study.solve.items():
-        # both arms at each code, as the procedure measures them
-        by_qtrim = [arms(study.loads[solve_label], sweeps[solve_label], k, q) for q in QTRIMS]
-        seen = np.array([trim.quadrature_deg(a_i, a_q) for a_i, a_q in by_qtrim])
-        position = trim_position(seen[:, CENTRE])
+        codes = figures[f"{group}.gtrim_i"], figures[f"{group}.gtrim_q"]
+
+        def curves(label):
+            load = study.loads[label]
+            return np.array([trim.quadrature_deg(*gain_trimmed(load, *arms(load, sweeps[label], k, q), *codes))
+                             for q in QTRIMS])
+        position = trim_position(curves(solve_label)[:, CENTRE])
         errors[f"{group}.position"] = position
         for label in [solve_label, *study.points[group]]:
-            curves = np.array([trim.quadrature_deg(*arms(study.loads[label], sweeps[label], k, q))
-                               for q in QTRIMS])
-            errors[label] = at_position(curves, position)
+            errors[label] = at_position(curves(label), position)
     return errors
 
 
@@ -830,6 +891,7 @@ def summary(study, figures, smooth):
     rows = []
     for group, solve_label in study.solve.items():
         rows.append(f"{group}: qtrim {figures[f'{group}.qtrim']} (continuous {smooth[f'{group}.position']:.2f}), "
+                    f"gtrim_i {figures[f'{group}.gtrim_i']}, gtrim_q {figures[f'{group}.gtrim_q']}, "
                     f"imbalance at mid codes {figures[f'{group}.imbalance_mid_db']:+.2f} dB")
         for label in [solve_label, *study.points[group]]:
             rows.append(f"  {label}: quadrature_edge_max_deg {figures[f'{label}.quadrature_edge_max_deg']:.2f}, "
