@@ -217,7 +217,8 @@ or less and the return loss at 14 dB or more.
 
 Trim bench on fit10 at the points of the phase rows (`trim --corner C --samples 0 --at
 temp=T --at vdd=V`, one point a run). These ran on a copy of commit 4fa6e35 whose
-spice/qaf.spice differs from it in the header comment only. The trim codes are qtrim /
+spice/qaf.spice differs from it in the header comment only, and the run at ss_hot, -40 C,
+1.62 V repeated on the commit itself gave the same figures. The trim codes are qtrim /
 gtrim_i / gtrim_q.
 
 | Corner | Point | Trim codes | quadrature_edge_max_deg | phase_rms_deg | gain_rms_db | gain_mean_db | mixing_offset_deg |
@@ -252,26 +253,25 @@ is now met at one point (ff_cold, 85 C, 1.62 V). The mixing offset stays within 
 degree target everywhere. fit10 reads lower band-edge errors than fit6 at 11 of the 12
 points (not at ff_cold, -40 C, 1.98 V) and a lower rms at 9 of them.
 
-At ss_hot, -40 C, 1.62 V the eight mismatch samples of fit6 (the same run without
-`--samples 0`, on the working tree that became commit f3c0b56, which differs from it in
-comments only) read 1.81 to 2.04 degrees rms after trim, 0.30 to 0.34 dB rms gain error,
-3.91 to 4.63 degrees rms before trim and 2.53 to 3.03 degrees of band-edge error. The
-mismatch samples were not run on fit10.
+At ss_hot, -40 C, 1.62 V the eight mismatch samples of fit10 (`trim --corner ss_hot --at
+temp=-40 --at vdd=1.62`, commit 4fa6e35) read 1.76 to 2.00 degrees rms after trim, 0.30 to
+0.34 dB rms gain error, 4.02 to 4.71 degrees rms before trim and 2.43 to 2.93 degrees of
+band-edge error. fit6's read 1.81 to 2.04, 0.30 to 0.34, 3.91 to 4.63 and 2.53 to 3.03.
 
-Other rows that the network can move, run on fit6 (commit f3c0b56) and not yet on fit10:
+Other rows that the network can move, each at one corner:
 
-| Bench, corner | Figure | fit6 | fit3 (CI run of commit 4ed1916) |
-|---|---|---|---|
-| dac_trim, ss_hot | span_min_db | 1.80 | 1.82 |
-| kstab, ff_cold | k_min_i / k_min_q | 15.1 / 118 | 13.0 / 107 |
-| model, tt | phase_rms_delta_deg | 0.10 | 0.16 |
-| model, tt | trim codes, transistor phase rms | 3 / 5 / 4, 2.14 deg | 4 / 4 / 4, 1.57 deg |
-| model, tt | model / transistor nf_code4_db | 11.05 / 11.21 | 10.63 / 10.78 |
-| model, tt | dac_step_error_lsb | 0.072 | 0.060 |
+| Bench, corner | Figure | fit10 (commit 4fa6e35) | fit6 (commit f3c0b56) | fit3 (CI run of commit 4ed1916) |
+|---|---|---|---|---|
+| dac_trim, ss_hot | span_min_db | 1.81 | 1.80 | 1.82 |
+| kstab, ff_cold | k_min_i / k_min_q | 15.3 / 118 | 15.1 / 118 | 13.0 / 107 |
+| p1db, tt | op1db_dbm (stretch row, -10 dBm) | -11.20 | not run | -11.18 |
+| model, tt | phase_rms_delta_deg | 0.04 | 0.10 | 0.16 |
+| model, tt | trim codes, transistor phase rms | 4 / 5 / 4, 1.75 deg | 3 / 5 / 4, 2.14 deg | 4 / 4 / 4, 1.57 deg |
+| model, tt | model / transistor nf_code4_db | 11.03 / 11.18 | 11.05 / 11.21 | 10.63 / 10.78 |
+| model, tt | dac_step_error_lsb | 0.068 | 0.072 | 0.060 |
 
-The model bench's own solve picked qtrim 3 at tt on fit6, where the trim bench picks 4.
-kstab and dac_trim ran at their worst corner only, the model at tt only, and p1db, tran
-and idd were not run on either.
+kstab and dac_trim ran at their worst corner only and the model at tt only. The tran and
+idd benches were not run.
 
 ## Attempts
 
