@@ -52,10 +52,10 @@ The fit runs in three stages.
    resistor's arm are set on the command line. Each Jacobian is one batch of candidates
    per condition. The misses are the quadrature error at the three band frequencies with
    qtrim at its continuous null and the gain trim at the solve's codes, the imbalance and
-   quadrature at mid codes, the null at
-   tt, and the trim reach, noise figure and return loss against their targets less a
-   margin (0.25 dB of noise figure, 1 dB of return loss, 1 degree of reach). An imbalance
-   of 0.7 dB weighs as much as a degree of quadrature (`--imbalance-db`).
+   quadrature at mid codes, the null at tt, and the trim reach, noise figure and return
+   loss against their targets less a margin (0.25 dB of noise figure, 1 dB of return loss,
+   1 degree of reach). An imbalance of 0.7 dB weighs as much as a degree of quadrature
+   (`--imbalance-db`).
 
 The header of each condition is written as sign-off writes it, without mismatch. On
 fit10's network the model and the benches agree as follows (bench figures from commit
@@ -118,8 +118,8 @@ resistor and with one of each segment count in each arm, unfitted.
 | Q shunt MIM | 79.37 um (12.6 pF) | none, the halves are joined | none |
 | fixed MIM on I, trim bank, bias resistors | as before | as before | as before |
 
-Every resistor segment is res_high_po at w = 5.73 um, a width that Magic recognises, and
-resistances are at tt. The ports and the rest of the topology are unchanged. The Q line
+Every segment of the I shunt, Q shunt and Q line resistors is res_high_po at w = 5.73 um,
+a width that Magic recognises, and resistances are at tt. The ports and the rest of the topology are unchanged. The Q line
 resistor sits between each Q series inductor and its Q output (nodes lq_p and lq_n on the
 inductor side), so when the inductors move out of the drawn cell, lq_p and lq_n become two
 more ports of it beside n_p, n_n, ri_p and ri_n.
@@ -265,13 +265,14 @@ Other rows that the network can move, each at one corner:
 | dac_trim, ss_hot | span_min_db | 1.81 | 1.80 | 1.82 |
 | kstab, ff_cold | k_min_i / k_min_q | 15.3 / 118 | 15.1 / 118 | 13.0 / 107 |
 | p1db, tt | op1db_dbm (stretch row, -10 dBm) | -11.20 | not run | -11.18 |
+| tran, tt | phase_error_max_deg (limit 11.25) | 1.67 | not run | 1.08 |
 | model, tt | phase_rms_delta_deg | 0.04 | 0.10 | 0.16 |
 | model, tt | trim codes, transistor phase rms | 4 / 5 / 4, 1.75 deg | 3 / 5 / 4, 2.14 deg | 4 / 4 / 4, 1.57 deg |
 | model, tt | model / transistor nf_code4_db | 11.03 / 11.18 | 11.05 / 11.21 | 10.63 / 10.78 |
 | model, tt | dac_step_error_lsb | 0.068 | 0.072 | 0.060 |
 
-kstab and dac_trim ran at their worst corner only and the model at tt only. The tran and
-idd benches were not run.
+kstab and dac_trim ran at their worst corner only, and the model, p1db and tran at tt
+only. The idd bench was not run, since the network carries no DC current.
 
 ## Attempts
 
@@ -301,7 +302,8 @@ idd benches were not run.
    points run). Not taken, but fit10 starts from it.
 8. The fit with the gain trim's turn, from fit6 (run fit9, twelve evaluations). It moved
    no value by more than about 3 % and the cost from 28.75 to 28.67, so fit6 sits at a local
-   minimum of the better model too. Not run on the benches.
+   minimum of the better model too. Not run on the benches. The costs of this fit and the
+   next cannot be compared with those of the earlier ones, whose trim imitation differed.
 9. The same fit from fit8 (run fit10, twelve evaluations). The cost fell from 29.28 to
    27.95, below fit9's. Taken.
 
