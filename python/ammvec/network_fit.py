@@ -30,6 +30,7 @@ NOISE_FREQUENCY = 2.4e9
 KT0 = measure.BOLTZMANN * measure.T0
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 JOBS = 2
+IMBALANCE_DB = 0.7
 
 
 class FitError(RuntimeError):
@@ -168,12 +169,14 @@ class Load:
     gates[code] is the 4 x 4 admittance at i_p, i_n, q_p, q_n with the outputs in 50 ohm, and
     transfer[code] the 2 x 4 map from gate voltages to o_p, o_n. core_noise is the output noise
     density of the core, DACs and bias alone in code 4 at 2.4 GHz, in V^2/Hz across o_p, o_n.
+    gain_trim[arm, code] is the arm's complex gain at that gain trim code against mid code.
     """
 
     gates: dict
     transfer: dict
     core_noise: float = 0.0
     vg: float = 0.0
+    gain_trim: dict = field(default_factory=dict)
 
 
 LOAD_CODES = CARDINAL + (NOISE_CODE,)
@@ -203,6 +206,38 @@ def characterise(folder, cond, core):
         gates[code] = y[:, :4, :4] - y[:, :4, 4:] @ np.linalg.solve(y[:, 4:, 4:] + np.eye(2) / measure.Z0, y[:, 4:, :4])
         transfer[code] = -np.linalg.solve(y[:, 4:, 4:] + np.eye(2) / measure.Z0, y[:, 4:, :4])
     return Load(gates, transfer, core_noise(log), printed(log, ["vg_dc"])["vg_dc"])
+
+
+# A DAC step moves the arm's gain by about 0.7 dB and turns it by about a degree through the
+# cascode-source pole. The solve meets that turn with qtrim's coarse steps, so the fit must see it.
+GAIN_CODES = range(2, 7)
+
+
+def characterise_gain_trim(folder, cond, core):
+    """Each arm's gain at every code in GAIN_CODES against mid code, gates driven as in codes 0 and 8."""
+    control = ["op", "set wr_singlescale", "set wr_vecnames"]
+    for arm, code in (("i", 0), ("q", 8)):
+        for gtrim in GAIN_CODES:
+            codes = (gtrim, trim.MID) if arm == "i" else (trim.MID, gtrim)
+            control += ngspice.state_lines(code, trim.MID, *codes, cond.vdd)
+            control += [f"sp lin {len(BAND_HZ)} {BAND_HZ[0]:g} {BAND_HZ[-1]:g}",
+                        f"wrdata gain_{arm}{gtrim}.txt {SIX_PORT}", "destroy all"]
+    deck = [f"* gain trim of the arms at {cond.label}", header(cond).rstrip(), *cells_lines(core),
+            *core_lines(), LOAD_PORTS, ngspice.OP_OPTIONS, ".control", *control, ".endc", ".end", ""]
+    run_deck(folder, "gain_trim", deck)
+
+    turns = {}
+    for arm, drive in (("i", [0.5, -0.5, 0, 0]), ("q", [0, 0, 0.5, -0.5])):
+        gains = {}
+        for gtrim in GAIN_CODES:
+            frequency, s = measure.read_sparameters(folder / f"gain_{arm}{gtrim}.txt", 6)
+            if not np.allclose(frequency, BAND_HZ):
+                raise FitError(f"gain_{arm}{gtrim}.txt holds {frequency}, not the band")
+            y = s_to_y(s)
+            transfer = -np.linalg.solve(y[:, 4:, 4:] + np.eye(2) / measure.Z0, y[:, 4:, :4])
+            gains[gtrim] = (transfer[:, 0, :] - transfer[:, 1, :]) @ np.array(drive)
+        turns |= {(arm, gtrim): gains[gtrim] / gains[trim.MID] for gtrim in GAIN_CODES}
+    return turns
 
 
 def s_to_y(s, z0=measure.Z0):
@@ -239,7 +274,9 @@ SEGMENT_NAMES = "abcdefghijklmnopqrstuvwxyz"
 class Values:
     """The network's geometry: MIM sides and resistor lengths in um, inductors in nH.
 
-    Every new resistor segment is w = 5.73 um, so a shunt resistance is a length and a count.
+    Every new resistor segment is w = 5.73 um, so a resistance is a length and a count. The
+    line resistor sits in the I line after the series MIM (line_arm "i") or in the Q line after
+    the series inductor ("q"). cq = 0 joins the Q shunt resistor halves without a MIM.
     """
 
     cac: float = 54.62
@@ -255,16 +292,31 @@ class Values:
     re_count: int = 0
     re_length: float = 0.5
     re_width: float = SEGMENT_WIDTH
+    line_arm: str = "i"
 
-    FREE = ("cac", "ci", "li", "ri_length", "lq", "rq_length", "cq")
-    LOWER = {"cac": 20.0, "ci": 8.0, "li": 1.0, "ri_length": 0.5, "lq": 1.0, "rq_length": 0.5, "cq": 8.0}
-    UPPER = {"cac": 90.0, "ci": 80.0, "li": 15.0, "ri_length": 12.0, "lq": 15.0, "rq_length": 12.0, "cq": 80.0}
+    LOWER = {"cac": 20.0, "ci": 8.0, "li": 1.0, "ri_length": 0.5, "lq": 1.0, "rq_length": 0.5, "cq": 8.0,
+             "re_length": 0.5}
+    UPPER = {"cac": 90.0, "ci": 80.0, "li": 15.0, "ri_length": 12.0, "lq": 15.0, "rq_length": 12.0, "cq": 80.0,
+             "re_length": 12.0}
+
+    def __post_init__(self):
+        if self.line_arm not in ("i", "q"):
+            raise FitError(f"line resistor arm {self.line_arm!r} is neither i nor q")
+
+    @property
+    def free_names(self):
+        names = ["cac", "ci", "li", "ri_length", "lq", "rq_length"]
+        if self.cq:
+            names.append("cq")
+        if self.re_count:
+            names.append("re_length")
+        return tuple(names)
 
     def free(self):
-        return np.array([getattr(self, name) for name in self.FREE])
+        return np.array([getattr(self, name) for name in self.free_names])
 
     def with_free(self, x):
-        return Values(**{**self.__dict__, **dict(zip(self.FREE, (float(v) for v in x)))})
+        return Values(**{**self.__dict__, **dict(zip(self.free_names, (float(v) for v in x)))})
 
     def rounded(self):
         """Values as drawn: sides and lengths on a 10 nm grid, inductors in 50 pH steps."""
@@ -274,18 +326,27 @@ class Values:
         return Values(**{**self.__dict__, **grid, **coils})
 
 
+def segment_name(n):
+    """a to z, then aa, ab and on."""
+    letters = len(SEGMENT_NAMES)
+    return SEGMENT_NAMES[n] if n < letters else SEGMENT_NAMES[n // letters - 1] + SEGMENT_NAMES[n % letters]
+
+
 def _segments(prefix, a, b, count, length, width=SEGMENT_WIDTH):
-    return [f"{prefix}{SEGMENT_NAMES[n]} {a} {b} vss sky130_fd_pr__res_high_po w={width} l={length}"
+    if count > len(SEGMENT_NAMES) * (len(SEGMENT_NAMES) + 1):
+        raise FitError(f"{count} segments of {prefix} are more than the names allow")
+    return [f"{prefix}{segment_name(n)} {a} {b} vss sky130_fd_pr__res_high_po w={width} l={length}"
             for n in range(count)]
 
 
 def network_lines(values, name="qaf", symbolic=False):
     """The network subcircuit; symbolic leaves the free values as subcircuit parameters."""
-    v = {key: (f"{{{key}}}" if symbolic and key in Values.FREE else getattr(values, key))
+    v = {key: (f"{{{key}}}" if symbolic and key in values.free_names else getattr(values, key))
          for key in values.__dict__}
     coil = (lambda key: f"{{{key}*1n}}") if symbolic else (lambda key: f"{v[key]:g}n")
     ports = "in_p in_n i_p i_n q_p q_n vg qtrim0 qtrim1 qtrim2 vss"
-    params = (" params: " + " ".join(f"{key}={getattr(values, key):g}" for key in Values.FREE)) if symbolic else ""
+    params = (" params: " + " ".join(f"{key}={getattr(values, key):g}" for key in values.free_names)) if symbolic else ""
+    line = {"i": bool(values.re_count) and values.line_arm == "i", "q": bool(values.re_count) and values.line_arm == "q"}
     lines = [f".subckt {name} {ports}{params}", ""]
     lines += ["* input coupling",
               f"xcac_p in_p n_p sky130_fd_pr__cap_mim_m3_1 w={v['cac']} l={v['cac']}",
@@ -296,9 +357,10 @@ def network_lines(values, name="qaf", symbolic=False):
 
     lines += ["* I arm: series C, shunt R + L to the vg centre tap",
               "* The shunt resistor is parallel segments, because the head resistance dominates a short one."]
-    if values.re_count:
+    if line["i"]:
         lines += [f"xci_p n_p ci_p sky130_fd_pr__cap_mim_m3_1 w={v['ci']} l={v['ci']}",
-                  f"xci_n n_n ci_n sky130_fd_pr__cap_mim_m3_1 w={v['ci']} l={v['ci']}"]
+                  f"xci_n n_n ci_n sky130_fd_pr__cap_mim_m3_1 w={v['ci']} l={v['ci']}",
+                  *LINE_NOTE]
         lines += _segments("xre_p", "ci_p", "i_p", values.re_count, v["re_length"], v["re_width"])
         lines += _segments("xre_n", "ci_n", "i_n", values.re_count, v["re_length"], v["re_width"])
     else:
@@ -310,16 +372,36 @@ def network_lines(values, name="qaf", symbolic=False):
               "* stands in for the Q bank at mid code, so both arms carry the same load",
               f"xcfix i_p i_n sky130_fd_pr__cap_mim_m3_1 w={v['cfix']} l={v['cfix']}", ""]
 
-    lines += ["* Q arm: series L, shunt R + C across the pair",
-              "* The shunt C is large, so the branch is mostly its resistor and the gates' capacitance",
-              "* sets the arm's phase slope in the band.",
-              f"xlq_p n_p q_p ind_q10 l={coil('lq')}", f"xlq_n n_n q_n ind_q10 l={coil('lq')}"]
-    lines += _segments("xrq_p", "q_p", "rq_p", values.rq_count, v["rq_length"])
-    lines += _segments("xrq_n", "q_n", "rq_n", values.rq_count, v["rq_length"])
-    lines += [f"xcq rq_p rq_n sky130_fd_pr__cap_mim_m3_1 w={v['cq']} l={v['cq']}", ""]
+    if values.cq:
+        lines += ["* Q arm: series L, shunt R + C across the pair",
+                  "* The shunt C is large, so the branch is mostly its resistor and the gates' capacitance",
+                  "* sets the arm's phase slope in the band."]
+    else:
+        lines += ["* Q arm: series L, shunt R across the pair",
+                  "* q_p and q_n both sit at vg through the series inductors, so the shunt halves join",
+                  "* directly and carry no DC current."]
+    if line["q"]:
+        lines += [f"xlq_p n_p lq_p ind_q10 l={coil('lq')}", f"xlq_n n_n lq_n ind_q10 l={coil('lq')}", *LINE_NOTE]
+        lines += _segments("xre_p", "lq_p", "q_p", values.re_count, v["re_length"], v["re_width"])
+        lines += _segments("xre_n", "lq_n", "q_n", values.re_count, v["re_length"], v["re_width"])
+    else:
+        lines += [f"xlq_p n_p q_p ind_q10 l={coil('lq')}", f"xlq_n n_n q_n ind_q10 l={coil('lq')}"]
+    if values.cq:
+        lines += _segments("xrq_p", "q_p", "rq_p", values.rq_count, v["rq_length"])
+        lines += _segments("xrq_n", "q_n", "rq_n", values.rq_count, v["rq_length"])
+        lines += [f"xcq rq_p rq_n sky130_fd_pr__cap_mim_m3_1 w={v['cq']} l={v['cq']}", ""]
+    else:
+        lines += _segments("xrq_p", "q_p", "rq_c", values.rq_count, v["rq_length"])
+        lines += _segments("xrq_n", "q_n", "rq_c", values.rq_count, v["rq_length"])
+        lines += [""]
     lines += BANK.strip("\n").splitlines()
     lines += [f".ends {name}"]
     return lines
+
+
+LINE_NOTE = ["* line resistor, equalises the I and Q gain",
+             "* The segments' capacitance to substrate is part of the fit, so keep their count and size",
+             "* when drawing. Fewer, shorter segments of the same resistance move the null and the noise."]
 
 
 BANK = """
@@ -368,15 +450,26 @@ class Sweep:
     noise: dict = field(default_factory=dict)    # k -> network output noise, V^2/Hz
 
 
+def structures(candidates):
+    """Subcircuit name of every candidate, one subcircuit for each distinct structure."""
+    names, bodies = [], {}
+    for values in candidates:
+        body = tuple(network_lines(values, "qaf_fit", symbolic=True)[1:])
+        bodies.setdefault(body, (f"qaf_fit{len(bodies)}", values))
+        names.append(bodies[body][0])
+    return names, [network_lines(values, name, symbolic=True) for name, values in bodies.values()]
+
+
 def network_deck(cond, load, candidates, with_noise):
+    names, subcircuits = structures(candidates)
     lines = [f"* network fit at {cond.label}, {len(candidates)} candidates", header(cond).rstrip(),
              f'.include "{ROOT / "spice" / "ind_q10.spice"}"',
-             *network_lines(candidates[0], "qaf_fit", symbolic=True),
+             *(line for subcircuit in subcircuits for line in subcircuit),
              "vin src_p 0 dc 0 ac 1", "ein src_n 0 src_p 0 -1", f"vvg vg 0 dc {load.vg:g}",
              "vqtrim0 qtrim0 0 dc 0", "vqtrim1 qtrim1 0 dc 0", f"vqtrim2 qtrim2 0 dc {cond.vdd:g}"]
     vectors = []
     for k, values in enumerate(candidates):
-        params = " ".join(f"{name}={getattr(values, name):.6g}" for name in Values.FREE)
+        params = " ".join(f"{name}={getattr(values, name):.6g}" for name in values.free_names)
         for label, codes in LOAD_SETS.items():
             if label == "n" and not with_noise:
                 continue
@@ -385,7 +478,7 @@ def network_deck(cond, load, candidates, with_noise):
                 tag = f"{k}{label}{m}"
                 omega = 2 * np.pi * frequency
                 lines += [f"rs_p{tag} src_p in_p{tag} 50 noisy=0", f"rs_n{tag} src_n in_n{tag} 50 noisy=0",
-                          f"x{tag} in_p{tag} in_n{tag} i_p{tag} i_n{tag} q_p{tag} q_n{tag} vg qtrim0 qtrim1 qtrim2 0 qaf_fit {params}"]
+                          f"x{tag} in_p{tag} in_n{tag} i_p{tag} i_n{tag} q_p{tag} q_n{tag} vg qtrim0 qtrim1 qtrim2 0 {names[k]} {params}"]
                 for arm, name in enumerate("iq"):
                     y = side_admittance(gates, arm)[m]
                     if y.imag <= 0:
@@ -491,16 +584,29 @@ def noise_figure_db(load, result, k):
     return float(10 * np.log10(1 + (result.noise[k] + load.core_noise) / (gain * KT0 * 100)))
 
 
-def trim_code(arms_by_qtrim):
-    """qtrim that the trim solve picks from both arms at each code, with an ideal gain trim
-    standing in for the DACs."""
-    best = None
+def gain_trimmed(load, a_i, a_q, gtrim_i, gtrim_q):
+    """Both arms at the given gain trim codes, each with its measured gain and turn."""
+    turns = getattr(load, "gain_trim", None) or {}
+    missing = [key for key in (("i", gtrim_i), ("q", gtrim_q)) if key not in turns]
+    if missing:
+        raise FitError(f"the load holds no gain trim run for {missing}")
+    return a_i * turns["i", gtrim_i], a_q * turns["q", gtrim_q]
+
+
+def trim_codes(arms_by_qtrim, load):
+    """qtrim, gtrim_i and gtrim_q as the trim solve picks them, from both arms at each qtrim and
+    the DACs' measured gain and turn at each gain code."""
+    results = []
     for qtrim, (a_i, a_q) in enumerate(arms_by_qtrim):
-        scale = abs(a_i[CENTRE]) / abs(a_q[CENTRE])
-        rms = measure.phase_rms_deg(trim.predict(a_i, a_q * scale)).max()
-        if best is None or rms < best[0]:
-            best = (rms, qtrim)
-    return best[1]
+        for gtrim_i in GAIN_CODES:
+            for gtrim_q in GAIN_CODES:
+                if abs(gtrim_i + gtrim_q - 2 * trim.MID) > trim.SPLIT_SLACK:
+                    continue
+                states = trim.predict(*gain_trimmed(load, a_i, a_q, gtrim_i, gtrim_q))
+                results.append((measure.phase_rms_deg(states).max(), measure.gain_rms_db(states).max(),
+                                (qtrim, gtrim_i, gtrim_q)))
+    best = min(result[0] for result in results)
+    return min((result for result in results if result[0] <= best + trim.TIE_DEG), key=lambda result: result[1])[2]
 
 
 # Study over every corner and trim point
@@ -516,6 +622,7 @@ class Study:
     loads: dict = field(default_factory=dict)        # label -> Load
     runs: int = 0
     jobs: int = JOBS
+    imbalance_db: float = IMBALANCE_DB
 
     @classmethod
     def plan(cls, folder, core, names=None):
@@ -551,12 +658,19 @@ class Study:
             missing = set(self.conditions) - set(self.loads)
             if missing:
                 raise FitError(f"{stored} holds no load for {sorted(missing)}")
-            return
+        else:
+            def one(label):
+                return label, characterise(self.folder / "load" / label, self.conditions[label], self.core)
+            with ThreadPoolExecutor(self.jobs) as pool:
+                self.loads = dict(pool.map(one, sorted(self.conditions)))
 
-        def one(label):
-            return label, characterise(self.folder / "load" / label, self.conditions[label], self.core)
+        # loads stored before the gain trim runs existed get them added
+        def turns(label):
+            return label, characterise_gain_trim(self.folder / "load" / label, self.conditions[label], self.core)
+        bare = sorted(label for label in self.conditions if not getattr(self.loads[label], "gain_trim", None))
         with ThreadPoolExecutor(self.jobs) as pool:
-            self.loads = dict(pool.map(one, sorted(self.conditions)))
+            for label, found in pool.map(turns, bare):
+                self.loads[label].gain_trim = found
         with open(stored, "wb") as handle:
             pickle.dump(self.loads, handle)
 
@@ -570,19 +684,24 @@ class Study:
             return label, sweep(folder, self.conditions[label], self.loads[label], candidates, label in noisy)
         with ThreadPoolExecutor(self.jobs) as pool:
             sweeps = dict(pool.map(one, sorted(self.conditions)))
-        return [(self.figures(sweeps, k), smooth_figures(self, sweeps, k)) for k in range(len(candidates))]
+        results = []
+        for k in range(len(candidates)):
+            figures = self.figures(sweeps, k)
+            results.append((figures, smooth_figures(self, sweeps, k, figures)))
+        return results
 
     def figures(self, sweeps, k):
         figures = {}
         for group, solve_label in self.solve.items():
             load, result = self.loads[solve_label], sweeps[solve_label]
             by_qtrim = [arms(load, result, k, qtrim) for qtrim in QTRIMS]
-            qtrim = trim_code(by_qtrim)
-            figures[f"{group}.qtrim"] = qtrim
+            qtrim, gtrim_i, gtrim_q = trim_codes(by_qtrim, load)
+            figures |= {f"{group}.qtrim": qtrim, f"{group}.gtrim_i": gtrim_i, f"{group}.gtrim_q": gtrim_q}
             figures[f"{group}.imbalance_mid_db"] = float(trim.imbalance_db(*by_qtrim[trim.MID])[CENTRE])
             figures[f"{solve_label}.quadrature_mid_deg"] = float(trim.quadrature_deg(*by_qtrim[trim.MID])[CENTRE])
             for label in [solve_label, *self.points[group]]:
-                a_i, a_q = arms(self.loads[label], sweeps[label], k, qtrim)
+                a_i, a_q = gain_trimmed(self.loads[label], *arms(self.loads[label], sweeps[label], k, qtrim),
+                                        gtrim_i, gtrim_q)
                 quadrature = trim.quadrature_deg(a_i, a_q)
                 figures[f"{label}.quadrature_edge_max_deg"] = float(np.max(np.abs(quadrature[EDGES])))
                 figures[f"{label}.quadrature_centre_deg"] = float(quadrature[CENTRE])
@@ -631,20 +750,21 @@ RETURN_LOSS_MARGIN_DB = 1.0
 SPAN_MARGIN_DEG = 1.0
 
 
-def smooth_figures(study, sweeps, k):
-    """Quadrature error at each frequency of every condition with the trim at its continuous null."""
+def smooth_figures(study, sweeps, k, figures):
+    """Quadrature error at each frequency of every condition with qtrim at its continuous null
+    and the gain trim at the codes that the solve picked."""
     errors = {}
     for group, solve_label in study.solve.items():
-        # The solve takes the I arm at mid qtrim only, so its null is where the Q arm at each
-        # code meets that one I arm, and the input node's own shift with qtrim is not seen.
-        by_qtrim = [arms(study.loads[solve_label], sweeps[solve_label], k, q) for q in QTRIMS]
-        seen = np.array([trim.quadrature_deg(by_qtrim[trim.MID][0], a_q) for _, a_q in by_qtrim])
-        position = trim_position(seen[:, CENTRE])
+        codes = figures[f"{group}.gtrim_i"], figures[f"{group}.gtrim_q"]
+
+        def curves(label):
+            load = study.loads[label]
+            return np.array([trim.quadrature_deg(*gain_trimmed(load, *arms(load, sweeps[label], k, q), *codes))
+                             for q in QTRIMS])
+        position = trim_position(curves(solve_label)[:, CENTRE])
         errors[f"{group}.position"] = position
         for label in [solve_label, *study.points[group]]:
-            curves = np.array([trim.quadrature_deg(*arms(study.loads[label], sweeps[label], k, q))
-                               for q in QTRIMS])
-            errors[label] = at_position(curves, position)
+            errors[label] = at_position(curves(label), position)
     return errors
 
 
@@ -655,7 +775,7 @@ def residuals(study, figures, smooth):
         for label in [solve_label, *study.points[group]]:
             misses += list(smooth[label][EDGES])
             misses.append(smooth[label][CENTRE])
-        misses.append(figures[f"{group}.imbalance_mid_db"] / 0.7)
+        misses.append(figures[f"{group}.imbalance_mid_db"] / study.imbalance_db)
         # keeps the null near mid code at every corner, so the trim keeps reach both ways
         misses.append(figures[f"{solve_label}.quadrature_mid_deg"] / 3)
     misses.append(figures["tt.quad_code4_deg"])
@@ -687,7 +807,7 @@ def fit(study, start, evaluations, log=print):
         figures, smooth = figures_of([x])[0]
         value = residuals(study, figures, smooth)
         log(f"evaluation {len(seen)}: cost {0.5 * value @ value:.3f}, "
-            + ", ".join(f"{name} {v:.3f}" for name, v in zip(Values.FREE, x)))
+            + ", ".join(f"{name} {v:.3f}" for name, v in zip(start.free_names, x)))
         return value
 
     def jacobian(x):
@@ -697,8 +817,8 @@ def fit(study, start, evaluations, log=print):
         return np.column_stack([(other - base) / step for other, step in zip(others, steps)])
 
     x0 = start.free()
-    lower = [Values.LOWER[name] for name in Values.FREE]
-    upper = [Values.UPPER[name] for name in Values.FREE]
+    lower = [Values.LOWER[name] for name in start.free_names]
+    upper = [Values.UPPER[name] for name in start.free_names]
     solution = least_squares(misses, x0, jac=jacobian, bounds=(lower, upper), x_scale=x0,
                              max_nfev=evaluations, method="trf")
     return start.with_free(solution.x)
@@ -723,22 +843,46 @@ def values_from(path=ROOT / "spice" / "qaf.spice"):
         return float(match.group(1))
 
     def count(prefix):
-        return len(re.findall(rf"^{prefix}[a-z]\s", text, re.M | re.I))
+        return len(re.findall(rf"^{prefix}[a-z]+\s", text, re.M | re.I))
 
+    def nodes(name):
+        match = re.search(rf"^{name}\s+(\S+)\s+(\S+)", text, re.M | re.I)
+        if not match:
+            raise FitError(f"{path}: no {name}")
+        return match.group(1).lower(), match.group(2).lower()
+
+    joined = nodes("xrq_pa")[1] == nodes("xrq_na")[1]
     values = Values(cac=geometry("xcac_p")[0], ci=geometry("xci_p")[0], li=coil("xli_p"),
                     ri_length=geometry("xri_pa")[1], cfix=geometry("xcfix")[0], lq=coil("xlq_p"),
-                    rq_length=geometry("xrq_pa")[1], cq=geometry("xcq")[0],
+                    rq_length=geometry("xrq_pa")[1], cq=0.0 if joined else geometry("xcq")[0],
                     ri_count=count("xri_p"), rq_count=count("xrq_p"), re_count=count("xre_p"))
+    if joined and re.search(r"^xcq\s", text, re.M | re.I):
+        raise FitError(f"{path}: the Q shunt halves are joined and a Q shunt MIM is still there")
     if values.re_count:
         values.re_width, values.re_length = geometry("xre_pa")
+        arm = {"ci_p": "i", "lq_p": "q"}.get(nodes("xre_pa")[0])
+        if arm is None:
+            raise FitError(f"{path}: xre_pa sits neither after the I series MIM nor after the Q series inductor")
+        values.line_arm = arm
     if count("xri_n") != values.ri_count or count("xrq_n") != values.rq_count or count("xre_n") != values.re_count:
         raise FitError(f"{path}: the p and n halves differ in segment counts")
     return values
 
 
+def segment_ohms(width, length):
+    """One res_high_po segment at tt and 30 C, head and body, as the kit's model adds them."""
+    weff = width - 0.001
+    return 345.8312 / (weff + 0.1558) + 325.0 * (length + 0.247) / weff
+
+
 def resistance_note(values):
-    return (f"I shunt {values.ri_count} x l={values.ri_length}, Q shunt {values.rq_count} x l={values.rq_length}"
-            + (f", I line {values.re_count} x w={values.re_width} l={values.re_length}" if values.re_count else ""))
+    note = (f"I shunt {values.ri_count} x l={values.ri_length} ({segment_ohms(SEGMENT_WIDTH, values.ri_length) / values.ri_count:.1f} ohm), "
+            f"Q shunt {values.rq_count} x l={values.rq_length} ({segment_ohms(SEGMENT_WIDTH, values.rq_length) / values.rq_count:.1f} ohm), "
+            + (f"Q shunt MIM {values.cq} um" if values.cq else "Q shunt halves joined"))
+    if values.re_count:
+        note += (f", {values.line_arm.upper()} line {values.re_count} x w={values.re_width} l={values.re_length} "
+                 f"({segment_ohms(values.re_width, values.re_length) / values.re_count:.2f} ohm)")
+    return note + ", at tt"
 
 
 # Report
@@ -747,6 +891,7 @@ def summary(study, figures, smooth):
     rows = []
     for group, solve_label in study.solve.items():
         rows.append(f"{group}: qtrim {figures[f'{group}.qtrim']} (continuous {smooth[f'{group}.position']:.2f}), "
+                    f"gtrim_i {figures[f'{group}.gtrim_i']}, gtrim_q {figures[f'{group}.gtrim_q']}, "
                     f"imbalance at mid codes {figures[f'{group}.imbalance_mid_db']:+.2f} dB")
         for label in [solve_label, *study.points[group]]:
             rows.append(f"  {label}: quadrature_edge_max_deg {figures[f'{label}.quadrature_edge_max_deg']:.2f}, "
@@ -757,6 +902,46 @@ def summary(study, figures, smooth):
                     f"{figures[f'{corner}.return_loss_min_db']:.2f}, span_min_deg {figures[f'{corner}.span_min_deg']:.2f}, "
                     f"null_code {figures[f'{corner}.null_code']}, quad_code4_deg {figures[f'{corner}.quad_code4_deg']:+.2f}, "
                     f"imbalance_mid_db {figures[f'{corner}.gate_imbalance_mid_db']:+.2f}")
+    misses = residuals(study, figures, smooth)
+    rows.append(f"cost {0.5 * misses @ misses:.3f}")
+    return rows
+
+
+def segment_length(width, ohms):
+    """Length of one segment of the given resistance at tt, the inverse of segment_ohms."""
+    weff = width - 0.001
+    return (ohms - 345.8312 / (weff + 0.1558)) * weff / 325.0 - 0.247
+
+
+def line_study(study, start, counts, length):
+    """The start without a line resistor and with one in each arm at each segment count, unfitted.
+
+    Where the start has a line resistor, every count is drawn at its resistance, and counts too
+    few for it are left out; otherwise every segment is `length` long.
+    """
+    candidates = [Values(**{**start.__dict__, "re_count": 0})]
+    for arm in ("i", "q"):
+        for count in counts:
+            if start.re_count:
+                ohms = segment_ohms(start.re_width, start.re_length) / start.re_count
+                length = round(segment_length(SEGMENT_WIDTH, ohms * count), 2)
+                if length < Values.LOWER["re_length"]:
+                    continue
+            candidates.append(Values(**{**start.__dict__, "re_count": count, "re_length": length,
+                                        "re_width": SEGMENT_WIDTH, "line_arm": arm}))
+    rows = []
+    for values, (figures, smooth) in zip(candidates, study.evaluate(candidates)):
+        misses = residuals(study, figures, smooth)
+        ohms = segment_ohms(values.re_width, values.re_length) / values.re_count if values.re_count else 0.0
+        edges = max(figures[f"{label}.quadrature_edge_max_deg"] for label in study.conditions
+                    if f"{label}.quadrature_edge_max_deg" in figures)
+        rows.append(f"{values.line_arm if values.re_count else '-'} {values.re_count:3d} x l={values.re_length:g} "
+                    f"({ohms:5.2f} ohm): cost {0.5 * misses @ misses:.3f}, edge max {edges:.2f}, imbalance "
+                    + " ".join(f"{figures[f'{group}.imbalance_mid_db']:+.2f}" for group in study.solve)
+                    + ", nf " + " ".join(f"{figures[f'{corner}.nf_db']:.2f}" for corner in study.nominal)
+                    + ", span " + " ".join(f"{figures[f'{corner}.span_min_deg']:.2f}" for corner in study.nominal)
+                    + f", null tt {figures['tt.null_code']}, return loss "
+                    + f"{min(figures[f'{corner}.return_loss_min_db'] for corner in study.nominal):.2f}")
     return rows
 
 
@@ -767,9 +952,16 @@ def main(argv=None):
     parser.add_argument("--start", default=str(ROOT / "spice" / "qaf.spice"), help="network to start from")
     parser.add_argument("--evaluations", type=int, default=12, help="most evaluations of the fit; 0 reports the start alone")
     parser.add_argument("--reuse-loads", action="store_true", help="take the loads from the run folder's last characterisation")
-    parser.add_argument("--line-segments", type=int, help="I line resistor segments at w = 5.73 um, l = 0.5 um (0 for none)")
+    parser.add_argument("--line-segments", type=int, help="line resistor segments at w = 5.73 um (0 for none)")
+    parser.add_argument("--line-length", type=float, default=0.5, help="starting length of each line resistor segment, um")
+    parser.add_argument("--line-arm", choices=("i", "q"), help="arm of the line resistor")
+    parser.add_argument("--q-shunt-mim", type=float, help="side of the Q shunt MIM, um (0 joins the resistor halves)")
     parser.add_argument("--i-shunt-segments", type=int, help="segments of the I shunt resistor")
+    parser.add_argument("--line-study", help="segment counts, comma separated: report the start with a line resistor "
+                        "of each count in each arm, without fitting")
     parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at once")
+    parser.add_argument("--imbalance-db", type=float, default=IMBALANCE_DB,
+                        help="imbalance at mid codes that weighs as much as a degree of quadrature")
     args = parser.parse_args(argv)
 
     folder = Path(args.out).resolve()
@@ -778,20 +970,32 @@ def main(argv=None):
         core = Path(args.core) if args.core else extract(folder)
         study = Study.plan(folder, core)
         study.jobs = args.jobs
+        study.imbalance_db = args.imbalance_db
         study.characterise(reuse=args.reuse_loads)
         start = values_from(args.start)
         if args.line_segments is not None:
             start = Values(**{**start.__dict__, "re_count": args.line_segments,
-                              "re_width": SEGMENT_WIDTH, "re_length": 0.5})
+                              "re_width": SEGMENT_WIDTH, "re_length": args.line_length})
+        if args.line_arm:
+            start = Values(**{**start.__dict__, "line_arm": args.line_arm})
+        if args.q_shunt_mim is not None:
+            start = Values(**{**start.__dict__, "cq": args.q_shunt_mim})
         if args.i_shunt_segments:
             start = Values(**{**start.__dict__, "ri_count": args.i_shunt_segments})
         print(f"start: {start}")
+        print(f"start: {resistance_note(start)}")
+        if args.line_study:
+            counts = [int(count) for count in args.line_study.split(",")]
+            for row in line_study(study, start, counts, args.line_length):
+                print(row)
+            return 0
         for row in summary(study, *study.evaluate([start])[0]):
             print(row)
         if not args.evaluations:
             return 0
         fitted = fit(study, start, args.evaluations, log=lambda row: print(row, flush=True)).rounded()
         print(f"fitted: {fitted}")
+        print(f"fitted: {resistance_note(fitted)}")
         for row in summary(study, *study.evaluate([fitted])[0]):
             print(row)
     except (FitError, measure.DataError, trim.TrimError) as problem:
