@@ -347,3 +347,89 @@ rows below are what that found, with the change made and the run that now shows 
        runs in parallel, which gave 1832 s, still 32 s over the aim.
      - CI wall time in the README; the note on the CI time
 
+
+Review of the accuracy work and of the plan for modes and views
+-----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The specification asks for a small series resistor that equalises the I and Q gain,
+       and the network fit had taken it out.
+     - breaks a requirement
+     - Restored in the Q line as 24 res_high_po segments of w 5.73 um (about 21 ohm at
+       tt), its length a variable of the fit beside the other values. The I line was tried
+       and weakened the arm that was already weaker. It costs 0.34 to 0.39 dB of noise
+       figure (13.25 dB at ss_hot against the 13.5 dB target).
+     - ``noise``, ``qaf_trim``, ``trim``; the note on flat quadrature
+   * - The fit drove the Q shunt MIM to its bound, 79 um square, about half the drawn
+       core's area.
+     - costs area
+     - The two shunt halves join directly. q_p and q_n both sit at vg through the series
+       inductors, so the branch carries no DC current. Putting the MIM back on the same fit
+       raised the modelled band edge at ss_hot from 3.27 to 3.83 degrees.
+     - ``qaf_trim``, ``trim``; the note on flat quadrature
+   * - The documents said that a code change no longer moves the outputs. That holds at DC
+       only: the sum nodes' step passes through the coupling MIMs and decays in about
+       10 ns, and a mute makes it up to 0.44 V.
+     - wrong document
+     - The eight-code transient prints the largest common-mode step across a code change
+       (``cm_step_max_mv``), the unmute transient prints the step at unmute and what is
+       left 30 ns later, and the README and the datasheet give those figures.
+     - ``tran``; ``make unmute``
+   * - The datasheet's decoder section gave the transient's older figures.
+     - wrong document
+     - The section carries the figures of the CI run that its tables name.
+     - ``tran``
+   * - CI took 1866 s, past the 30-minute aim. The missing tail unit fault reran the whole
+       model bench at four corners, and the plan added the 6-bit states, mute and a long
+       transient at four corners.
+     - blocking for CI time
+     - The DAC step row reads a bench of its own (the cells' gains at 2.4 GHz, about 8 s a
+       corner) that its fault reruns. The trim bench measures the mid-code states only on
+       mismatch samples and the odd 6-bit states only on the nominal part, which are the
+       runs whose rows read them. The eight-code transient starts from an operating point
+       in its first code and measures from edge 4. The unmute transient (about 77 ns
+       through the decoder at four corners) runs as ``make unmute`` outside CI with its
+       row in its own configuration. Mute isolation is measured in the return-loss deck's
+       state loop.
+     - CI wall time in the README; the note on the CI time
+   * - Mute from a 45 degree state lifts the sum nodes by up to 0.44 V, and the recovery
+       after unmute takes about 30 ns, so it cannot be measured inside the eight-code
+       transient.
+     - blocks CI
+     - A transient of its own: code 4, mute held 30 ns, code 4 held 30 ns, with the row on
+       the first window's phase and the gain, phase and common-mode figures printed. The
+       first window's gain misses its 0.5 dB design target at ss_hot, ss_cold and tt. A
+       shorter coupling time constant costs more gain than the core's row has room for,
+       and a mute that keeps the I channel in the loads meets both targets but adds a fast
+       phase error after unmute, so neither is built yet.
+     - ``unmute_phase_error`` in ``crossings/unmute.toml`` (``make unmute``); the note on
+       mute
+   * - Folding the mode into the table's decode would add a logic level on the phase path,
+       which had 0.086 ns of setup slack. The plan's fix, the whole 64-entry table after an
+       input register, still missed setup at the slow corner by 0.48 ns, because the
+       register's clock-to-output delay there is about as long as the input budget it
+       replaced.
+     - blocks CI
+     - The mode selects the index and the first register also looks up its place in the
+       first quadrant; the second stage turns, signs, mutes and registers the enables. The
+       floorplan is at 40 % utilisation.
+     - ``flow`` (``flow_setup_slack``, ``flow_hold_slack``)
+   * - In co-simulation the decoder's input bridges had an unknown band between 0.3 and
+       0.7 of the supply, and Icarus counts 0 to x and then x to 1 as two rising edges, so
+       both register stages moved on one clock edge (45.7 degrees in the first transient).
+     - wrong result
+     - The bridges switch at one threshold, half the supply.
+     - ``tran``
+   * - The transients solved their operating point before the decoder had run, with every
+       enable low, and the output common mode then took about 60 ns to recover at ss_hot.
+     - wrong result, costs CI time
+     - The operating point holds the enables and trims where the decoder puts them, and
+       reset and the trim load come before the first clock edge.
+     - ``tran``; ``make unmute``

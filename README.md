@@ -41,7 +41,10 @@ the cardinal states after trim.
 The network's values are fitted by `python/ammvec/network_fit.py` against the gates'
 load, measured on the extracted core at every corner and at each supply and temperature
 point of the trim, so that I and Q stay in quadrature across the band and not only at
-2.4 GHz. The note on flat quadrature has the fit and what is left.
+2.4 GHz. A series resistor in the Q line (24 res_high_po segments, about 21 ohm at tt)
+equalises the I and Q gain, at a cost of about 0.4 dB of noise figure, and the two Q shunt
+resistor halves join directly, with no blocking MIM, because q_p and q_n both sit at vg
+through the series inductors. The note on flat quadrature has the fit and what is left.
 
 The phase convention: Sdd21 advances by 11.25 degrees per code. I leads Q by 90
 degrees, so code 0 is I through the straight path, code 8 is Q through the cross path,
