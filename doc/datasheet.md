@@ -395,12 +395,12 @@ then held while every state is simulated at the corner's own supply and temperat
 comment lines at the top of each file give the ports, the state with its target and its I and
 Q weights, the corner with its conditions, the trim codes and the commit that made it.
 
-| Corner | Process, res and cap | Supply | Temperature | qtrim, gtrim_i, gtrim_q |
-|---|---|---|---|---|
-| tt | tt, typical | 1.8 V | 27 C | 4, 4, 4 |
-| ss_hot | ss, high | 1.62 V | 85 C | 4, 5, 3 |
-| ss_cold | ss, high | 1.62 V | -40 C | 4, 5, 3 |
-| ff_cold | ff, low | 1.98 V | -40 C | 3, 3, 5 |
+| Corner | Process, res and cap | Supply | Temperature |
+|---|---|---|---|
+| tt | tt, typical | 1.8 V | 27 C |
+| ss_hot | ss, high | 1.62 V | 85 C |
+| ss_cold | ss, high | 1.62 V | -40 C |
+| ff_cold | ff, low | 1.98 V | -40 C |
 
 Note that the outputs are measured through 100 pF series DC blocks, as in every S-parameter
 testbench of the project (0.66 ohm of reactance at 2.4 GHz), and that the files include them.
@@ -422,8 +422,8 @@ sdd11 = network.s[:, 0, 0]
 ```
 
 A state's phase is read against index 0 of the same corner. For example, at tt Sdd21 of
-`ammvec_tt_phase6_08.s4p` (the 5-bit code 4) leads `ammvec_tt_phase6_00.s4p` by 45.01 degrees
-at 2.4 GHz.
+`ammvec_tt_phase6_08.s4p` (the 5-bit code 4) leads `ammvec_tt_phase6_00.s4p` by 43.54 degrees
+at 2.4 GHz (run of commit f18c2bf), 1.46 degrees short of its 45 degree target.
 
 ### Which run made them
 
@@ -433,24 +433,23 @@ Python or the run's configuration has changed. Each corner is one run of the `to
 bench of `crossings/touchstone.toml` under `signoff sim`, which trims, simulates the 65 states
 in one ngspice run, writes the files and reads every one back with scikit-rf before it ends.
 
-The figures below come from `make touchstone` on commit e74a36b. The core is simulated from
+The figures below come from `make touchstone` on commit f18c2bf. The core is simulated from
 its extraction (Magic, capacitance only), with the network, the DACs and the bias as
 schematic and lumped Q = 10 inductors, as in the main sign-off configuration.
 
-| Corner | Sdd21, index 0, 2.4 GHz | Phase error of index 8 at 2.4 GHz | Mute under index 0, least over 2.3 to 2.5 GHz | Run time, one core |
-|---|---|---|---|---|
-| tt | 2.31 dB | +0.01 deg | 47.8 dB | 74 s |
-| ss_hot | 0.69 dB | -0.99 deg | 47.0 dB | 75 s |
-| ss_cold | 2.97 dB | -1.86 deg | 48.8 dB | 83 s |
-| ff_cold | 4.46 dB | -0.27 deg | 48.8 dB | 113 s |
+| Corner | qtrim, gtrim_i, gtrim_q | Sdd21, index 0, 2.4 GHz | Phase error of index 8 at 2.4 GHz | Mute under index 0, least over 2.3 to 2.5 GHz | Run time, one core |
+|---|---|---|---|---|---|
+| tt | 4, 5, 4 | 2.51 dB | -1.46 deg | 48.2 dB | 113 s |
+| ss_hot | 3, 5, 3 | 0.37 dB | +0.35 deg | 46.7 dB | 120 s |
+| ss_cold | 3, 5, 3 | 2.61 dB | -0.06 deg | 48.4 dB | 124 s |
+| ff_cold | 4, 3, 4 | 3.91 dB | -0.91 deg | 48.6 dB | 192 s |
 
-At tt the files were checked against the trim bench (`signoff sim signoff/ammvec.toml trim
---corner tt`, commit 00e357f, whose circuit and benches are those of e74a36b). Sdd21 of
-indices 0 and 8 agrees with its table of codes 0 and 4 at 2.3, 2.4 and 2.5 GHz to the table's
-last digit (0.001 dB and 0.001 degree), on files from commit c109fc3 that are the same as
-those of e74a36b but for the commit line. Sdd11 of index 0 agrees with the return-loss bench at
-tt to the seven digits that ngspice prints (a copy of that deck with a print of each code's Sdd11
-added). The other corners were not compared with a trim run.
+The writer was checked against the trim bench at tt on an earlier network (commit e74a36b,
+`signoff sim signoff/ammvec.toml trim --corner tt`). Sdd21 of indices 0 and 8 agreed with
+its table of codes 0 and 4 at 2.3, 2.4 and 2.5 GHz to the table's last digit (0.001 dB and
+0.001 degree), and Sdd11 of index 0 agreed with the return-loss bench at tt to the seven
+digits that ngspice prints. That comparison was not repeated on the present network, and
+the other corners were not compared with a trim run.
 
 ## Plots
 
