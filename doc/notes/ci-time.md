@@ -11,7 +11,7 @@ coupling capacitors and varactors. The 53 trim runs took 9190 of the 13270 CPU s
 of the main configuration's rows. The four model runs of the DAC step row and of its
 planted fault also sit at the end of the run, where only a few cores are busy.
 
-What was changed, none of which moves a figure:
+What was changed then, none of which moves a figure:
 
 - A part that trims to mid codes has one state set, so the verify run measures each state
   once (44 of the 53 trim runs in CI trim to mid codes).
@@ -20,7 +20,29 @@ What was changed, none of which moves a figure:
 - The model bench runs its block runs at the row's point beside the solve and its
   transistor check, which do not need them.
 
-On commit 4ed1916 the main configuration's rows took 1594 s. The whole run is given in the
-README, and it is still over the aim. The rest of the trim run's time is its solve
-(60 states at 1.8 V and 27 C, repeated at each of a corner's four points, because benches
-share no results) and its verify at the row's point, and neither was cut further.
+That gave 1832 s on commit 4ed1916 and 1866 s on commit c3f7dd7, still over the aim.
+
+## Modes and views
+
+The 6-bit mode, mute and the unmute transient add work to CI, so these were cut with them:
+
+- The DAC step row reads its own bench, `dac_step`, which simulates only the ten states
+  that give the cells' gains at 2.4 GHz (about 8 s a corner). Its planted fault, which
+  reran the whole model bench at four corners (about 290 s of wall time at the end of the
+  run), now reruns that bench. The figure is the one that the model bench printed
+  (0.060 LSB at tt both ways).
+- The trim bench measures the 32 mid-code states only on mismatch samples, where the row
+  before trim reads them, and the 32 odd states of the 6-bit mode only on the nominal part,
+  where the 6-bit rows read them. A nominal run that trims away from mid codes measures 64
+  states instead of 96.
+- The eight-code transient solves its operating point with the enables in its first code
+  and the trims held, and measures from clock edge 4 instead of 8, so it simulates 37.7 ns
+  instead of 49.7 ns. At ss_hot its worst phase error moved from 1.37 to 1.39 degrees.
+- Mute isolation is measured in the return-loss deck's loop, as one more state.
+- The unmute transient simulates about 77 ns through the decoder, one and a half times the
+  old eight-code transient, and its rows come after the specification's in the run's
+  queue, so at four corners it would have ended the run alone by several minutes. It runs
+  as `make unmute` outside CI with its row in `crossings/unmute.toml`, and its results are
+  in doc/unmute.rst.
+
+@@CI_RESULT@@
