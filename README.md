@@ -156,7 +156,7 @@ schematic.
 The polar plot below is from the main job (`python -m ammvec.main`, the trim procedure at
 tt, then all 32 states) as `make datasheet-plots` ran it on commit a8fbe46.
 
-![Sdd21 of the 32 states after trim at tt](doc/polar_tt.png)
+![Sdd21 of the 32 states after trim at tt](doc/datasheet/polar_tt.png)
 
 ## Open items
 

@@ -459,9 +459,9 @@ extracted core and labels each plot with the run that made it.
 ![Gain and phase error of the 32 states after trim at tt](datasheet/gain_tt.png)
 
 Gain and phase error of every state after trim at 2.3, 2.4 and 2.5 GHz, from the main job
-(`python -m ammvec.main`) in `make datasheet-plots` at commit a8fbe46, tt, extracted core.
-The trim chose qtrim 4 and gtrim 4/4 here, and the rms phase error is 0.59, 0.74 and
-1.57 deg at 2.3, 2.4 and 2.5 GHz. The gain ripple follows the magnitudes of the
+(`python -m ammvec.main`) in `make datasheet-plots` at commit 9618f1b, tt, extracted core.
+The trim chose qtrim 4 and gtrim 5/4 here, and the rms phase error is 1.75, 1.18 and
+1.73 deg at 2.3, 2.4 and 2.5 GHz. The gain ripple follows the magnitudes of the
 weight table, which run from 14.4 units (codes 3, 5, 11 and the like) to 15.6 units (the
 45 degree states). The phase error repeats every 16 codes, which is the pattern of the
 quadrature error and imbalance that the trim leaves at the band edges.
@@ -474,36 +474,45 @@ The same states on a polar plot, from the same run.
 
 Input return loss from 2.0 to 2.8 GHz at mid trims for every fourth code, and the least over
 all 32 codes, from `python -m ammvec.sweeps s11` in `make datasheet-plots` at commit
-a8fbe46, tt, extracted core. The band is shaded. The least over the band is 17.0 dB, and
-the 32 codes lie within 0.9 dB of each other, because the input devices carry their full
+9618f1b, tt, extracted core. The band is shaded. The least over the band is 20.3 dB, and
+the 32 codes lie within 0.7 dB of each other, because the input devices carry their full
 current in every state.
 
 ![Noise figure against phase code at tt](datasheet/noise_figure_tt.png)
 
 Noise figure at 2.4 GHz of all 32 codes at mid trims, from `python -m ammvec.sweeps noise`
-in `make datasheet-plots` at commit a8fbe46, tt, extracted core. Code 4 reads 10.78 dB
-here. The sweep and the testbench keep their source
+in `make datasheet-plots` at commit 9618f1b, tt, extracted core. Code 4 reads 11.18 dB
+here, 0.4 dB above the network without its line resistor. The sweep and the testbench keep their source
 resistors quiet and add the source's noise at T0 from the gain. Before commit e11eb31 the
 testbench gave them temp=16.85, which ngspice 45 takes as 16.85 degrees above the nominal
 27 C, so they sat at 317 K at every corner and the testbench read 0.02 to 0.05 dB high.
-The quietest states are codes 0 and 16 (10.39 dB), where the Q amplifier bleeds every
-cell. The noisiest are codes 11 and 27 (11.82 dB), next to the noisy diagonal of codes 12
-and 28.
+The quietest states are codes 8 and 24 (10.84 and 10.87 dB), where the I amplifier bleeds
+every cell. The noisiest are codes 11, 13 and 29 (12.1 to 12.2 dB), beside the noisy
+diagonal of codes 12 and 28. The line resistor sits in the Q arm, so the Q-only states no
+longer carry the most noise.
 
 ![rms phase error after trim against frequency, model, every corner](datasheet/phase_rms_model.png)
 
 rms phase error over the 32 states after trim from 2.2 to 2.6 GHz at each corner, from the
-model (`make model-record` at commit 4084269, 81 points, model fitted from block runs on
-the extracted core). The trim is solved on 2.3, 2.4 and 2.5 GHz at 1.8 V and 27 C, and
-each corner is then predicted at its own supply and temperature. Inside the band the worst
-is 2.58 deg (ss_cold, 2.5 GHz). Outside it the error grows to 3.7 deg (ss_hot, 2.6 GHz)
-and 4.1 deg (ss_cold, 2.6 GHz), because the network's quadrature still moves with
-frequency at the slow corner, and to 2.4 deg at 2.2 GHz at ff_cold. Before the network was
-fitted for flat quadrature the worst was 3.25 deg inside the band and 5.4 deg outside it.
+model (`make model-record` at commit a4e4eec, whose circuit is that of f18c2bf, 81 points,
+model fitted from block runs on the extracted core). The trim is solved on 2.3, 2.4 and
+2.5 GHz at 1.8 V and 27 C, and each corner is then predicted at its own supply and
+temperature. Inside the band the worst is 1.81 deg (ff_cold, 2.3 GHz). Outside it the
+error grows to 4.0 deg at 2.2 GHz at ff_cold and 3.1 deg at 2.6 GHz at tt. With the
+network before its last refit (commit 4084269) the worst was 2.58 deg inside the band and
+4.1 deg outside it.
+
+![rms phase error of the 6-bit mode after trim against frequency, model and transistors](datasheet/phase_rms_6bit_model.png)
+
+The same for the 64 states of the 6-bit mode, from the same run, with the transistors'
+figure at 2.3, 2.4 and 2.5 GHz beside it (the model bench's own transistor check, at each
+corner's supply and temperature with the model's trim codes). Inside the band the model
+reads at most 1.93 deg (ff_cold) and the transistors at most 2.25 deg (ff_cold, 2.3 GHz),
+against 3.5 deg for the project row. The 6-bit table alone leaves 0.76 deg rms.
 
 ![ammvec_core as drawn](datasheet/ammvec_core.png)
 
-The drawn core, from `layout/picture.py` on the layout of commit a8fbe46 in
+The drawn core, from `layout/picture.py` on the layout of commit 9618f1b in
 `make datasheet-plots`. The two rows of 15 amplifier units sit left of the loads and the
 followers, with the cascode gate and tail buses in the channel between the rows. The two
 large MIMs at the right couple the sum nodes to the follower gates.
