@@ -488,8 +488,8 @@ testbench gave them temp=16.85, which ngspice 45 takes as 16.85 degrees above th
 27 C, so they sat at 317 K at every corner and the testbench read 0.02 to 0.05 dB high.
 The quietest states are codes 8 and 24 (10.84 and 10.87 dB), where the I amplifier bleeds
 every cell. The noisiest are codes 11, 13 and 29 (12.1 to 12.2 dB), beside the noisy
-diagonal of codes 12 and 28. The line resistor sits in the Q arm, so the Q-only states no
-longer carry the most noise.
+diagonal of codes 12 and 28. Before the line resistor was restored (commit a8fbe46) the
+quietest were codes 0 and 16 (10.39 dB), where the Q amplifier bleeds every cell.
 
 ![rms phase error after trim against frequency, model, every corner](datasheet/phase_rms_model.png)
 
