@@ -158,6 +158,45 @@ tt, then all 32 states) as `make datasheet-plots` ran it on commit a8fbe46.
 
 ![Sdd21 of the 32 states after trim at tt](doc/datasheet/polar_tt.png)
 
+## Mute and the 6-bit mode
+
+Mute steers every cell to bleed. Every input pair keeps its current, so the supply current
+and the network's load stay as in any state: the idd bench reads @@IDD_MUTE@@ in mute at tt
+against @@IDD_MAX@@ in the highest-current state, and the return-loss bench includes mute
+among its states. Sdd21 in mute lies @@ISOLATION@@ under code 0's over 2.3 to 2.5 GHz
+(project row `mute_isolation`, at least 30 dB, return-loss bench, CI).
+
+Mute moves every unit out of the loads, so the sum nodes rise, and the step reaches the
+outputs through the coupling MIMs. After a 30 ns mute the unmute drops the output common
+mode by 237 to 407 mV, and 30 ns later 9 to 52 mV of it is left (ff_cold to ss_hot). The
+first 3 ns window after unmute lands within 0.46 to 1.09 degrees of code 4 before the mute
+(project row `unmute_phase_error`, at most 11.25 degrees), but its gain is 0.35 to
+0.90 dB under the settled gain, against a design target of 0.5 dB that is missed at
+ss_hot, ss_cold and tt. These figures come from `make unmute` on commits f18c2bf and
+a4e4eec, which differ only in documents (`doc/unmute.rst`). The unmute transient runs
+outside CI, because it would take about 14 CPU minutes of the run. The note on mute
+records the two ways tried to meet the gain target and why neither is built.
+
+| Corner | Common-mode step at unmute | Left after 30 ns | First window against the last, phase | Same, gain |
+|---|---|---|---|---|
+| tt | -343 mV | -28 mV | -0.74 deg | -0.75 dB |
+| ss_hot | -407 mV | -52 mV | -0.87 deg | -0.90 dB |
+| ss_cold | -366 mV | -41 mV | -0.61 deg | -0.68 dB |
+| ff_cold | -237 mV | -9 mV | -0.45 deg | -0.35 dB |
+
+With mode high the decoder reads phase[5:0] as a 6-bit index of 5.625 degree steps. The
+5-bit code k is the index 2k with the same weights, and the odd indices take the pair of
+magnitudes with the least phase error within 0.5 dB of full scale (the datasheet has the
+64-entry table). The trim is unchanged. The trim bench measures the 32 odd states in its
+runs of the specification's phase row and prints the 64-state figures, which three project
+rows hold: `phase_rms_6bit` at most 3.5 degrees, `phase_rms_6bit_fine` at most
+2.8 degrees (stretch) and `gain_rms_6bit` at most 1.0 dB (Results above). The model
+predicts the 64 states too, and the datasheet plots its rms across the band with the
+transistors' beside it.
+
+`make touchstone` writes the 4-port S-parameters of the 64 states and mute after trim at
+the four corners, 1 to 4 GHz, into `build/touchstone/`. The datasheet says how to use them.
+
 ## Open items
 
 Every row that is not met stands in `signoff/pending` with its reason, and CI prints
