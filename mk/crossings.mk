@@ -1,4 +1,4 @@
-# Crossings, mismatch at the other corners and the unmute transient: runs outside CI, with their tables
+# Crossings and mismatch at the other corners: one-off runs outside CI, with their tables
 
 BUILD ?= build
 PYTHON ?= python3
@@ -22,18 +22,11 @@ MISMATCH_OPTIONS :=
 MISMATCH_CORES ?= 2
 MISMATCH_RUNS := $(MISMATCH_CORNERS:%=$(MISMATCH_OUT)/trim.%.txt)
 
-UNMUTE_CONFIG := crossings/unmute.toml
-UNMUTE_OUT := $(BUILD)/unmute
-UNMUTE_DOC := doc/unmute.rst
-UNMUTE_CORNERS := tt ss_hot ss_cold ff_cold
-UNMUTE_JOBS ?= 2
-UNMUTE_RUNS := $(UNMUTE_CORNERS:%=$(UNMUTE_OUT)/unmute.%.txt)
-
 # A run is made again when its circuit, bench, command or configuration changes.
 SIMULATED := $(wildcard spice/*.spice benches/*.spice benches/include/*.spice) \
 	$(filter-out python/ammvec/report.py,$(wildcard python/ammvec/*.py)) $(RTL_COSIM)
 
-.PHONY: crossings crossings-runs mismatch mismatch-runs unmute unmute-runs
+.PHONY: crossings crossings-runs mismatch mismatch-runs
 
 crossings: venv rtl layout
 	$(MAKE) --no-print-directory -j$(CROSSINGS_JOBS) crossings-runs
@@ -51,14 +44,6 @@ mismatch: venv rtl layout
 		--made-by "make mismatch" --out $(MISMATCH_DOC)
 
 mismatch-runs: $(MISMATCH_RUNS)
-
-unmute: venv rtl layout
-	$(MAKE) --no-print-directory -j$(UNMUTE_JOBS) unmute-runs
-	$(PYTHON) -m ammvec.report --config $(UNMUTE_CONFIG) --runs $(UNMUTE_OUT) \
-		--corners $(UNMUTE_CORNERS) --intro crossings/unmute.intro.rst \
-		--made-by "make unmute" --out $(UNMUTE_DOC)
-
-unmute-runs: $(UNMUTE_RUNS)
 
 # sim_run(config, cores, options): one bench at one corner, named BENCH.CORNER by its target
 # Its printout, CPU time and the commit it ran on are kept beside its signoff folder.
@@ -90,8 +75,5 @@ $(MISMATCH_OUT)/options: FORCE
 
 $(MISMATCH_OUT)/%.txt: $(MISMATCH_CONFIG) $(SIMULATED) layout/ammvec_core.py $(MISMATCH_OUT)/options
 	$(call sim_run,$(MISMATCH_CONFIG),$(MISMATCH_CORES),$(MISMATCH_OPTIONS))
-
-$(UNMUTE_OUT)/%.txt: $(UNMUTE_CONFIG) $(SIMULATED) layout/ammvec_core.py
-	$(call sim_run,$(UNMUTE_CONFIG),1,)
 
 FORCE:
