@@ -381,7 +381,7 @@ Review of the accuracy work and of the plan for modes and views
      - The eight-code transient prints the largest common-mode step across a code change
        (``cm_step_max_mv``), the unmute transient prints the step at unmute and what is
        left 30 ns later, and the README and the datasheet give those figures.
-     - ``tran``; ``make unmute``
+     - ``tran``; ``unmute``
    * - The datasheet's decoder section gave the transient's older figures.
      - wrong document
      - The section carries the figures of the CI run that its tables name.
@@ -394,10 +394,9 @@ Review of the accuracy work and of the plan for modes and views
        corner) that its fault reruns. The trim bench measures the mid-code states only on
        mismatch samples and the odd 6-bit states only on the nominal part, which are the
        runs whose rows read them. The eight-code transient starts from an operating point
-       in its first code and measures from edge 4. The unmute transient (about 77 ns
-       through the decoder at four corners) runs as ``make unmute`` outside CI with its
-       row in its own configuration. Mute isolation is measured in the return-loss deck's
-       state loop.
+       in its first code and measures from edge 4. Mute isolation is measured in the
+       return-loss deck's state loop. With these the unmute transient (about 77 ns through
+       the decoder at four corners) fits in CI.
      - CI wall time in the README; the note on the CI time
    * - Mute from a 45 degree state lifts the sum nodes by up to 0.44 V, and the recovery
        after unmute takes about 30 ns, so it cannot be measured inside the eight-code
@@ -409,8 +408,7 @@ Review of the accuracy work and of the plan for modes and views
        shorter coupling time constant costs more gain than the core's row has room for,
        and a mute that keeps the I channel in the loads meets both targets but adds a fast
        phase error after unmute, so neither is built yet.
-     - ``unmute_phase_error`` in ``crossings/unmute.toml`` (``make unmute``); the note on
-       mute
+     - ``unmute`` (``unmute_phase_error``); the note on mute
    * - Folding the mode into the table's decode would add a logic level on the phase path,
        which had 0.086 ns of setup slack. The plan's fix, the whole 64-entry table after an
        input register, still missed setup at the slow corner by 0.48 ns, because the
@@ -432,4 +430,4 @@ Review of the accuracy work and of the plan for modes and views
      - wrong result, costs CI time
      - The operating point holds the enables and trims where the decoder puts them, and
        reset and the trim load come before the first clock edge.
-     - ``tran``; ``make unmute``
+     - ``tran``; ``unmute``

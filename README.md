@@ -61,43 +61,47 @@ bench checks every supported pair in code 4.
 ## Results
 
 The figures below come from one whole `signoff run` of each configuration in `.ci/run` on a
-clean clone of commit 4ed1916. In `signoff/ammvec.toml` the drawn core is simulated from its
-extraction (Magic, capacitance only), with the network, the DACs and the bias as schematic
-and lumped Q = 10 inductors, as the specification asks. signoff labels these rows "on the
-schematic" because part of the circuit is schematic. The model's rows compare the model,
-fitted at each corner from block runs on the same extracted core, with the transistor
-circuit. The decoder's rows come from its register-level benches in Icarus and from the
-routed decoder. The last column is the CI run of commit b8477bf, before the network was
-fitted for flat quadrature, the followers were coupled and the trim measured the I states
-at every qtrim.
+clean clone of commit @@CI_COMMIT@@. In `signoff/ammvec.toml` the drawn core is simulated from
+its extraction (Magic, capacitance only), with the network, the DACs and the bias as
+schematic and lumped Q = 10 inductors, as the specification asks. signoff labels these rows
+"on the schematic" because part of the circuit is schematic. The model's row compares the
+model, fitted from block runs on the same extracted core, with the transistor circuit. The
+decoder's rows come from its register-level benches in Icarus and from the routed decoder.
+The last column is the CI run of commit 4ed1916, before the network's last refit (line
+resistor restored, Q shunt MIM taken out), mute and the 6-bit mode.
 
-| Row | Limit | Extracted core, worst | Where | Before (b8477bf) |
+| Row | Limit | Extracted core, worst | Where | Before (4ed1916) |
 |---|---|---|---|---|
-| rms phase error over 32 states after trim, -40 to 85 C, 1.62 to 1.98 V | at most 5.6 deg | 2.66 deg | ss_hot, -40 C, 1.62 V | 3.24 deg |
-| rms phase error after trim at half a 6-bit step (stretch project row `phase_rms_fine`) | at most 2.8 deg | 2.66 deg | ss_hot, -40 C, 1.62 V | 3.24 deg, missed |
-| rms gain error over 32 states after trim | at most 1.0 dB | 0.32 dB | ss_hot, -40 C, 1.62 V | 0.45 dB |
-| rms phase error after trim, 8 mismatch samples | at most 5.6 deg | 1.95 deg | tt, -40 C, 1.98 V, sample 1 | 3.39 deg |
-| rms gain error after trim, 8 mismatch samples | at most 1.0 dB | 0.33 dB | tt, 85 C, 1.98 V, sample 1 | 0.41 dB |
-| mean gain over 32 states, ss_hot at 85 C and 1.62 V | at least -4 dB | 0.12 dB | ss_hot | -0.19 dB |
-| input return loss, every state, 2.3 to 2.5 GHz | at least 10 dB | 14.8 dB | ff_cold | 14.3 dB |
-| noise figure at 2.4 GHz, 45 degree state | at most 15 dB | 12.81 dB | ss_hot | 13.22 dB |
-| supply current, highest-current state (both gain trims at 7) | at most 14 mA | 12.5 mA | tt | 11.5 mA |
-| quadrature trim reach each side of mid code | at least 8 deg | 9.4 deg | ff_cold | 10.0 deg |
-| gain trim reach each side of mid code | at least 1.0 dB | 1.82 dB | ss_hot | 1.57 dB |
-| Rollett K, I and Q cascodes, 0.1 to 10 GHz, every state | above 1 | 13.0 (I), 107 (Q) | ff_cold | 19.4 (I), 155 (Q) |
-| transient with the decoder, 8 codes 45 degrees apart, worst phase error | at most 11.25 deg | 1.08 deg at tt, 1.72 deg worst | ss_cold | 1.98 deg at tt, 2.41 deg worst |
-| model rms phase error against the transistors (model against extracted core) | within 1.0 deg | 0.16 deg | tt | 0.22 deg |
-| DAC step error from the model's cell gains (project row) | at most 0.25 LSB | 0.10 LSB | ff_cold | 0.045 LSB |
-| decoder bench mismatches against the table, vectors checked | 0, at least 32 | 0 of 479 | register level | 0 of 479 |
+| rms phase error over 32 states after trim, -40 to 85 C, 1.62 to 1.98 V | at most 5.6 deg | 2.16 deg | ff_cold, -40 C, 1.98 V | 2.66 deg |
+| rms phase error after trim at half a 6-bit step (stretch project row `phase_rms_fine`) | at most 2.8 deg | 2.16 deg | ff_cold, -40 C, 1.98 V | 2.66 deg |
+| rms gain error over 32 states after trim | at most 1.0 dB | 0.32 dB | tt, -40 C, 1.62 V | 0.32 dB |
+| rms phase error over the 64 states of the 6-bit mode after trim (project row `phase_rms_6bit`) | at most 3.5 deg | 2.25 deg | ff_cold, -40 C, 1.98 V | not built |
+| the same at half a 6-bit step (stretch project row `phase_rms_6bit_fine`) | at most 2.8 deg | 2.25 deg | ff_cold, -40 C, 1.98 V | not built |
+| rms gain error over the 64 states after trim (project row `gain_rms_6bit`) | at most 1.0 dB | 0.33 dB | tt, -40 C, 1.62 V | not built |
+| rms phase error after trim, 8 mismatch samples | at most 5.6 deg | 2.12 deg | tt, -40 C, 1.62 V, sample 2 | 1.95 deg |
+| rms gain error after trim, 8 mismatch samples | at most 1.0 dB | 0.35 dB | tt, -40 C, 1.62 V, sample 2 | 0.33 dB |
+| mean gain over 32 states, ss_hot at 85 C and 1.62 V | at least -4 dB | -0.27 dB | ss_hot | 0.12 dB |
+| input return loss, every state and mute, 2.3 to 2.5 GHz | at least 10 dB | 19.5 dB | ss_hot | 14.8 dB |
+| Sdd21 in mute under code 0's, 2.3 to 2.5 GHz (project row `mute_isolation`) | at least 30 dB | 45.8 dB | ss_hot | not built |
+| noise figure at 2.4 GHz, 45 degree state | at most 15 dB | 13.25 dB | ss_hot | 12.81 dB |
+| supply current, highest-current state (both gain trims at 7) | at most 14 mA | 12.5 mA (12.5 mA in mute) | tt | 12.5 mA |
+| quadrature trim reach each side of mid code | at least 8 deg | 9.8 deg | ff_cold | 9.4 deg |
+| gain trim reach each side of mid code | at least 1.0 dB | 1.81 dB | ss_hot | 1.82 dB |
+| Rollett K, I and Q cascodes, 0.1 to 10 GHz, every state | above 1 | 15.3 (I), 118 (Q) | ff_cold | 13.0 (I), 107 (Q) |
+| transient with the decoder, 8 codes 45 degrees apart, worst phase error | at most 11.25 deg | 1.72 deg at tt, 2.01 deg worst | ss_hot | 1.08 deg at tt, 1.72 deg worst |
+| first 3 ns window after a 30 ns mute against code 4 before it (project row `unmute_phase_error`) | at most 11.25 deg | @@UNMUTE_WORST@@ | @@UNMUTE_WHERE@@ | not built |
+| model rms phase error against the transistors (model against extracted core) | within 1.0 deg | 0.04 deg | tt | 0.16 deg |
+| DAC step error from the cells' gains (project row, `dac_step` bench) | at most 0.25 LSB | 0.12 LSB | ff_cold | 0.10 LSB |
+| decoder bench mismatches against the table, vectors checked | 0, at least 32 | 0 of 1525 | register level | 0 of 479 |
 | unknown outputs after reset in Icarus | 0 | 0 | register level | 0 |
-| routed decoder, worst setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.086 ns, 0.165 ns | slow corner | 0.086 ns, 0.165 ns |
+| routed decoder, worst setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.101 ns, 0.225 ns | slow corner, fast corner | 0.086 ns, 0.165 ns |
 | routed decoder, router and DRC violations | 0 | 0 | | 0 |
-| rms phase error before trim under mismatch (stretch) | at most 9 deg | 1.77 deg | tt, sample 1 | 2.41 deg |
-| output 1 dB compression (stretch) | above -10 dBm | -11.18 dBm, missed | tt | -11.17 dBm, missed |
+| rms phase error before trim under mismatch (stretch) | at most 9 deg | 2.42 deg | tt, sample 7 | 1.77 deg |
+| output 1 dB compression (stretch) | above -10 dBm | -11.20 dBm, missed | tt | -11.18 dBm, missed |
 | qtrim code that nulls quadrature (project row) | 3 to 5 | 4 | tt | 4 |
-| I channel gain of the core alone, code 0 (project row, `signoff/ammvec_core.toml`) | -0.5 to 4.7 dB | -0.21 to 3.36 dB | ss_hot, ff_cold | 0.14 to 4.44 dB |
-| steering, DC branch currents against binary weight (project row, schematic) | at most 5 % | 0.021 % | ss_hot | 0.018 % |
-| saturation margin, code 4, every supported trim pair (project row, schematic) | at least 50 mV | 96.2 mV | ss_hot, input pairs | 60.0 mV |
+| I channel gain of the core alone, code 0 (project row, `signoff/ammvec_core.toml`) | -0.5 to 4.7 dB | -0.21 to 3.36 dB | ss_hot, ff_cold | -0.21 to 3.36 dB |
+| steering, DC branch currents against binary weight (project row, schematic) | at most 5 % | 0.021 % | ss_hot | 0.021 % |
+| saturation margin, code 4, every supported trim pair (project row, schematic) | at least 50 mV | 96.2 mV | ss_hot, input pairs | 96.2 mV |
 
 The steering and saturation rows run in `signoff/ammvec_schematic.toml` on the schematic,
 because they read devices by their schematic names.
@@ -105,17 +109,17 @@ because they read devices by their schematic names.
 Two design targets of the accuracy work are printed by the trim bench beside its rows,
 with no row of their own:
 
-| Figure (trim bench) | Target | Worst in CI | Where | Before |
+| Figure (trim bench) | Target | Worst in CI | Where | Before (4ed1916) |
 |---|---|---|---|---|
-| quadrature error of the cardinal states after trim at 2.3 and 2.5 GHz (`quadrature_edge_max_deg`) | at most 2 deg | 3.96 deg | ss_hot, -40 C, 1.62 V | 4.49 deg at ss_hot, -40 C, 1.98 V |
-| mean phase of the 28 mixing states against the cardinal states' vector sum at 2.4 GHz (`mixing_offset_deg`) | within 0.3 deg either way | +0.25 deg | ss_hot, -40 C, 1.98 V | -0.3 to -0.6 deg |
+| quadrature error of the cardinal states after trim at 2.3 and 2.5 GHz (`quadrature_edge_max_deg`) | at most 2 deg | 2.97 deg | ss_hot, 85 C, 1.98 V | 3.96 deg at ss_hot, -40 C, 1.62 V |
+| mean phase of the 28 mixing states against the cardinal states' vector sum at 2.4 GHz (`mixing_offset_deg`) | within 0.3 deg either way | +0.26 deg | ss_hot, -40 C, 1.98 V | +0.25 deg |
 
-The mixing target is met at every corner and point. The band-edge target is missed at
-ss_hot (3.3 to 4.0 deg at its four points), at tt at -40 C (2.3 and 2.4 deg) and at
-ff_cold at 85 C and 1.62 V (2.4 deg). At ss_hot the network's slope is still about
-4 degrees across the band, and the quadrature trim's steps of 3.4 to 5 degrees leave the
-centre up to half a step off. The
-note on flat quadrature has the fit, its attempts and what is left.
+The mixing target is met at every corner and point. The band-edge target is met only at
+ff_cold at 85 C and 1.62 V (1.88 deg), and reads 2.4 to 2.8 deg at tt, 2.7 to 3.0 deg at
+ss_hot and 2.1 to 2.4 deg at ff_cold elsewhere. The network's last refit lowered the worst
+point from 3.96 to 2.97 deg, and each gain-trim step, which turns its arm by about
+1.15 deg, now enters the trim's choice, so tt trims with gtrim_i at 5. The note on flat
+quadrature has the fit, its attempts and what is left.
 
 The mismatch rows were also run once outside CI at ss_hot and ff_cold with CI's eight
 samples and sweep (`make mismatch`, on the extracted core). At ss_hot (commit 88662d8)
@@ -125,11 +129,14 @@ the worst figures are 2.59 deg of rms phase error after trim (-40 C, 1.62 V, sam
 not rerun on this circuit: its first run was starved of CPU beside a CI run and 8 of its
 32 runs hit signoff's time limit, and its second run had not finished at the end of the
 session. Before this work ff_cold read at most 3.03 deg and 0.41 dB.
-`doc/mismatch.rst` has the table.
+`doc/mismatch.rst` has the table. Neither corner was rerun on the network's last refit. On
+it, the eight samples at ss_hot, -40 C, 1.62 V read 1.76 to 2.00 deg of rms phase error
+after trim and 0.30 to 0.34 dB of gain error (the note on flat quadrature names the runs).
 
 Every block's shortest bench, with the trim and the transient, was run once at the four
 crossings of the specification's ranges (`make crossings`, `doc/crossings.rst`, commits
-4084269 and a8fbe46, which differ in no circuit or bench). Every row is met there. The
+4084269 and a8fbe46, which differ in no circuit or bench, on the network before its last
+refit, and not rerun since). Every row is met there. The
 tightest are the saturation margin at ss_rc_low (58.8 mV against 50 mV) and the
 quadrature trim reach at ss_rc_low (9.2 deg against 8 deg). Two earlier runs missed, and
 both were mended: the trim refused to trim with low res and cap before the network was
@@ -141,29 +148,31 @@ Corners: tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, R and C high), ss_cold
 trim rows are run at each of -40 and 85 C with 1.62 and 1.98 V after a solve at 1.8 V
 and 27 C, and the mismatch rows trim each of 8 fixed-seed samples on its own.
 
-Four project rows sit beside the specification's. `steering` holds the DC current of
-every straight, cross and bleed branch at codes 0, 4, 8 and 16 within 5 % of its
-binary weight, and a driver of the wrong polarity fails it by 100 %. `headroom` holds
-the smallest vds - vdsat of the input pairs, the cascodes that are on, the tail sinks,
-the followers and the follower sinks at 50 mV or more in code 4, over every supported
-gain-trim pair. `quad_null_code` holds the qtrim code that nulls quadrature at tt
-between 3 and 5. `phase_rms_fine` is a stretch row at 2.8 degrees, half a step of the
-planned 6-bit mode, on the trim bench's runs of the specification's row, so it adds none. The steering and headroom benches read devices by their schematic
-names, which the extracted core does not keep, so they and the driver fault run in a
-second configuration, `signoff/ammvec_schematic.toml`, that always simulates the
-schematic.
+Project rows sit beside the specification's. `steering` holds the DC current of every
+straight, cross and bleed branch at codes 0, 4, 8 and 16 within 5 % of its binary weight,
+and a driver of the wrong polarity fails it by 100 %. `headroom` holds the smallest
+vds - vdsat of the input pairs, the cascodes that are on, the tail sinks, the followers and
+the follower sinks at 50 mV or more in code 4, over every supported gain-trim pair.
+`quad_null_code` holds the qtrim code that nulls quadrature at tt between 3 and 5.
+`dac_step_error` holds each DAC's worst step at 0.25 LSB, from the cells' gains as the
+model fits them. `phase_rms_fine` is a stretch row at 2.8 degrees, half a 6-bit step, on
+the trim bench's runs of the specification's row, so it adds none, and the three 6-bit
+rows use the same runs. `mute_isolation` and `unmute_phase_error` hold mute (see below).
+The steering and headroom benches read devices by their schematic names, which the
+extracted core does not keep, so they and the driver fault run in a second configuration,
+`signoff/ammvec_schematic.toml`, that always simulates the schematic.
 
 The polar plot below is from the main job (`python -m ammvec.main`, the trim procedure at
-tt, then all 32 states) as `make datasheet-plots` ran it on commit a8fbe46.
+tt, then all 32 states) as `make datasheet-plots` ran it on commit 9618f1b.
 
 ![Sdd21 of the 32 states after trim at tt](doc/datasheet/polar_tt.png)
 
 ## Mute and the 6-bit mode
 
 Mute steers every cell to bleed. Every input pair keeps its current, so the supply current
-and the network's load stay as in any state: the idd bench reads @@IDD_MUTE@@ in mute at tt
-against @@IDD_MAX@@ in the highest-current state, and the return-loss bench includes mute
-among its states. Sdd21 in mute lies @@ISOLATION@@ under code 0's over 2.3 to 2.5 GHz
+and the network's load stay as in any state: the idd bench reads 12.52 mA in mute at tt
+against 12.51 mA in the highest-current state, and the return-loss bench includes mute
+among its states. Sdd21 in mute lies 45.8 to 49.2 dB under code 0's over 2.3 to 2.5 GHz
 (project row `mute_isolation`, at least 30 dB, return-loss bench, CI).
 
 Mute moves every unit out of the loads, so the sum nodes rise, and the step reaches the
@@ -201,8 +210,10 @@ the four corners, 1 to 4 GHz, into `build/touchstone/`. The datasheet says how t
 
 Every row that is not met stands in `signoff/pending` with its reason, and CI prints
 that list. Every part of the specification is built, and the only item left is the
-stretch row for output compression, which is missed (-11.18 dBm against -10 dBm) after three
-recorded attempts and gates nothing (see the note on output compression).
+stretch row for output compression, which is missed (-11.20 dBm against -10 dBm) after three
+recorded attempts and gates nothing (see the note on output compression). Two design
+targets without rows are missed and recorded in notes: the band-edge quadrature after trim
+(above) and the gain of the first window after unmute (the note on mute).
 
 ## Model
 
@@ -235,30 +246,35 @@ every one from 2.2 to 2.6 GHz:
 | noise | `.noise` at the gates (with probes for the cross-spectrum) and at the output with no unit, the I channel or the Q channel routed |
 
 The bench then runs the trim procedure on the model's cardinal states (block runs at
-1.8 V and 27 C), predicts the 32 states at its corner, simulates the 32 transistor
-states with the same codes, and prints both. These figures are from the CI run of
-commit 4ed1916 (model against the extracted core).
+1.8 V and 27 C), predicts the 32 states and the 64 of the 6-bit mode at its corner,
+simulates the 64 transistor states with the same codes, and prints both. CI runs it at tt
+for the model's row, and `make model-record` at every corner. These figures are from
+`make model-record` on commit a4e4eec (circuit of f18c2bf, model against the extracted
+core), whose tt run gives the same figures as the CI run.
 
-| Corner | Codes (q, gi, gq) | rms phase, model | rms phase, transistors | Difference | NF code 4, model | NF code 4, transistors | DAC step error, model |
-|---|---|---|---|---|---|---|---|
-| tt | 4, 4, 4 | 1.52 deg | 1.57 deg | 0.16 deg | 10.63 dB | 10.78 dB | 0.060 LSB |
-| ss_hot | 4, 4, 3 | 2.41 deg | 2.22 deg | 0.21 deg | 12.69 dB | 12.81 dB | 0.041 LSB |
-| ss_cold | 4, 4, 3 | 2.58 deg | 2.44 deg | 0.16 deg | 9.64 dB | 9.75 dB | 0.045 LSB |
-| ff_cold | 3, 3, 5 | 1.00 deg | 1.31 deg | 0.31 deg | 8.15 dB | 8.30 dB | 0.101 LSB |
+| Corner | Codes (q, gi, gq) | rms phase, model | rms phase, transistors | Difference | 64 states, model | 64 states, transistors | NF code 4, model | NF code 4, transistors |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4, 5, 4 | 1.77 deg | 1.75 deg | 0.04 deg | 1.92 deg | 1.88 deg | 11.03 dB | 11.18 dB |
+| ss_hot | 3, 5, 3 | 1.63 deg | 1.87 deg | 0.24 deg | 1.77 deg | 1.99 deg | 13.12 dB | 13.25 dB |
+| ss_cold | 3, 5, 3 | 1.64 deg | 1.87 deg | 0.23 deg | 1.78 deg | 1.99 deg | 10.05 dB | 10.18 dB |
+| ff_cold | 4, 3, 4 | 1.81 deg | 2.16 deg | 0.35 deg | 1.93 deg | 2.25 deg | 8.58 dB | 8.74 dB |
 
 The difference is the largest gap between the two rms figures over 2.3, 2.4 and 2.5 GHz.
-The bench also prints the rms of the state-by-state phase difference (0.30 to 0.48 deg)
-and gain difference (0.06 to 0.07 dB). The planted fault
-`tests/faults/missing_tail_unit.patch` leaves one tail unit out of cell 3 of the DAC,
-and the model's DAC step error reads 0.73 to 0.81 LSB with it at the four corners,
-against the project row's 0.25 LSB.
+The bench also prints the rms of the state-by-state phase difference (0.27 to 0.49 deg)
+and gain difference (0.06 to 0.09 dB).
 
-`make model-record` runs the same bench at every corner on a 5 MHz grid and writes the
-rms phase and gain error after trim from 2.2 to 2.6 GHz to
-`build/model_record/record.csv`. Its run on commit 4084269 gives at worst 2.6 deg (tt),
-3.7 deg (ss_hot), 4.1 deg (ss_cold) and 2.4 deg (ff_cold) at the ends of that range,
-against 2.6 deg at worst inside the band (5.4 and 3.3 deg before the network was fitted
-for flat quadrature). The datasheet plots it.
+The DAC step row reads the `dac_step` bench, which runs only the model's cell-gain block
+runs at 2.4 GHz with 15 units routed and takes each DAC's worst step from them (0.045 to
+0.118 LSB in CI). The planted fault `tests/faults/missing_tail_unit.patch` leaves one tail
+unit out of cell 3 of the DAC, and the step error reads 0.72 to 0.80 LSB with it at the
+four corners in CI, against the project row's 0.25 LSB.
+
+`make model-record` writes the rms phase and gain error after trim from 2.2 to 2.6 GHz,
+over the 32 states and over the 64, to `build/model_record/record.csv`, and the
+transistors' figures at the band points to `build/model_record/transistors.csv`. Its run
+on commit a4e4eec gives at worst 1.81 deg over the 32 states and 1.93 deg over the 64
+inside the band, and 4.0 deg at 2.2 GHz at ff_cold and 3.1 deg at 2.6 GHz at tt outside
+it. The datasheet plots both.
 
 ## Decoder
 
@@ -280,7 +296,7 @@ middle of each, checking every output on every cycle against the enables that th
 generator writes. The reset test (`tb/ammvec_ctrl_reset_tb.sv`) drives every input
 unknown, asserts reset and counts the unknown or floating output bits, also after the
 first edge out of reset. Both run in Icarus from the `logic` bench: 0 failures in
-@@VECTORS@@ vectors and 0 unknown bits. The planted fault
+1525 vectors and 0 unknown bits. The planted fault
 `tests/faults/phase_reloads_trims.patch` (a phase change that reloads the trims) gives
 1160 failures and `tests/faults/mute_leaves_cell_straight.patch` (cell 3 of I left
 straight in mute) gives 204 (`make logic` on a patched copy of commit f036714).
@@ -293,8 +309,8 @@ highest supply. The floorplan is at 40 % utilisation for setup margin.
 
 | Figure (flow bench, @@CI_RUN@@) | Value |
 |---|---|
-| worst setup slack | @@SETUP@@ |
-| worst hold slack | @@HOLD@@ |
+| worst setup slack | 0.101 ns (phase[2] to the first stage's magnitudes, slow corner) |
+| worst hold slack | 0.225 ns (reset removal, fast corner) |
 | router and DRC violations | 0 |
 | standard cells, with 52 well taps and without fillers | 299 |
 | cell area | 3002 um² |
@@ -378,8 +394,7 @@ Each command does all set-up on a machine with the tools below:
 | `make datasheet-plots` | Runs the main job and the return loss and noise sweeps at tt, draws the core, and writes the datasheet's plots to `doc/datasheet/`, with the model record's plot where `make model-record` has run |
 | `make logic` | The decoder's testbench and reset test in Icarus, as the `logic` bench runs them |
 | `make flow` | The decoder through the stock OpenROAD flow into `build/flow`, as the `flow` bench runs it (about 4 minutes) |
-| `make unmute` | Outside CI: the unmute transient at the four corners (`crossings/unmute.toml`), two at a time, and writes `doc/unmute.rst` with its row `unmute_phase_error` (about @@UNMUTE_CPU@@ CPU minutes) |
-| `make touchstone` | Outside CI: the 4-port S-parameters of the 64 states of the 6-bit mode and mute after trim, 1 to 4 GHz, at the four corners, into `build/touchstone/` (`crossings/touchstone.toml`, about @@TS_CPU@@ CPU minutes). The datasheet says how to use them |
+| `make touchstone` | Outside CI: the 4-port S-parameters of the 64 states of the 6-bit mode and mute after trim, 1 to 4 GHz, at the four corners, into `build/touchstone/` (`crossings/touchstone.toml`, about 9 CPU minutes). The datasheet says how to use them |
 
 The targets outside CI make again only the runs whose circuits, benches or configuration
 changed, and exit non-zero while any binding result in their table is not met.

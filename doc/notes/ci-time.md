@@ -40,9 +40,9 @@ The 6-bit mode, mute and the unmute transient add work to CI, so these were cut 
   instead of 49.7 ns. At ss_hot its worst phase error moved from 1.37 to 1.39 degrees.
 - Mute isolation is measured in the return-loss deck's loop, as one more state.
 - The unmute transient simulates about 77 ns through the decoder, one and a half times the
-  old eight-code transient, and its rows come after the specification's in the run's
-  queue, so at four corners it would have ended the run alone by several minutes. It runs
-  as `make unmute` outside CI with its row in `crossings/unmute.toml`, and its results are
-  in doc/unmute.rst.
+  old eight-code transient, about 210 CPU seconds a corner on an idle machine. Its rows come
+  after the specification's in the run's queue, so it was first kept outside CI. The first
+  whole run with every other change took 1125 s (clean clone of commit 5e087bf, empty HOME,
+  8 cores), which left room for it, so it runs in CI.
 
 @@CI_RESULT@@

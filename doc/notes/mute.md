@@ -10,8 +10,8 @@ and the first windows after it come out low in gain.
 
 ## The unmute bench
 
-The unmute bench (`python/ammvec/unmute.py`, run at the four corners by `make unmute` from
-`crossings/unmute.toml`, because CI has no room for it) solves the trim as the transient bench does,
+The unmute bench (`python/ammvec/unmute.py`, in signoff/ammvec.toml at every corner) solves
+the trim as the transient bench does,
 then holds code 4, mutes for 30 ns and holds code 4 for 30 ns more, through the decoder in
 d_cosim. It prints these figures:
 
@@ -241,6 +241,6 @@ gain it costs is more than core_gain_i's room at ss_hot.
 The product keeps the mute that sends every cell to bleed, which is the mute input's
 definition in the decoder and the one that the isolation row and the planted fault were
 built for. The gain target after unmute stays missed at ss_hot, ss_cold and tt, and
-`make unmute` prints it at every corner (doc/unmute.rst). A mute that keeps the I channel
+the unmute bench prints it at every corner in CI. A mute that keeps the I channel
 in the loads is the way to meet it, once the fast phase error above is understood and the
 isolation has been run under mismatch.
