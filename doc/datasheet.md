@@ -176,7 +176,7 @@ clock-to-output delay after the next rising edge, so they follow the inputs two 
 later. The cascode gate drivers in the DACs follow the enables. In the transient
 testbench each code is presented half a clock (1.5 ns) before its edge, and the output
 phase is fitted over the last 1.25 ns of each 3.0 ns window. Eight codes 45 degrees apart
-land within @@TRAN_TT@@ degrees of their targets at tt and within @@TRAN_WORST@@ degrees at every
+land within 1.72 degrees of their targets at tt and within 2.01 degrees at every
 corner (run CI, extracted core).
 
 Phase changes never touch the trim registers. Reset is asynchronous. While rst_n is low,
@@ -185,19 +185,19 @@ the part must therefore be loaded again with trim_load after every reset.
 
 ## Electrical characteristics
 
-Every figure below names its run. The circuits and the layout are the same at every commit
-named here from 4084269 onwards, and so are the benches, except that later commits measure
-a trim state only once where the trimmed and the mid-code sets coincide and run the model
-bench's block runs side by side, which change no figure. The runs are:
+Every figure below names its run. The runs are:
 
 | Run | What was run | Commit | Circuit |
 |---|---|---|---|
-| CI | `signoff run signoff/ammvec.toml` in `.ci/run` on a clean clone, with every corner, the trim at -40 and 85 C and 1.62 and 1.98 V, and 8 mismatch samples at tt | 4ed1916 | extracted core, with the network, DACs and bias as schematic; the model fitted from block runs on the same circuit |
-| CI schematic | `signoff run signoff/ammvec_schematic.toml` in the same CI run | 4ed1916 | schematic |
-| CI core | `signoff run signoff/ammvec_core.toml` in the same CI run | 4ed1916 | extracted core alone, DACs and bias as schematic |
-| record | `make model-record`, the model bench at every corner from 2.2 to 2.6 GHz in 5 MHz steps | 4084269 | model |
-| mismatch | `make mismatch`, the mismatch rows at ss_hot and ff_cold with the 8 samples of CI | 88662d8 (ss_hot only) | extracted core |
-| plots | `make datasheet-plots` at tt, 1.8 V and 27 C: the main job (`python -m ammvec.main`) and the sweeps of `python -m ammvec.sweeps`, with the core's picture | a8fbe46 | extracted core |
+| CI | `signoff run signoff/ammvec.toml` in `.ci/run` on a clean clone, with every corner, the trim at -40 and 85 C and 1.62 and 1.98 V, and 8 mismatch samples at tt | @@CI_COMMIT@@ | extracted core, with the network, DACs and bias as schematic; the model fitted from block runs on the same circuit |
+| CI schematic | `signoff run signoff/ammvec_schematic.toml` in the same CI run | @@CI_COMMIT@@ | schematic |
+| CI core | `signoff run signoff/ammvec_core.toml` in the same CI run | @@CI_COMMIT@@ | extracted core alone, DACs and bias as schematic |
+| record | `make model-record`, the model bench at every corner from 2.2 to 2.6 GHz in 5 MHz steps | a4e4eec | model, and the transistors at the band points |
+| mismatch | `make mismatch`, the mismatch rows at ss_hot and ff_cold with the 8 samples of CI, on the network before its last refit | 88662d8 (ss_hot only) | extracted core |
+| plots | `make datasheet-plots` at tt, 1.8 V and 27 C: the main job (`python -m ammvec.main`) and the sweeps of `python -m ammvec.sweeps`, with the core's picture | 9618f1b | extracted core |
+
+Commits a4e4eec, 9618f1b and @@CI_COMMIT@@ hold the same circuits, layout and benches, except
+that the unmute bench joined the CI configuration in the last.
 
 The least and greatest figures are over the four corners of sign-off: tt (tt, 1.8 V, 27 C),
 ss_hot (ss, 1.62 V, 85 C, R and C high), ss_cold (ss, 1.62 V, -40 C, R and C high) and
@@ -209,29 +209,36 @@ target.
 
 | Parameter | Conditions | Least | Typical | Greatest | Limit |
 |---|---|---|---|---|---|
-| Mean gain over the 32 states after trim | -40 and 85 C, 1.62 and 1.98 V, worst frequency | 0.12 dB at ss_hot, 85 C, 1.62 V (CI) | 1.93 dB (plots) | 3.94 dB at ff_cold, -40 C, 1.98 V (CI) | at least -4 dB at ss_hot |
-| rms phase error over the 32 states after trim | -40 and 85 C, 1.62 and 1.98 V | 1.27 deg at ff_cold, -40 C, 1.62 V (CI) | 1.57 deg at 1.8 V, 27 C (plots) | 2.66 deg at ss_hot, -40 C, 1.62 V (CI) | at most 5.6 deg, stretch 2.8 deg (project row) |
-| rms gain error over the 32 states after trim | -40 and 85 C, 1.62 and 1.98 V | 0.28 dB at tt, -40 C, 1.62 V (CI) | 0.28 dB at 1.8 V, 27 C (plots) | 0.32 dB at ss_hot, -40 C, 1.62 V (CI) | at most 1.0 dB |
-| Quadrature error of the cardinal states after trim at 2.3 and 2.5 GHz | -40 and 85 C, 1.62 and 1.98 V | 1.09 deg at ff_cold, -40 C, 1.98 V (CI) | | 3.96 deg at ss_hot, -40 C, 1.62 V (CI) | at most 2 deg (design target, missed) |
-| Mean phase of the 28 mixing states against the cardinal states' vector sum | 2.4 GHz, -40 and 85 C, 1.62 and 1.98 V | -0.08 deg at ss_hot and ff_cold (CI) | | +0.25 deg at ss_hot, -40 C, 1.98 V (CI) | within 0.3 deg (design target) |
-| rms phase error after trim, 8 mismatch samples | tt, -40 and 85 C, 1.62 and 1.98 V | | | 1.95 deg at -40 C, 1.98 V, sample 1 (CI) | at most 5.6 deg |
+| Mean gain over the 32 states after trim | -40 and 85 C, 1.62 and 1.98 V, worst frequency | -0.27 dB at ss_hot, 85 C, 1.62 V (CI) | 1.91 dB (plots) | 3.59 dB at tt, -40 C, 1.98 V (CI) | at least -4 dB at ss_hot |
+| rms phase error over the 32 states after trim | -40 and 85 C, 1.62 and 1.98 V | 1.76 deg at tt, 85 C, 1.98 V (CI) | 1.75 deg at 1.8 V, 27 C (plots) | 2.16 deg at ff_cold, -40 C, 1.98 V (CI) | at most 5.6 deg, stretch 2.8 deg (project row) |
+| rms gain error over the 32 states after trim | -40 and 85 C, 1.62 and 1.98 V | 0.30 dB at ff_cold, 85 C, 1.62 V (CI) | 0.31 dB at 1.8 V, 27 C (plots) | 0.32 dB at tt, -40 C, 1.62 V (CI) | at most 1.0 dB |
+| rms phase error over the 64 states of the 6-bit mode after trim | -40 and 85 C, 1.62 and 1.98 V | 1.89 deg at ff_cold, 85 C, 1.62 V (CI) | 1.88 deg at 1.8 V, 27 C (record) | 2.25 deg at ff_cold, -40 C, 1.98 V (CI) | at most 3.5 deg, stretch 2.8 deg (project rows) |
+| rms gain error over the 64 states after trim | -40 and 85 C, 1.62 and 1.98 V | 0.31 dB at ff_cold, 85 C, 1.62 V (CI) | | 0.33 dB at tt, -40 C, 1.62 V (CI) | at most 1.0 dB (project row) |
+| Quadrature error of the cardinal states after trim at 2.3 and 2.5 GHz | -40 and 85 C, 1.62 and 1.98 V | 1.88 deg at ff_cold, 85 C, 1.62 V (CI) | | 2.97 deg at ss_hot, 85 C, 1.98 V (CI) | at most 2 deg (design target, missed) |
+| Mean phase of the 28 mixing states against the cardinal states' vector sum | 2.4 GHz, -40 and 85 C, 1.62 and 1.98 V | -0.09 deg at ff_cold, -40 C, 1.98 V (CI) | | +0.26 deg at ss_hot, -40 C, 1.98 V (CI) | within 0.3 deg (design target) |
+| rms phase error after trim, 8 mismatch samples | tt, -40 and 85 C, 1.62 and 1.98 V | | | 2.12 deg at -40 C, 1.62 V, sample 2 (CI) | at most 5.6 deg |
 | | ss_hot and ff_cold, same points | | | 2.59 deg at ss_hot, -40 C, 1.62 V, sample 7 (mismatch) | |
-| rms gain error after trim, 8 mismatch samples | tt, -40 and 85 C, 1.62 and 1.98 V | | | 0.33 dB at 85 C, 1.98 V, sample 1 (CI) | at most 1.0 dB |
+| rms gain error after trim, 8 mismatch samples | tt, -40 and 85 C, 1.62 and 1.98 V | | | 0.35 dB at -40 C, 1.62 V, sample 2 (CI) | at most 1.0 dB |
 | | ss_hot and ff_cold, same points | | | 0.37 dB at ss_hot, 85 C, 1.98 V, sample 3 (mismatch) | |
-| rms phase error before trim, 8 mismatch samples | tt | | | 1.77 deg, sample 1 (CI) | at most 9 deg (stretch) |
+| rms phase error before trim, 8 mismatch samples | tt | | | 2.42 deg, sample 7 (CI) | at most 9 deg (stretch) |
 | | ss_hot and ff_cold | | | 4.19 deg at ss_hot (mismatch) | |
-| Worst phase error in the transient through the decoder | 8 codes 45 degrees apart, 3.0 ns each | | 1.08 deg (CI) | 1.72 deg at ss_cold (CI) | at most 11.25 deg |
-| Input return loss, every state | 2.3 to 2.5 GHz | 14.8 dB at ff_cold (CI) | 17.0 dB (CI) | 19.1 dB at ss_hot (CI) | at least 10 dB |
-| Noise figure, code 4 | 2.4 GHz | 8.30 dB at ff_cold (CI) | 10.78 dB (CI) | 12.81 dB at ss_hot (CI) | at most 15 dB |
-| Noise figure, worst of codes 4, 12, 20 and 28 | 2.4 GHz | 9.79 dB at ff_cold (CI) | 11.58 dB (CI) | 13.13 dB at ss_hot (CI) | none |
+| Worst phase error in the transient through the decoder | 8 codes 45 degrees apart, 3.0 ns each | 1.18 deg at ff_cold (CI) | 1.72 deg (CI) | 2.01 deg at ss_hot (CI) | at most 11.25 deg |
+| Largest output common-mode step at a code change | the same transient | 102 mV at ff_cold (CI) | 143 mV (CI) | 179 mV at ss_hot (CI) | none |
+| Phase of the first 3 ns window after a 30 ns mute, against code 4 before it | code 4, through the decoder | @@UM_PH_LO@@ | @@UM_PH_TT@@ | @@UM_PH_HI@@ | at most 11.25 deg (project row) |
+| Gain of that window against the window 30 ns later | the same transient | @@UM_G_LO@@ | @@UM_G_TT@@ | @@UM_G_HI@@ | within 0.5 dB (design target, missed) |
+| Input return loss, every state and mute | 2.3 to 2.5 GHz | 19.5 dB at ss_hot (CI) | 20.3 dB (CI) | 22.1 dB at ff_cold (CI) | at least 10 dB |
+| Sdd21 in mute under code 0's | 2.3 to 2.5 GHz | 45.8 dB at ss_hot (CI) | 47.6 dB (CI) | 49.2 dB at ff_cold (CI) | at least 30 dB (project row) |
+| Noise figure, code 4 | 2.4 GHz | 8.74 dB at ff_cold (CI) | 11.18 dB (CI) | 13.25 dB at ss_hot (CI) | at most 15 dB |
+| Noise figure, worst of codes 4, 12, 20 and 28 | 2.4 GHz | 10.02 dB at ff_cold (CI) | 11.96 dB (CI) | 13.81 dB at ss_hot (CI) | none |
 | Supply current, highest-current state | both gain trims at 7 | | 12.5 mA (CI) | | at most 14 mA at tt |
-| Output 1 dB compression point | codes 0 and 4, into 100 ohm differential | | -11.18 dBm (CI) | | above -10 dBm (stretch, missed) |
-| Quadrature trim reach each side of mid code | 2.4 GHz | 9.4 deg at ff_cold (CI) | 12.2 deg (CI) | 15.2 deg at ss_cold (CI) | at least 8 deg |
-| Largest quadrature step of one qtrim code | 2.4 GHz | 3.36 deg at ff_cold (CI) | 4.19 deg (CI) | 5.10 deg at ss_cold (CI) | none |
+| Supply current in mute | both gain trims at 7 | | 12.5 mA (CI) | | none |
+| Output 1 dB compression point | codes 0 and 4, into 100 ohm differential | | -11.20 dBm (CI) | | above -10 dBm (stretch, missed) |
+| Quadrature trim reach each side of mid code | 2.4 GHz | 9.8 deg at ff_cold (CI) | 12.0 deg (CI) | 13.8 deg at ss_cold (CI) | at least 8 deg |
+| Largest quadrature step of one qtrim code | 2.4 GHz | 3.54 deg at ff_cold (CI) | 4.23 deg (CI) | 4.89 deg at ss_cold (CI) | none |
 | qtrim code that nulls quadrature | 2.4 GHz | 3 at ff_cold (CI) | 4 (CI) | 4 at ss_hot and ss_cold (CI) | 3 to 5 at tt (project row) |
-| Gain trim reach each side of mid code, smaller of both DACs | 2.4 GHz | 1.82 dB at ss_hot (CI) | 2.28 dB (CI) | 2.28 dB at tt (CI) | at least 1.0 dB |
-| Rollett K of the I cascode, every state | 0.1 to 10 GHz | 13.0 at ff_cold (CI) | 17.0 (CI) | 21.2 at ss_hot (CI) | above 1 |
-| Rollett K of the Q cascode, every state | 0.1 to 10 GHz | 107 at ff_cold (CI) | 126 (CI) | 148 at ss_hot (CI) | above 1 |
+| Gain trim reach each side of mid code, smaller of both DACs | 2.4 GHz | 1.81 dB at ss_hot (CI) | 2.26 dB (CI) | 2.26 dB at tt (CI) | at least 1.0 dB |
+| Rollett K of the I cascode, every state | 0.1 to 10 GHz | 15.3 at ff_cold (CI) | 20.3 (CI) | 25.8 at ss_hot (CI) | above 1 |
+| Rollett K of the Q cascode, every state | 0.1 to 10 GHz | 118 at ff_cold (CI) | 150 (CI) | 191 at ss_hot (CI) | above 1 |
 | I channel gain of the core alone, code 0 | 2.4 GHz, into 100 ohm differential | -0.21 dB at ss_hot (CI core) | 1.36 dB (CI core) | 3.36 dB at ff_cold (CI core) | -0.5 to 4.7 dB (project row) |
 | Smallest saturation margin in code 4, every supported gain-trim pair | DC | 96.2 mV at ss_hot, input pairs (CI schematic) | 152.4 mV (CI schematic) | 168.6 mV at ss_cold (CI schematic) | at least 50 mV (project row) |
 | DC branch current against binary weight, codes 0, 4, 8 and 16 | DC | | | 0.021 % at ss_hot (CI schematic) | at most 5 % (project row) |
@@ -241,28 +248,27 @@ target.
 
 The model (`python/ammvec/model.py`) is fitted at each corner from block runs on the
 circuit above, trimmed by the same procedure on its own cardinal states, and compared
-with the 32 transistor states at the same trim codes. Every figure is from the CI run.
+with the transistor states at the same trim codes. CI runs it at tt for the model's row.
+The other corners come from the record run, whose tt figures equal CI's.
 
 | Parameter | Least | Typical | Greatest | Limit |
 |---|---|---|---|---|
-| Difference of rms phase error, model against transistors, worst of 2.3, 2.4 and 2.5 GHz | 0.16 deg at tt | 0.16 deg | 0.31 deg at ff_cold | within 1.0 deg at tt |
-| rms phase error after trim, model | 1.00 deg at ff_cold | 1.52 deg | 2.58 deg at ss_cold | none |
-| rms gain error after trim, model | 0.26 dB at ff_cold | 0.28 dB | 0.38 dB at ss_hot | none |
-| Noise figure at code 4, model | 8.15 dB at ff_cold | 10.63 dB | 12.69 dB at ss_hot | none |
-| DAC step error, worst step of either DAC against its mean step | 0.041 LSB at ss_hot | 0.060 LSB | 0.101 LSB at ff_cold | at most 0.25 LSB (project row) |
-
-Every figure is from the CI run.
+| Difference of rms phase error, model against transistors, worst of 2.3, 2.4 and 2.5 GHz | 0.04 deg at tt (CI) | 0.04 deg (CI) | 0.35 deg at ff_cold (record) | within 1.0 deg at tt |
+| rms phase error after trim, model, 32 states | 1.63 deg at ss_hot (record) | 1.77 deg (CI) | 1.81 deg at ff_cold (record) | none |
+| rms phase error after trim, model, 64 states | 1.77 deg at ss_hot (record) | 1.92 deg (CI) | 1.93 deg at ff_cold (record) | none |
+| Noise figure at code 4, model | 8.58 dB at ff_cold (record) | 11.03 dB (CI) | 13.12 dB at ss_hot (record) | none |
+| DAC step error, worst step of either DAC against its mean step, from the cells' gains | 0.045 LSB at ss_hot (CI) | 0.068 LSB (CI) | 0.118 LSB at ff_cold (CI) | at most 0.25 LSB (project row) |
 
 ### Decoder
 
 | Parameter | Value | Run |
 |---|---|---|
-| Testbench mismatches against the table, vectors checked | 0 of 479 | CI, register level in Icarus |
+| Testbench mismatches against the table, vectors checked | 0 of 1525 | CI, register level in Icarus |
 | Unknown output bits after reset with every input unknown | 0 | CI, register level in Icarus |
-| Worst setup slack, slow and fast Liberty, 5 % derate, 3.0 ns clock | 0.086 ns (slow corner) | CI, routed |
-| Worst hold slack, same conditions | 0.165 ns (slow corner, reset removal) | CI, routed |
+| Worst setup slack, slow and fast Liberty, 5 % derate, 3.0 ns clock | 0.101 ns (slow corner, phase[2] to the first stage) | CI, routed |
+| Worst hold slack, same conditions | 0.225 ns (fast corner, reset removal) | CI, routed |
 | Router and DRC violations | 0 | CI, routed |
-| Standard cells (with 50 well taps, without fillers), cell area, core area | 239, 2370 um², 4086 um² | CI, routed |
+| Standard cells (with 52 well taps, without fillers), cell area, core area | 299, 3002 um², 4444 um² | `make flow`, commit f036714 |
 
 The flow uses the kit's ss, 100 C, 1.60 V and ff, -40 C, 1.95 V views, the nearest to the
 specification's range. The slow view is harsher than 1.62 V, and the fast view is 30 mV
@@ -288,8 +294,8 @@ routed against 15), and at a code change between a cardinal and a 45 degree stat
 step passes through the coupling MIMs to the follower gates. It then decays with the
 bias resistor's time constant, about 5 kohm against 1.9 pF or 10 ns. The eight-code
 transient prints the largest step of the output common mode across a code change, taken
-between the last 1.25 ns of the clock periods on each side of it: @@CM_STEP@@ (run CI,
-extracted core). Over the eight codes, each held for one clock, the common mode therefore
+between the last 1.25 ns of the clock periods on each side of it: 143 mV at tt and 102 to
+179 mV over the corners (run CI, extracted core). Over the eight codes, each held for one clock, the common mode therefore
 moves up and down by that much around its settled level.
 
 Mute moves every unit out of the loads, so the sum nodes rise by up to 0.44 V from a
