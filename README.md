@@ -358,7 +358,7 @@ sum-node varactor under its sink, and beyond the followers the 30 x 30 um coupli
 | out_p, out_n | 74.1 fF each |
 
 The area comes from `signoff run signoff/ammvec_core.toml` in the CI run of commit
-4ed1916, and the capacitances from the extracted netlist of the same layout (`make extract`,
+@@CI_COMMIT@@, and the capacitances from the extracted netlist of the same layout (`make extract`,
 commit 4084269), summed over every capacitor on each net. The sum nodes carry about 77 fF
 more than before the coupling MIMs were added, most of it between the m4 sum route and
 the MIM's bottom plate, which adds to the coupling.
@@ -367,7 +367,7 @@ The project row `core_gain_i` is the I channel's voltage gain from its gates int
 differential at 2.4 GHz, code 0 with mid gain trims, with the DACs and bias as schematic
 (`benches/core_gain.spice`). It must lie between -0.5 and 4.7 dB.
 
-| Corner | Drawn core, extracted (CI, commit 4ed1916) | Before the coupled followers (CI, commit b8477bf) |
+| Corner | Drawn core, extracted (CI, commit @@CI_COMMIT@@) | Before the coupled followers (CI, commit b8477bf) |
 |---|---|---|
 | tt | 1.36 dB | 2.08 dB |
 | ss_hot | -0.21 dB | 0.14 dB |
@@ -415,14 +415,13 @@ last line is the verdict, and only `SIGNOFF PASS` is signed off. While items sta
 with `signoff sim signoff/ammvec.toml BENCH --corner tt`, and a bench that reads device
 names with `signoff sim signoff/ammvec_schematic.toml BENCH --corner tt --schematic`.
 
-CI (`.ci/run`) passed on a clean clone of commit 4ed1916 with an empty HOME in 1832 s on
-8 cores, 32 s over the 30 minute aim, with the mismatch runs of `make mismatch` running at
-the lowest priority beside it. The three configurations signed off with SIGNOFF PASS, with
-the compression stretch row printed as missed. The main configuration's rows took 1594 s
-and its planted faults 161 s, and the other two configurations ran beside it. Most of the
-time goes to the 53 runs of the trim bench on the extracted core, each of which now
-measures 60 cardinal states, 4 to confirm and up to 64 to verify. The first run after the
-accuracy work took 2378 s, and the note on the CI time says what was cut and what is left.
+CI (`.ci/run`) passed on a clean clone of commit @@CI_COMMIT@@ with an empty HOME in
+@@CI_SECONDS@@ s on 8 cores, with nothing else running. The three configurations signed off
+with SIGNOFF PASS, with the compression stretch row printed as missed. @@CI_SPLIT@@ Most of
+the time goes to the 53 runs of the trim bench on the extracted core, each of which
+measures 60 cardinal states, 4 to confirm and 32 to 64 to verify, and to the four unmute
+and four eight-code transients through the co-simulated decoder. The note on the CI time
+says what was cut for the modes and views.
 
 The study benches in `benches/` with their own small configurations (`phase_state`,
 `mixing_states`, `gain_split` and `compression`) are not part of CI. Each runs one
