@@ -61,7 +61,7 @@ bench checks every supported pair in code 4.
 ## Results
 
 The figures below come from one whole `signoff run` of each configuration in `.ci/run` on a
-clean clone of commit @@CI_COMMIT@@. In `signoff/ammvec.toml` the drawn core is simulated from
+clean clone of commit 5c13c94. In `signoff/ammvec.toml` the drawn core is simulated from
 its extraction (Magic, capacitance only), with the network, the DACs and the bias as
 schematic and lumped Q = 10 inductors, as the specification asks. signoff labels these rows
 "on the schematic" because part of the circuit is schematic. The model's row compares the
@@ -89,7 +89,7 @@ resistor restored, Q shunt MIM taken out), mute and the 6-bit mode.
 | gain trim reach each side of mid code | at least 1.0 dB | 1.81 dB | ss_hot | 1.82 dB |
 | Rollett K, I and Q cascodes, 0.1 to 10 GHz, every state | above 1 | 15.3 (I), 118 (Q) | ff_cold | 13.0 (I), 107 (Q) |
 | transient with the decoder, 8 codes 45 degrees apart, worst phase error | at most 11.25 deg | 1.72 deg at tt, 2.01 deg worst | ss_hot | 1.08 deg at tt, 1.72 deg worst |
-| first 3 ns window after a 30 ns mute against code 4 before it (project row `unmute_phase_error`) | at most 11.25 deg | @@UNMUTE_WORST@@ | @@UNMUTE_WHERE@@ | not built |
+| first 3 ns window after a 30 ns mute against code 4 before it (project row `unmute_phase_error`) | at most 11.25 deg | 1.09 deg | ss_hot | not built |
 | model rms phase error against the transistors (model against extracted core) | within 1.0 deg | 0.04 deg | tt | 0.16 deg |
 | DAC step error from the cells' gains (project row, `dac_step` bench) | at most 0.25 LSB | 0.12 LSB | ff_cold | 0.10 LSB |
 | decoder bench mismatches against the table, vectors checked | 0, at least 32 | 0 of 1525 | register level | 0 of 479 |
@@ -181,9 +181,8 @@ mode by 237 to 407 mV, and 30 ns later 9 to 52 mV of it is left (ff_cold to ss_h
 first 3 ns window after unmute lands within 0.46 to 1.09 degrees of code 4 before the mute
 (project row `unmute_phase_error`, at most 11.25 degrees), but its gain is 0.35 to
 0.90 dB under the settled gain, against a design target of 0.5 dB that is missed at
-ss_hot, ss_cold and tt. These figures come from `make unmute` on commits f18c2bf and
-a4e4eec, which differ only in documents (`doc/unmute.rst`). The unmute transient runs
-outside CI, because it would take about 14 CPU minutes of the run. The note on mute
+ss_hot, ss_cold and tt. These figures come from the unmute bench in the CI run (the
+same as a run of it on commit f18c2bf, which holds the same circuit). The note on mute
 records the two ways tried to meet the gain target and why neither is built.
 
 | Corner | Common-mode step at unmute | Left after 30 ns | First window against the last, phase | Same, gain |
@@ -307,7 +306,7 @@ Liberty views, a 3.0 ns clock and a 5 % derate. These are the kit's nearest view
 specification's range. The slow one is harsher, and the fast one is 30 mV below the
 highest supply. The floorplan is at 40 % utilisation for setup margin.
 
-| Figure (flow bench, @@CI_RUN@@) | Value |
+| Figure (flow bench, CI run of commit 5c13c94) | Value |
 |---|---|
 | worst setup slack | 0.101 ns (phase[2] to the first stage's magnitudes, slow corner) |
 | worst hold slack | 0.225 ns (reset removal, fast corner) |
@@ -358,7 +357,7 @@ sum-node varactor under its sink, and beyond the followers the 30 x 30 um coupli
 | out_p, out_n | 74.1 fF each |
 
 The area comes from `signoff run signoff/ammvec_core.toml` in the CI run of commit
-@@CI_COMMIT@@, and the capacitances from the extracted netlist of the same layout (`make extract`,
+5c13c94, and the capacitances from the extracted netlist of the same layout (`make extract`,
 commit 4084269), summed over every capacitor on each net. The sum nodes carry about 77 fF
 more than before the coupling MIMs were added, most of it between the m4 sum route and
 the MIM's bottom plate, which adds to the coupling.
@@ -367,7 +366,7 @@ The project row `core_gain_i` is the I channel's voltage gain from its gates int
 differential at 2.4 GHz, code 0 with mid gain trims, with the DACs and bias as schematic
 (`benches/core_gain.spice`). It must lie between -0.5 and 4.7 dB.
 
-| Corner | Drawn core, extracted (CI, commit @@CI_COMMIT@@) | Before the coupled followers (CI, commit b8477bf) |
+| Corner | Drawn core, extracted (CI, commit 5c13c94) | Before the coupled followers (CI, commit b8477bf) |
 |---|---|---|
 | tt | 1.36 dB | 2.08 dB |
 | ss_hot | -0.21 dB | 0.14 dB |
@@ -415,9 +414,10 @@ last line is the verdict, and only `SIGNOFF PASS` is signed off. While items sta
 with `signoff sim signoff/ammvec.toml BENCH --corner tt`, and a bench that reads device
 names with `signoff sim signoff/ammvec_schematic.toml BENCH --corner tt --schematic`.
 
-CI (`.ci/run`) passed on a clean clone of commit @@CI_COMMIT@@ with an empty HOME in
-@@CI_SECONDS@@ s on 8 cores, with nothing else running. The three configurations signed off
-with SIGNOFF PASS, with the compression stretch row printed as missed. @@CI_SPLIT@@ Most of
+CI (`.ci/run`) passed on a clean clone of commit 5c13c94 with an empty HOME in
+1132 s on 8 cores, with nothing else running. The three configurations signed off
+with SIGNOFF PASS, with the compression stretch row printed as missed. The main configuration's rows took 1054 s
+and its planted faults 34 s, and the other two configurations ran beside it. Most of
 the time goes to the 53 runs of the trim bench on the extracted core, each of which
 measures 60 cardinal states, 4 to confirm and 32 to 64 to verify, and to the four unmute
 and four eight-code transients through the co-simulated decoder. The note on the CI time

@@ -189,14 +189,14 @@ Every figure below names its run. The runs are:
 
 | Run | What was run | Commit | Circuit |
 |---|---|---|---|
-| CI | `signoff run signoff/ammvec.toml` in `.ci/run` on a clean clone, with every corner, the trim at -40 and 85 C and 1.62 and 1.98 V, and 8 mismatch samples at tt | @@CI_COMMIT@@ | extracted core, with the network, DACs and bias as schematic; the model fitted from block runs on the same circuit |
-| CI schematic | `signoff run signoff/ammvec_schematic.toml` in the same CI run | @@CI_COMMIT@@ | schematic |
-| CI core | `signoff run signoff/ammvec_core.toml` in the same CI run | @@CI_COMMIT@@ | extracted core alone, DACs and bias as schematic |
+| CI | `signoff run signoff/ammvec.toml` in `.ci/run` on a clean clone, with every corner, the trim at -40 and 85 C and 1.62 and 1.98 V, and 8 mismatch samples at tt | 5c13c94 | extracted core, with the network, DACs and bias as schematic; the model fitted from block runs on the same circuit |
+| CI schematic | `signoff run signoff/ammvec_schematic.toml` in the same CI run | 5c13c94 | schematic |
+| CI core | `signoff run signoff/ammvec_core.toml` in the same CI run | 5c13c94 | extracted core alone, DACs and bias as schematic |
 | record | `make model-record`, the model bench at every corner from 2.2 to 2.6 GHz in 5 MHz steps | a4e4eec | model, and the transistors at the band points |
 | mismatch | `make mismatch`, the mismatch rows at ss_hot and ff_cold with the 8 samples of CI, on the network before its last refit | 88662d8 (ss_hot only) | extracted core |
 | plots | `make datasheet-plots` at tt, 1.8 V and 27 C: the main job (`python -m ammvec.main`) and the sweeps of `python -m ammvec.sweeps`, with the core's picture | 9618f1b | extracted core |
 
-Commits a4e4eec, 9618f1b and @@CI_COMMIT@@ hold the same circuits, layout and benches, except
+Commits a4e4eec, 9618f1b and 5c13c94 hold the same circuits, layout and benches, except
 that the unmute bench joined the CI configuration in the last.
 
 The least and greatest figures are over the four corners of sign-off: tt (tt, 1.8 V, 27 C),
@@ -224,8 +224,8 @@ target.
 | | ss_hot and ff_cold | | | 4.19 deg at ss_hot (mismatch) | |
 | Worst phase error in the transient through the decoder | 8 codes 45 degrees apart, 3.0 ns each | 1.18 deg at ff_cold (CI) | 1.72 deg (CI) | 2.01 deg at ss_hot (CI) | at most 11.25 deg |
 | Largest output common-mode step at a code change | the same transient | 102 mV at ff_cold (CI) | 143 mV (CI) | 179 mV at ss_hot (CI) | none |
-| Phase of the first 3 ns window after a 30 ns mute, against code 4 before it | code 4, through the decoder | @@UM_PH_LO@@ | @@UM_PH_TT@@ | @@UM_PH_HI@@ | at most 11.25 deg (project row) |
-| Gain of that window against the window 30 ns later | the same transient | @@UM_G_LO@@ | @@UM_G_TT@@ | @@UM_G_HI@@ | within 0.5 dB (design target, missed) |
+| Phase of the first 3 ns window after a 30 ns mute, against code 4 before it | code 4, through the decoder | 0.46 deg at ff_cold (CI) | 0.83 deg (CI) | 1.09 deg at ss_hot (CI) | at most 11.25 deg (project row) |
+| Gain of that window against the window 30 ns later | the same transient | 0.35 dB low at ff_cold (CI) | 0.75 dB low (CI) | 0.90 dB low at ss_hot (CI) | within 0.5 dB (design target, missed) |
 | Input return loss, every state and mute | 2.3 to 2.5 GHz | 19.5 dB at ss_hot (CI) | 20.3 dB (CI) | 22.1 dB at ff_cold (CI) | at least 10 dB |
 | Sdd21 in mute under code 0's | 2.3 to 2.5 GHz | 45.8 dB at ss_hot (CI) | 47.6 dB (CI) | 49.2 dB at ff_cold (CI) | at least 30 dB (project row) |
 | Noise figure, code 4 | 2.4 GHz | 8.74 dB at ff_cold (CI) | 11.18 dB (CI) | 13.25 dB at ss_hot (CI) | at most 15 dB |
@@ -300,8 +300,8 @@ moves up and down by that much around its settled level.
 
 Mute moves every unit out of the loads, so the sum nodes rise by up to 0.44 V from a
 45 degree state. After a mute longer than the coupling's time constant, an unmute drops
-the output common mode by @@UNMUTE_STEP@@, and 30 ns later @@UNMUTE_LEFT@@ of that step is
-left (run unmute). At ss_hot the lowest instant of the output is about 0.2 V, 1.5 ns after
+the output common mode by 237 mV (ff_cold) to 407 mV (ss_hot), 343 mV at tt, and 30 ns
+later 9 to 52 mV of that step is left (run CI). At ss_hot the lowest instant of the output is about 0.2 V, 1.5 ns after
 the edge, where the follower sinks keep little margin.
 
 The next stage should load the outputs with 100 ohm differential, as every testbench here

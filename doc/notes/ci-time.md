@@ -45,4 +45,8 @@ The 6-bit mode, mute and the unmute transient add work to CI, so these were cut 
   whole run with every other change took 1125 s (clean clone of commit 5e087bf, empty HOME,
   8 cores), which left room for it, so it runs in CI.
 
-@@CI_RESULT@@
+The whole run with the unmute bench (clean clone of commit 5c13c94, empty HOME, 8 cores,
+nothing else running) passed in 1132 s. The main configuration's rows took 1054 s and its
+planted faults 34 s, and the other two configurations ran beside it. Most of the saving
+against 1866 s is the DAC step row: the model bench used to run at every corner for it and
+four more times for its fault, and it now runs at tt alone for the model's row.
