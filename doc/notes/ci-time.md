@@ -50,3 +50,22 @@ nothing else running) passed in 1132 s. The main configuration's rows took 1054 
 planted faults 34 s, and the other two configurations ran beside it. Most of the saving
 against 1866 s is the DAC step row: the model bench used to run at every corner for it and
 four more times for its fault, and it now runs at tt alone for the model's row.
+
+Each configuration's share in that run:
+
+| Configuration | Rows | Planted faults | Other checks |
+|---|---|---|---|
+| signoff/ammvec.toml | 1054 s | 34 s | |
+| signoff/ammvec_core.toml | 18 s | 8 s | DRC 15 s, LVS 7 s, extraction 6 s |
+| signoff/ammvec_schematic.toml | 60 s | 10 s | |
+
+The two short configurations run beside the main one, and the rest of the 1132 s is the
+build, the table checks, pytest and the layout.
+
+What was tried and not kept: each trim state costs one operating point, about 80 Newton
+iterations of dynamic gmin stepping, because direct Newton never converges on this
+circuit. On a copy of the circuit the cause was found in the DACs' gain-trim inverters
+(without them direct Newton converges in about 11 iterations), but a nodeset on their
+outputs did not rescue the whole circuit, and gminfactor 100 or 1000, source stepping and
+KLU were each slower than the present options. So the trim's cost per state is unchanged
+and the cut is in the states measured.
