@@ -64,8 +64,9 @@ build, the table checks, pytest and the layout.
 
 What was tried and not kept: each trim state costs one operating point, about 80 Newton
 iterations of dynamic gmin stepping, because direct Newton never converges on this
-circuit. On a copy of the circuit the cause was found in the DACs' gain-trim inverters
-(without them direct Newton converges in about 11 iterations), but a nodeset on their
-outputs did not rescue the whole circuit, and gminfactor 100 or 1000, source stepping and
+circuit. On a copy with the network and the core replaced by resistors, direct Newton
+failed with the DACs' gain-trim inverters in place and converged in about 11 iterations
+an operating point without them, but a nodeset on their outputs did not rescue the whole
+circuit, and gminfactor 100 or 1000, source stepping and
 KLU were each slower than the present options. So the trim's cost per state is unchanged
 and the cut is in the states measured.
