@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ammvec import function, measure
+from ammvec import function, measure, table
 
 FREQUENCY = function.FREQUENCY
 
@@ -112,3 +112,21 @@ def test_garbled_data_file_fails(tmp_path, body):
 def test_missing_data_file_fails(tmp_path):
     with pytest.raises(measure.DataError, match="unreadable"):
         function.read_data(tmp_path / "function.txt")
+
+
+def test_six_bit_indices_go_in_with_mode_high_and_phase5():
+    lines = function.stimulus([4, table.Fine(32), table.Fine(57)], [0, 0, 0], 1.8, 10)
+    mode = next(line for line in lines if line.startswith("vmode "))
+    assert points(mode)[-1] == (pytest.approx(function.edge(11) - function.PERIOD / 2 + 100e-12), 1.8)
+    phase5 = next(line for line in lines if line.startswith("vphase5 "))
+    assert [level for _, level in points(phase5)][-1] == 1.8
+    phase3 = next(line for line in lines if line.startswith("vphase3 "))
+    # 57 is 111001, so phase[3] rises only at the last index
+    assert [level for _, level in points(phase3)] == [0, 0, 1.8]
+
+
+def test_sequence_keeps_the_eight_codes_and_ends_on_odd_indices():
+    states = function.sequence()
+    assert [function.steps_of(state) for state in states[:8]] == list(function.CODES)
+    assert all(isinstance(state, table.Fine) and state.index % 2 for state in states[8:])
+    assert function.steps_of(table.Fine(9)) == 4.5

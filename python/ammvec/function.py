@@ -1,4 +1,4 @@
-"""2.4 GHz transient through the decoder: eight codes 45 degrees apart, each held 3 ns."""
+"""2.4 GHz transient through the decoder: eight codes 45 degrees apart, each held 3 ns, then two odd 6-bit indices."""
 
 import os
 import sys
@@ -13,6 +13,10 @@ FREQUENCY = 2.4e9
 PERIOD = 3e-9
 FIRST_EDGE = 1.55e-9
 CODES = (0, 4, 8, 12, 16, 20, 24, 28)
+# The last four codes go in as their 6-bit indices with mode high, and two odd 6-bit indices
+# follow them, so that the mode, phase[5] and the odd entries pass through the co-simulated decoder.
+SIX_BIT_FROM = 4
+ODD = (table.Fine(9), table.Fine(57))
 # The operating point is solved with the enables in the first code and the solved trims held, and
 # reset and the trim load come before edge 0, so the bias nodes start settled. The enables take the
 # first code at edge 4, which leaves the trim load of edge 0 three clocks to settle.
@@ -47,10 +51,18 @@ def bit_source(name, node, levels, vdd, first=input_edge(FIRST_CODE)):
 
 
 def stimulus(codes, mutes, vdd, first):
-    """Phase and mute sources for one code and one mute level per edge from edge first, in 5-bit mode."""
-    lines = [bit_source(f"vphase{bit}", f"phase{bit}", [code >> bit & 1 for code in codes], vdd, first)
+    """Phase, mode and mute sources for one code and one mute level per edge from edge first.
+
+    A 5-bit code goes in with mode low, and a table.Fine index with mode high.
+    """
+    values = [code.index if isinstance(code, table.Fine) else code for code in codes]
+    modes = [int(isinstance(code, table.Fine)) for code in codes]
+    lines = [bit_source(f"vphase{bit}", f"phase{bit}", [value >> bit & 1 for value in values], vdd, first)
              for bit in range(5)]
-    lines += [bit_source("vmute", "mute", list(mutes), vdd, first), "vphase5 phase5 0 dc 0", "vmode mode 0 dc 0"]
+    lines.append(bit_source("vphase5", "phase5", [value >> 5 & 1 for value in values], vdd, first)
+                 if any(value >> 5 & 1 for value in values) else "vphase5 phase5 0 dc 0")
+    lines.append(bit_source("vmode", "mode", modes, vdd, first) if any(modes) else "vmode mode 0 dc 0")
+    lines.append(bit_source("vmute", "mute", list(mutes), vdd, first))
     return lines
 
 
@@ -174,22 +186,35 @@ def largest_step(steps):
 
 # Eight-code transient
 
+def sequence():
+    """What the decoder takes at each input edge: the eight codes, then the odd 6-bit indices."""
+    return [*CODES[:SIX_BIT_FROM], *(table.Fine(2 * code) for code in CODES[SIX_BIT_FROM:]), *ODD]
+
+
+def steps_of(code):
+    """A state's place in 5-bit steps of 11.25 degrees, half steps for the odd 6-bit indices."""
+    return code.index / 2 if isinstance(code, table.Fine) else code
+
+
 def run(folder, header, netlist, vdd, temp):
-    stop = edge(FIRST_CODE + len(CODES)) + 0.1e-9
+    states = sequence()
+    stop = edge(FIRST_CODE + len(states)) + 0.1e-9
     trims = solve(folder, header, netlist)
-    inputs = stimulus(CODES, [0] * len(CODES), vdd, input_edge(FIRST_CODE))
+    inputs = stimulus(states, [0] * len(states), vdd, input_edge(FIRST_CODE))
     time, out_p, out_n, gate_bias = transient(
         folder, header, netlist, vdd, trims, "function",
-        f"function: codes {' '.join(map(str, CODES))} through the decoder", inputs, stop,
-        reset_release=RESET_RELEASE, trim_load=TRIM_LOAD, initial=held_levels(CODES[0], trims, vdd))
+        f"function: codes {' '.join(map(str, CODES))}, then 6-bit indices {' '.join(str(code.index) for code in ODD)}",
+        inputs, stop, reset_release=RESET_RELEASE, trim_load=TRIM_LOAD, initial=held_levels(CODES[0], trims, vdd))
 
     phases, amplitudes = [], []
-    for number in range(len(CODES)):
+    for number in range(len(states)):
         stop = edge(FIRST_CODE + number) + PERIOD
         amplitude, phase = measure.window_phase(time, out_p - out_n, FREQUENCY, stop - FIT, stop)
         phases.append(phase)
         amplitudes.append(amplitude)
-    errors, worst = measure.transient_errors_deg(phases, CODES)
+    errors, worst = measure.transient_errors_deg(phases[:len(CODES)], CODES)
+    every, _ = measure.transient_errors_deg(phases, [steps_of(code) for code in states])
+    odd_errors = every[len(CODES):]
 
     common_mode = (out_p + out_n) / 2
     steps = [common_mode_step(time, common_mode, edge(FIRST_CODE + number)) for number in range(1, len(CODES))]
@@ -199,9 +224,12 @@ def run(folder, header, netlist, vdd, temp):
     droop = 1e3 * (np.mean(gate_bias[settled]) - np.min(gate_bias[stepping]))
     figures = {"qtrim": trims[0], "gtrim_i": trims[1], "gtrim_q": trims[2],
                "phase_error_max_deg": worst, "bias_droop_mv": droop,
-               "amplitude_min_mv": 1e3 * min(amplitudes), "amplitude_max_mv": 1e3 * max(amplitudes),
-               "cm_step_max_mv": 1e3 * abs(largest_step(steps))}
+               "amplitude_min_mv": 1e3 * min(amplitudes[:len(CODES)]),
+               "amplitude_max_mv": 1e3 * max(amplitudes[:len(CODES)]),
+               "cm_step_max_mv": 1e3 * abs(largest_step(steps)),
+               "odd_error_max_deg": float(np.max(np.abs(odd_errors)))}
     figures |= {f"error_code{code}_deg": error for code, error in zip(CODES, errors)}
+    figures |= {f"error_index{code.index}_deg": error for code, error in zip(ODD, odd_errors)}
     return figures
 
 

@@ -200,7 +200,9 @@ runs of the specification's phase row and prints the 64-state figures, which thr
 rows hold: `phase_rms_6bit` at most 3.5 degrees, `phase_rms_6bit_fine` at most
 2.8 degrees (stretch) and `gain_rms_6bit` at most 1.0 dB (Results above). The model
 predicts the 64 states too, and the datasheet plots its rms across the band with the
-transistors' beside it.
+transistors' beside it. In the eight-code transient the last four codes go through the
+co-simulated decoder as 6-bit indices with mode high, and two odd indices follow them,
+which land within @@ODD_WORST@@ degrees of their targets (`odd_error_max_deg`, CI).
 
 `make touchstone` writes the 4-port S-parameters of the 64 states and mute after trim at
 the four corners, 1 to 4 GHz, into `build/touchstone/`. The datasheet says how to use them.

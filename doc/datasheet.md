@@ -177,7 +177,10 @@ later. The cascode gate drivers in the DACs follow the enables. In the transient
 testbench each code is presented half a clock (1.5 ns) before its edge, and the output
 phase is fitted over the last 1.25 ns of each 3.0 ns window. Eight codes 45 degrees apart
 land within 1.72 degrees of their targets at tt and within 2.01 degrees at every
-corner (run CI, extracted core).
+corner (run CI, extracted core). The last four of them go in as 6-bit indices 32 to 56 with
+mode high, and two odd indices follow (9 and 57), so the 6-bit mode passes through the
+co-simulated decoder as well. The odd indices land within @@ODD_TT@@ degrees of their
+targets at tt and @@ODD_WORST@@ degrees at every corner (run CI).
 
 Phase changes never touch the trim registers. Reset is asynchronous. While rst_n is low,
 the macro is held at code 0 with every trim at mid code 4 and mute off. The trim codes of

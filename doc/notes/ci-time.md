@@ -37,7 +37,8 @@ The 6-bit mode, mute and the unmute transient add work to CI, so these were cut 
   states instead of 96.
 - The eight-code transient solves its operating point with the enables in its first code
   and the trims held, and measures from clock edge 4 instead of 8, so it simulates 37.7 ns
-  instead of 49.7 ns. At ss_hot its worst phase error moved from 1.37 to 1.39 degrees.
+  instead of 49.7 ns. At ss_hot its worst phase error moved from 1.37 to 1.39 degrees. Two
+  windows of odd 6-bit indices then added 6 ns back.
 - Mute isolation is measured in the return-loss deck's loop, as one more state.
 - The unmute transient simulates about 77 ns through the decoder, one and a half times the
   old eight-code transient, about 210 CPU seconds a corner on an idle machine. Its rows come
