@@ -61,7 +61,7 @@ bench checks every supported pair in code 4.
 ## Results
 
 The figures below come from one whole `signoff run` of each configuration in `.ci/run` on a
-clean clone of commit 5c13c94. In `signoff/ammvec.toml` the drawn core is simulated from
+clean clone of commit b6d8309. In `signoff/ammvec.toml` the drawn core is simulated from
 its extraction (Magic, capacitance only), with the network, the DACs and the bias as
 schematic and lumped Q = 10 inductors, as the specification asks. signoff labels these rows
 "on the schematic" because part of the circuit is schematic. The model's row compares the
@@ -202,7 +202,7 @@ rows hold: `phase_rms_6bit` at most 3.5 degrees, `phase_rms_6bit_fine` at most
 predicts the 64 states too, and the datasheet plots its rms across the band with the
 transistors' beside it. In the eight-code transient the last four codes go through the
 co-simulated decoder as 6-bit indices with mode high, and two odd indices follow them,
-which land within @@ODD_WORST@@ degrees of their targets (`odd_error_max_deg`, CI).
+which land within 1.64 degrees of their targets (`odd_error_max_deg`, CI).
 
 `make touchstone` writes the 4-port S-parameters of the 64 states and mute after trim at
 the four corners, 1 to 4 GHz, into `build/touchstone/`. The datasheet says how to use them.
@@ -308,7 +308,7 @@ Liberty views, a 3.0 ns clock and a 5 % derate. These are the kit's nearest view
 specification's range. The slow one is harsher, and the fast one is 30 mV below the
 highest supply. The floorplan is at 40 % utilisation for setup margin.
 
-| Figure (flow bench, CI run of commit 5c13c94) | Value |
+| Figure (flow bench, CI run of commit b6d8309) | Value |
 |---|---|
 | worst setup slack | 0.101 ns (phase[2] to the first stage's magnitudes, slow corner) |
 | worst hold slack | 0.225 ns (reset removal, fast corner) |
@@ -359,7 +359,7 @@ sum-node varactor under its sink, and beyond the followers the 30 x 30 um coupli
 | out_p, out_n | 74.1 fF each |
 
 The area comes from `signoff run signoff/ammvec_core.toml` in the CI run of commit
-5c13c94, and the capacitances from the extracted netlist of the same layout (`make extract`,
+b6d8309, and the capacitances from the extracted netlist of the same layout (`make extract`,
 commit 4084269), summed over every capacitor on each net. The sum nodes carry about 77 fF
 more than before the coupling MIMs were added, most of it between the m4 sum route and
 the MIM's bottom plate, which adds to the coupling.
@@ -368,7 +368,7 @@ The project row `core_gain_i` is the I channel's voltage gain from its gates int
 differential at 2.4 GHz, code 0 with mid gain trims, with the DACs and bias as schematic
 (`benches/core_gain.spice`). It must lie between -0.5 and 4.7 dB.
 
-| Corner | Drawn core, extracted (CI, commit 5c13c94) | Before the coupled followers (CI, commit b8477bf) |
+| Corner | Drawn core, extracted (CI, commit b6d8309) | Before the coupled followers (CI, commit b8477bf) |
 |---|---|---|
 | tt | 1.36 dB | 2.08 dB |
 | ss_hot | -0.21 dB | 0.14 dB |
@@ -416,10 +416,10 @@ last line is the verdict, and only `SIGNOFF PASS` is signed off. While items sta
 with `signoff sim signoff/ammvec.toml BENCH --corner tt`, and a bench that reads device
 names with `signoff sim signoff/ammvec_schematic.toml BENCH --corner tt --schematic`.
 
-CI (`.ci/run`) passed on a clean clone of commit 5c13c94 with an empty HOME in
-1132 s on 8 cores, with nothing else running. The three configurations signed off
-with SIGNOFF PASS, with the compression stretch row printed as missed. The main configuration's rows took 1054 s
-and its planted faults 34 s, and the other two configurations ran beside it. Most of
+CI (`.ci/run`) passed on a clean clone of commit b6d8309 with an empty HOME in
+1143 s on 8 cores, with nothing else running. The three configurations signed off
+with SIGNOFF PASS, with the compression stretch row printed as missed. The main configuration's rows took 1062 s
+and its planted faults 32 s, and the other two configurations ran beside it. Most of
 the time goes to the 53 runs of the trim bench on the extracted core, each of which
 measures 60 cardinal states, 4 to confirm and 32 to 64 to verify, and to the four unmute
 and four eight-code transients through the co-simulated decoder. The note on the CI time

@@ -179,8 +179,8 @@ phase is fitted over the last 1.25 ns of each 3.0 ns window. Eight codes 45 degr
 land within 1.72 degrees of their targets at tt and within 2.01 degrees at every
 corner (run CI, extracted core). The last four of them go in as 6-bit indices 32 to 56 with
 mode high, and two odd indices follow (9 and 57), so the 6-bit mode passes through the
-co-simulated decoder as well. The odd indices land within @@ODD_TT@@ degrees of their
-targets at tt and @@ODD_WORST@@ degrees at every corner (run CI).
+co-simulated decoder as well. The odd indices land within 0.57 degree of their targets
+at ff_cold and 1.64 degrees at tt, the worst corner (run CI).
 
 Phase changes never touch the trim registers. Reset is asynchronous. While rst_n is low,
 the macro is held at code 0 with every trim at mid code 4 and mute off. The trim codes of
@@ -192,15 +192,16 @@ Every figure below names its run. The runs are:
 
 | Run | What was run | Commit | Circuit |
 |---|---|---|---|
-| CI | `signoff run signoff/ammvec.toml` in `.ci/run` on a clean clone, with every corner, the trim at -40 and 85 C and 1.62 and 1.98 V, and 8 mismatch samples at tt | 5c13c94 | extracted core, with the network, DACs and bias as schematic; the model fitted from block runs on the same circuit |
-| CI schematic | `signoff run signoff/ammvec_schematic.toml` in the same CI run | 5c13c94 | schematic |
-| CI core | `signoff run signoff/ammvec_core.toml` in the same CI run | 5c13c94 | extracted core alone, DACs and bias as schematic |
+| CI | `signoff run signoff/ammvec.toml` in `.ci/run` on a clean clone, with every corner, the trim at -40 and 85 C and 1.62 and 1.98 V, and 8 mismatch samples at tt | b6d8309 | extracted core, with the network, DACs and bias as schematic; the model fitted from block runs on the same circuit |
+| CI schematic | `signoff run signoff/ammvec_schematic.toml` in the same CI run | b6d8309 | schematic |
+| CI core | `signoff run signoff/ammvec_core.toml` in the same CI run | b6d8309 | extracted core alone, DACs and bias as schematic |
 | record | `make model-record`, the model bench at every corner from 2.2 to 2.6 GHz in 5 MHz steps | a4e4eec | model, and the transistors at the band points |
 | mismatch | `make mismatch`, the mismatch rows at ss_hot and ff_cold with the 8 samples of CI, on the network before its last refit | 88662d8 (ss_hot only) | extracted core |
 | plots | `make datasheet-plots` at tt, 1.8 V and 27 C: the main job (`python -m ammvec.main`) and the sweeps of `python -m ammvec.sweeps`, with the core's picture | 9618f1b | extracted core |
 
-Commits a4e4eec, 9618f1b and 5c13c94 hold the same circuits, layout and benches, except
-that the unmute bench joined the CI configuration in the last.
+Commits a4e4eec, 9618f1b and b6d8309 hold the same circuits and layout. In the last the
+unmute bench joined the CI configuration and the eight-code transient gained its 6-bit
+windows, which moved none of the figures taken here from the other runs.
 
 The least and greatest figures are over the four corners of sign-off: tt (tt, 1.8 V, 27 C),
 ss_hot (ss, 1.62 V, 85 C, R and C high), ss_cold (ss, 1.62 V, -40 C, R and C high) and

@@ -46,21 +46,21 @@ The 6-bit mode, mute and the unmute transient add work to CI, so these were cut 
   whole run with every other change took 1125 s (clean clone of commit 5e087bf, empty HOME,
   8 cores), which left room for it, so it runs in CI.
 
-The whole run with the unmute bench (clean clone of commit 5c13c94, empty HOME, 8 cores,
-nothing else running) passed in 1132 s. The main configuration's rows took 1054 s and its
-planted faults 34 s, and the other two configurations ran beside it. Most of the saving
-against 1866 s is the DAC step row: the model bench used to run at every corner for it and
-four more times for its fault, and it now runs at tt alone for the model's row.
+The whole run with the unmute bench and the transient's 6-bit windows (clean clone of
+commit b6d8309, empty HOME, 8 cores, nothing else running) passed in 1143 s, and the run
+before the 6-bit windows (commit 5c13c94) in 1132 s. Most of the saving against 1866 s is
+the DAC step row: the model bench used to run at every corner for it and four more times
+for its fault, and it now runs at tt alone for the model's row.
 
-Each configuration's share in that run:
+Each configuration's share in the run of commit b6d8309:
 
 | Configuration | Rows | Planted faults | Other checks |
 |---|---|---|---|
-| signoff/ammvec.toml | 1054 s | 34 s | |
-| signoff/ammvec_core.toml | 18 s | 8 s | DRC 15 s, LVS 7 s, extraction 6 s |
-| signoff/ammvec_schematic.toml | 60 s | 10 s | |
+| signoff/ammvec.toml | 1062 s | 32 s | |
+| signoff/ammvec_core.toml | 22 s | 11 s | DRC 22 s, LVS 9 s, extraction 8 s |
+| signoff/ammvec_schematic.toml | 73 s | 10 s | |
 
-The two short configurations run beside the main one, and the rest of the 1132 s is the
+The two short configurations run beside the main one, and the rest of the 1143 s is the
 build, the table checks, pytest and the layout.
 
 What was tried and not kept: each trim state costs one operating point, about 80 Newton
