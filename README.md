@@ -450,7 +450,7 @@ network's fit (see the note on flat quadrature).
 |---|---|
 | `spice/` | One block a file: qaf, ind_q10, vm_amp, dac, bias, combiner, ammvec_core, and the top level ammvec |
 | `benches/` | ngspice decks, with shared sources in `benches/include/`, and the study benches with their configurations |
-| `python/ammvec/` | ngspice runner and deck fragments, decoder table, measurements, trim solver, trim procedure, the quadrature network's fit, the transient bench, the model with its block runs and bench, the logic and flow benches, the datasheet plots and the tables of the runs outside CI |
+| `python/ammvec/` | ngspice runner and deck fragments, decoder table (5-bit, 6-bit and mute), measurements, trim solver, trim procedure, the quadrature network's fit, the eight-code and unmute transient benches, the model with its block runs and bench, the DAC step bench, the Touchstone writer, the logic and flow benches, the datasheet plots and the tables of the runs outside CI |
 | `layout/` | The layout script of ammvec_core and the script that draws its picture |
 | `rtl/` | ammvec_ctrl and its co-simulation wrapper |
 | `tb/` | The decoder's testbench and reset test |
