@@ -299,8 +299,9 @@ step passes through the coupling MIMs to the follower gates. It then decays with
 bias resistor's time constant, about 5 kohm against 1.9 pF or 10 ns. The eight-code
 transient prints the largest step of the output common mode across a code change, taken
 between the last 1.25 ns of the clock periods on each side of it: 143 mV at tt and 102 to
-179 mV over the corners (run CI, extracted core). Over the eight codes, each held for one clock, the common mode therefore
-moves up and down by that much around its settled level.
+179 mV over the corners (run CI, extracted core). Over the eight codes, each held for one clock, the common mode moves up
+and down around its settled level: at tt it reads 810 to 973 mV in the fitted part of the
+windows against 909 mV at the operating point (the same run's waveform).
 
 Mute moves every unit out of the loads, so the sum nodes rise by up to 0.44 V from a
 45 degree state. After a mute longer than the coupling's time constant, an unmute drops
