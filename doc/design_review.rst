@@ -375,8 +375,8 @@ Review of the accuracy work and of the plan for modes and views
        raised the modelled band edge at ss_hot from 3.27 to 3.83 degrees.
      - ``qaf_trim``, ``trim``; the note on flat quadrature
    * - The documents said that a code change no longer moves the outputs. That holds at DC
-       only: the sum nodes' step passes through the coupling MIMs and decays in about
-       10 ns, and a mute makes it up to 0.44 V.
+       only: the sum nodes' step passes through the coupling MIMs and decays with a time
+       constant of 8 to 14 ns, and a mute makes it up to 0.44 V.
      - wrong document
      - The eight-code transient prints the largest common-mode step across a code change
        (``cm_step_max_mv``), the unmute transient prints the step at unmute and what is

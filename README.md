@@ -32,8 +32,8 @@ a cardinal state, so the sum nodes' common mode falls by about 190 mV in the 45 
 states. The followers take only the signal: each follower gate is AC-coupled from its sum
 node through a MIM and biased at VDD, so in a settled state the followers and their
 sinks sit at one operating point whatever the code. At a code change the sum nodes' step
-still passes through the coupling MIMs and decays in about 10 ns (the datasheet's section
-on the output common mode has the figures). A small nfet varactor on each sum node, biased near
+still passes through the coupling MIMs and decays with a time constant of 8 to 14 ns
+(the datasheet's section on the output common mode has the figures). A small nfet varactor on each sum node, biased near
 threshold, loses about as much capacitance as the cascode drains gain when the common
 mode falls. Together they keep the mixing states within 0.3 degree of the vector sum of
 the cardinal states after trim.

@@ -296,18 +296,23 @@ names, so it runs on the schematic.
 This holds at DC only. The sum nodes fall by about 190 mV in a 45 degree state (22 units
 routed against 15), and at a code change between a cardinal and a 45 degree state that
 step passes through the coupling MIMs to the follower gates. It then decays with the
-bias resistor's time constant, about 5 kohm against 1.9 pF or 10 ns. The eight-code
+bias resistor's time constant, about 5 kohm against 1.9 pF. Read from the output common
+mode's recovery in the unmute transient of the CI run, it is 11 ns at tt, 14 ns at ss_hot,
+13 ns at ss_cold and 8 ns at ff_cold (a fit over the ten windows after unmute). The eight-code
 transient prints the largest step of the output common mode across a code change, taken
 between the last 1.25 ns of the clock periods on each side of it: 143 mV at tt and 102 to
-179 mV over the corners (run CI, extracted core). Over the eight codes, each held for one clock, the common mode moves up
-and down around its settled level: at tt it reads 810 to 973 mV in the fitted part of the
+179 mV over the corners (run CI, extracted core). Over the eight codes, each held for one
+clock, the common mode moves up and down around its settled level: at tt it reads 810 to 973 mV in the fitted part of the
 windows against 909 mV at the operating point (the same run's waveform).
 
-Mute moves every unit out of the loads, so the sum nodes rise by up to 0.44 V from a
-45 degree state. After a mute longer than the coupling's time constant, an unmute drops
-the output common mode by 237 mV (ff_cold) to 407 mV (ss_hot), 343 mV at tt, and 30 ns
-later 9 to 52 mV of that step is left (run CI). At ss_hot the lowest instant of the output is about 0.2 V, 1.5 ns after
-the edge, where the follower sinks keep little margin.
+Mute moves every unit out of the loads, so the sum nodes rise, and the step reaches the
+outputs as well. In the unmute transient, which mutes from code 4, the output common mode
+rises by 233 mV (ff_cold) to 390 mV (ss_hot) at mute and is back within 20 to 73 mV of
+its level before the mute 30 ns later. The unmute then drops the output common mode by
+237 mV (ff_cold) to 407 mV (ss_hot), 343 mV at tt, and 30 ns later 9 to 52 mV of that
+step is left (run CI). At ss_hot and ss_cold the lowest instant
+of either output is 0.20 V, about 1.4 ns after the edge, where the follower sinks keep
+little margin (the same run's waveforms).
 
 The next stage should load the outputs with 100 ohm differential, as every testbench here
 does, with no common-mode path. A common-mode termination behind a DC block once took the
