@@ -42,7 +42,8 @@ The network's values are fitted by `python/ammvec/network_fit.py` against the ga
 load, measured on the extracted core at every corner and at each supply and temperature
 point of the trim, so that I and Q stay in quadrature across the band and not only at
 2.4 GHz. A series resistor in the Q line (24 res_high_po segments, about 21 ohm at tt)
-equalises the I and Q gain, at a cost of about 0.4 dB of noise figure, and the two Q shunt
+equalises the I and Q gain, at a cost of 0.34 to 0.39 dB of noise figure (noise bench,
+extracted core, with and without it on commit 4fa6e35), and the two Q shunt
 resistor halves join directly, with no blocking MIM, because q_p and q_n both sit at vg
 through the series inductors. The note on flat quadrature has the fit and what is left.
 
@@ -173,7 +174,8 @@ Mute steers every cell to bleed. Every input pair keeps its current, so the supp
 and the network's load stay as in any state: the idd bench reads 12.52 mA in mute at tt
 against 12.51 mA in the highest-current state, and the return-loss bench includes mute
 among its states. Sdd21 in mute lies 45.8 to 49.2 dB under code 0's over 2.3 to 2.5 GHz
-(project row `mute_isolation`, at least 30 dB, return-loss bench, CI).
+(project row `mute_isolation`, at least 30 dB, return-loss bench). These figures come
+from the CI run of the Results, extracted core.
 
 Mute moves every unit out of the loads, so the sum nodes rise, and the step reaches the
 outputs through the coupling MIMs. After a 30 ns mute the unmute drops the output common
@@ -181,8 +183,8 @@ mode by 237 to 407 mV, and 30 ns later 9 to 52 mV of it is left (ff_cold to ss_h
 first 3 ns window after unmute lands within 0.46 to 1.09 degrees of code 4 before the mute
 (project row `unmute_phase_error`, at most 11.25 degrees), but its gain is 0.35 to
 0.90 dB under the settled gain, against a design target of 0.5 dB that is missed at
-ss_hot, ss_cold and tt. These figures come from the unmute bench in the CI run (the
-same as a run of it on commit f18c2bf, which holds the same circuit). The note on mute
+ss_hot, ss_cold and tt. These figures come from the unmute bench in the CI run of the
+Results, extracted core. The note on mute
 records the two ways tried to meet the gain target and why neither is built.
 
 | Corner | Common-mode step at unmute | Left after 30 ns | First window against the last, phase | Same, gain |
@@ -202,7 +204,8 @@ rows hold: `phase_rms_6bit` at most 3.5 degrees, `phase_rms_6bit_fine` at most
 predicts the 64 states too, and the datasheet plots its rms across the band with the
 transistors' beside it. In the eight-code transient the last four codes go through the
 co-simulated decoder as 6-bit indices with mode high, and two odd indices follow them,
-which land within 1.64 degrees of their targets (`odd_error_max_deg`, CI).
+which land within 1.64 degrees of their targets (`odd_error_max_deg`, CI run of the
+Results, extracted core).
 
 `make touchstone` writes the 4-port S-parameters of the 64 states and mute after trim at
 the four corners, 1 to 4 GHz, into `build/touchstone/`. The datasheet says how to use them.
