@@ -98,9 +98,7 @@ def sdd21(network):
     """Sdd21 of a network read from one of the files (ports paired in_p/in_n, out_p/out_n)."""
     if network.nports != 4:
         raise measure.DataError(f"{network.name}: {network.nports} ports, expected 4")
-    mixed = network.copy()
-    mixed.se2gmm(p=2)
-    return mixed.s[:, 1, 0]
+    return measure.mixed_mode(network.f, network.s)[0]
 
 
 def readback(path, frequency, s):
