@@ -5,6 +5,9 @@ import os
 
 import klayout.db as db
 
+from draw import (CONTACT_MARGIN, DIFF_END, GATE_GAP, GRID, HEAD, IMPLANT, LICON, LICON_PITCH, M1_COLUMN,
+                  MCON_PITCH, POLY_END, TAP_H, Canvas, pitch_of, snap)
+
 # Device sizes, as in spice/vm_amp.spice and spice/combiner.spice
 INPUT_W = 12.0
 INPUT_NF = 4
@@ -34,29 +37,6 @@ ROW_TOP = ["i3", "q3", "i2", "q2", "i3", "q3", "i1", "i0", "q1", "i3", "q3", "i2
 ROW_BOTTOM = [ROW_TOP[len(ROW_TOP) - 1 - k] if k != len(ROW_TOP) // 2 else "q0"
               for k in range(len(ROW_TOP))]
 
-LAYERS = {
-    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44),
-    "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44),
-    "m4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
-    "rpm": (86, 20), "polyres": (66, 13), "capm": (89, 44),
-    "m1.label": (68, 5), "m2.label": (69, 5), "m3.label": (70, 5), "m4.label": (71, 5),
-}
-
-# Drawing rules
-GRID = 0.005
-LICON = 0.17
-LICON_PITCH = 0.34
-MCON_PITCH = 0.36
-GATE_GAP = 0.08
-DIFF_END = 0.06
-POLY_END = 0.13
-IMPLANT = 0.125
-M1_COLUMN = 0.26
-CONTACT_MARGIN = 0.12
-TAP_H = 0.35
-HEAD = 2.08
-
 # Array plan
 STRIP_GAP = 0.6
 STRAP_PITCH = 0.64
@@ -77,14 +57,6 @@ FOLLOWER_GAP = 1.0
 Y_SUM_ROUTE = 5.0
 MIM_GAP = 2.0
 MIM_METAL3_GAP = 1.4
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def pitch_of(length):
-    return length + 2 * GATE_GAP + LICON
 
 
 # Unit cell, x centred, y = 0 at the bottom of the input diffusion
@@ -123,146 +95,6 @@ PAD_X = {"g_bl": 0.0, "g_st": -1.5 * STRAP_PITCH, "g_cr": 1.0}
 PAD_Y = {"g_bl": Y_LEVEL_A, "g_st": Y_LEVEL_B, "g_cr": Y_LEVEL_C}
 BAR_X = {"p": -IN_PITCH * INPUT_NF / 2, "n": IN_PITCH * INPUT_NF / 2}
 UNIT_PITCH = max(8 * STRAP_PITCH, snap(2 * (CAS_COLUMNS[-1] + LICON / 2 + DIFF_END + IMPLANT) + 0.38))
-
-
-class Canvas:
-    """Boxes into one cell, in um."""
-
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-
-    def box(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
-        if x1 - x0 < GRID or y1 - y0 < GRID:
-            raise ValueError(f"empty box on {layer}")
-        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(db.DBox(x0, y0, x1, y1))
-
-    def label(self, metal, text, x, y):
-        self.cell.shapes(self.layout.layer(*LAYERS[metal + ".label"])).insert(
-            db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
-
-    # cuts with their landing pads
-
-    def via1(self, x, y):
-        self.box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-        self.box("m1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-        self.box("m2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
-
-    def via2(self, x, y):
-        self.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        self.box("m2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
-        self.box("m3", x - 0.17, y - 0.17, x + 0.17, y + 0.17)
-
-    def via3(self, x, y):
-        self.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        self.box("m3", x - 0.19, y - 0.16, x + 0.19, y + 0.16)
-        self.box("m4", x - 0.17, y - 0.17, x + 0.17, y + 0.17)
-
-    def mcon(self, x, y):
-        self.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-        self.box("m1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-
-    def poly_contact(self, x, y):
-        """Licon on poly with its li; the caller draws the poly pad."""
-        self.box("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-        self.box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-        self.box("li", x - 0.17, y - 0.085, x + 0.17, y + 0.085)
-
-    # contact arrays start on the grid, or their cuts come out a grid step too long or too close
-
-    def contact_column(self, x, y0, y1, metal=None):
-        """Licon and li up a diffusion column, with mcon and m1 over the metal span."""
-        height = y1 - y0
-        count = int((height - 2 * CONTACT_MARGIN - LICON) / LICON_PITCH + 1e-9) + 1
-        start = snap(y0 + (height - (count - 1) * LICON_PITCH - LICON) / 2)
-        for k in range(count):
-            bottom = start + k * LICON_PITCH
-            self.box("licon", x - 0.085, bottom, x + 0.085, bottom + LICON)
-        self.box("li", x - 0.085, y0, x + 0.085, y1)
-        m0, m1 = metal or (y0, y1)
-        count = int((m1 - m0 - 2 * CONTACT_MARGIN - LICON) / MCON_PITCH + 1e-9) + 1
-        start = snap(m0 + (m1 - m0 - (count - 1) * MCON_PITCH - LICON) / 2)
-        for k in range(count):
-            bottom = start + k * MCON_PITCH
-            self.box("mcon", x - 0.085, bottom, x + 0.085, bottom + LICON)
-        self.box("m1", x - M1_COLUMN / 2, m0, x + M1_COLUMN / 2, m1)
-
-    def tap_strip(self, x0, x1, y, metal=True):
-        """P-tap along x, tied up to m1 along its length, or only to li where metal is false."""
-        self.box("tap", x0, y - TAP_H / 2, x1, y + TAP_H / 2)
-        self.box("psdm", x0 - IMPLANT, y - TAP_H / 2 - IMPLANT, x1 + IMPLANT, y + TAP_H / 2 + IMPLANT)
-        count = int((x1 - x0 - 2 * CONTACT_MARGIN - LICON) / LICON_PITCH + 1e-9) + 1
-        start = snap(x0 + (x1 - x0 - (count - 1) * LICON_PITCH - LICON) / 2)
-        for k in range(count):
-            left = start + k * LICON_PITCH
-            self.box("licon", left, y - 0.085, left + LICON, y + 0.085)
-        if not metal:
-            # li runs to both ends, so that the strips of abutting units merge
-            self.box("li", x0, y - 0.085, x1, y + 0.085)
-            return
-        self.box("li", x0 + 0.04, y - 0.085, x1 - 0.04, y + 0.085)
-        count = int((x1 - x0 - 2 * CONTACT_MARGIN - LICON) / MCON_PITCH + 1e-9) + 1
-        start = snap(x0 + (x1 - x0 - (count - 1) * MCON_PITCH - LICON) / 2)
-        for k in range(count):
-            left = start + k * MCON_PITCH
-            self.box("mcon", left, y - 0.085, left + LICON, y + 0.085)
-        self.box("m1", x0, y - 0.145, x1, y + 0.145)
-
-    def mos(self, x0, y0, width, length, columns, implant=True, metal=None):
-        """nfet strip of columns - 1 gates; returns the column and gate centres.
-
-        metal maps a column index to the span of its m1, where that is shorter than the finger.
-        """
-        pitch = pitch_of(length)
-        cols = [x0 + k * pitch for k in range(columns)]
-        gates = [(a + b) / 2 for a, b in zip(cols, cols[1:])]
-        half = LICON / 2 + DIFF_END
-        self.box("diff", cols[0] - half, y0, cols[-1] + half, y0 + width)
-        if implant:
-            self.box("nsdm", cols[0] - half - IMPLANT, y0 - IMPLANT, cols[-1] + half + IMPLANT, y0 + width + IMPLANT)
-        for x in gates:
-            self.box("poly", x - length / 2, y0 - POLY_END, x + length / 2, y0 + width + POLY_END)
-        for k, x in enumerate(cols):
-            self.contact_column(x, y0, y0 + width, (metal or {}).get(k))
-        return cols, gates
-
-    def gate_bar(self, gates, y_edge, side):
-        """Poly bar joining every gate beyond one edge of a strip, contacted up to m1."""
-        y = y_edge + side * (POLY_END + 0.215)
-        self.box("poly", gates[0] - 0.165, y_edge + side * POLY_END, gates[-1] + 0.165, y + side * 0.165)
-        for x in gates:
-            self.box("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-            self.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-        self.box("li", gates[0] - 0.085, y - 0.165, gates[-1] + 0.085, y + 0.165)
-        self.box("npc", gates[0] - 0.185, y - 0.185, gates[-1] + 0.185, y + 0.185)
-        self.box("m1", gates[0] - 0.13, y - 0.16, gates[-1] + 0.13, y + 0.16)
-        return y
-
-    def resistor(self, x0, y, width, length):
-        """res_high_po along x from x0, contacted up to m1 at both heads; returns its far end."""
-        x1 = x0 + 2 * HEAD + length
-        self.box("poly", x0, y - width / 2, x1, y + width / 2)
-        self.box("polyres", x0 + HEAD, y - width / 2, x1 - HEAD, y + width / 2)
-        slots = int((width - 2 * 0.265 - 0.19) / 0.71 + 1e-9) + 1
-        first = snap(y - (slots - 1) * 0.71 / 2)
-        for outer, inner, step in ((x0, x0 + HEAD, 1), (x1, x1 - HEAD, -1)):
-            for k in range(slots):
-                yc = first + k * 0.71
-                self.box("licon", outer + step * 0.08, yc - 0.095, inner, yc + 0.095)
-            self.box("li", outer, y - width / 2, inner + step * 0.08, y + width / 2)
-            left, right = sorted((outer + step * 0.06, inner + step * 0.025))
-            self.box("m1", left, y - width / 2 + 0.02, right, y + width / 2 - 0.02)
-            nx = int((right - left - 2 * 0.06 - LICON) / MCON_PITCH + 1e-9) + 1
-            ny = int((width - 0.04 - 2 * 0.06 - LICON) / MCON_PITCH + 1e-9) + 1
-            sx = snap(left + (right - left - (nx - 1) * MCON_PITCH - LICON) / 2)
-            sy = snap(y - ((ny - 1) * MCON_PITCH + LICON) / 2)
-            for i in range(nx):
-                for j in range(ny):
-                    self.box("mcon", sx + i * MCON_PITCH, sy + j * MCON_PITCH,
-                             sx + i * MCON_PITCH + LICON, sy + j * MCON_PITCH + LICON)
-        return x1
 
 
 def draw_unit(c, dummy):
@@ -665,17 +497,7 @@ def draw_output(c, x_vdd, x_sum, x_load_end, y_follower):
     # plate (m3) on the follower gate. Nothing under the capm, which must not straddle lower layers.
     x_mim = x_vss + 0.2 + MIM_METAL3_GAP
     y_mim = MIM_GAP / 2
-    c.box("capm", x_mim, y_mim, x_mim + COUPLING_W, y_mim + COUPLING_L)
-    c.box("m3", x_mim - 0.14 - 0.8, y_mim - 0.14, x_mim + COUPLING_W + 0.14, y_mim + COUPLING_L + 0.14)
-    c.box("m4", x_mim + 0.3, y_mim + 0.3, x_mim + COUPLING_W - 0.3, y_mim + COUPLING_L - 0.3)
-    pitch = 2.0
-    count = int((COUPLING_W - 1.0) / pitch) + 1
-    first = x_mim + (COUPLING_W - (count - 1) * pitch) / 2
-    for i in range(count):
-        for j in range(count):
-            x = first + i * pitch
-            y = y_mim + (COUPLING_L - (count - 1) * pitch) / 2 + j * pitch
-            c.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    c.mim(x_mim, y_mim, COUPLING_W, COUPLING_L, tab=0.8)
     c.box("m4", x_load_end - 1.0, Y_SUM_ROUTE - 0.3, x_mim + 1.0, Y_SUM_ROUTE + 0.3)
 
     # follower gate bar along the bottom of the sink to the bottom plate's tab

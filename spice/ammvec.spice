@@ -1,11 +1,19 @@
 * ammvec top level: network, core, two DACs and bias
 
+.include ind_q10.spice
+
 .subckt ammvec in_p in_n out_p out_n sum_p sum_n iref
 + en_st_i0 en_st_i1 en_st_i2 en_st_i3 en_cr_i0 en_cr_i1 en_cr_i2 en_cr_i3 en_bl_i0 en_bl_i1 en_bl_i2 en_bl_i3
 + en_st_q0 en_st_q1 en_st_q2 en_st_q3 en_cr_q0 en_cr_q1 en_cr_q2 en_cr_q3 en_bl_q0 en_bl_q1 en_bl_q2 en_bl_q3
 + qtrim0 qtrim1 qtrim2 gtrim_i0 gtrim_i1 gtrim_i2 gtrim_q0 gtrim_q1 gtrim_q2 vdd vss
 
-xqaf in_p in_n i_p i_n q_p q_n vg qtrim0 qtrim1 qtrim2 vss qaf
+xqaf in_p in_n i_p i_n q_p q_n vg n_p n_n ri_p ri_n lq_p lq_n qtrim0 qtrim1 qtrim2 vss qaf
+
+* network inductors, lumped with Q = 10 and never drawn
+xli_p ri_p vg ind_q10 l=6n
+xli_n ri_n vg ind_q10 l=6n
+xlq_p n_p lq_p ind_q10 l=4.95n
+xlq_n n_n lq_n ind_q10 l=4.95n
 
 xbias iref vg vsf ibias_i ibias_q vdd vss bias
 

@@ -5,9 +5,7 @@
 * extracted core's load at every corner and trim point with the gain trim's own turn. The
 * note on flat quadrature lists the runs.
 
-.include ind_q10.spice
-
-.subckt qaf in_p in_n i_p i_n q_p q_n vg qtrim0 qtrim1 qtrim2 vss
+.subckt qaf in_p in_n i_p i_n q_p q_n vg n_p n_n ri_p ri_n lq_p lq_n qtrim0 qtrim1 qtrim2 vss
 
 * input coupling
 xcac_p in_p n_p sky130_fd_pr__cap_mim_m3_1 w=55.53 l=55.53
@@ -17,7 +15,7 @@ xcac_n in_n n_n sky130_fd_pr__cap_mim_m3_1 w=55.53 l=55.53
 xrb_p n_p vg vss sky130_fd_pr__res_high_po w=0.35 l=20.5
 xrb_n n_n vg vss sky130_fd_pr__res_high_po w=0.35 l=20.5
 
-* I arm: series C, shunt R + L to the vg centre tap
+* I arm: series C, shunt R, then L (outside) to the vg centre tap
 * The shunt resistor is parallel segments, because the head resistance dominates a short one.
 xci_p n_p i_p sky130_fd_pr__cap_mim_m3_1 w=17.71 l=17.71
 xci_n n_n i_n sky130_fd_pr__cap_mim_m3_1 w=17.71 l=17.71
@@ -29,16 +27,12 @@ xri_na i_n ri_n vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 xri_nb i_n ri_n vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 xri_nc i_n ri_n vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 xri_nd i_n ri_n vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-xli_p ri_p vg ind_q10 l=6n
-xli_n ri_n vg ind_q10 l=6n
 * stands in for the Q bank at mid code, so both arms carry the same load
 xcfix i_p i_n sky130_fd_pr__cap_mim_m3_1 w=7.47 l=7.47
 
-* Q arm: series L, shunt R across the pair
+* Q arm: series L (outside), shunt R across the pair
 * q_p and q_n both sit at vg through the series inductors, so the shunt halves join
 * directly and carry no DC current.
-xlq_p n_p lq_p ind_q10 l=4.95n
-xlq_n n_n lq_n ind_q10 l=4.95n
 * line resistor, equalises the I and Q gain
 * The segments' capacitance to substrate is part of the fit, so keep their count and size
 * when drawing. Fewer, shorter segments of the same resistance move the null and the noise.

@@ -60,14 +60,22 @@ def test_printed_values_must_each_appear_once(tmp_path):
         network_fit.printed(log, ["vg_dc"])
 
 
+def _top(tmp_path, values):
+    """A top level that holds the inductors of these values."""
+    path = tmp_path / "ammvec.spice"
+    path.write_text("\n".join(network_fit.inductor_lines(values)) + "\n")
+    return path
+
+
 def test_network_file_round_trip(tmp_path):
     values = network_fit.Values(ci=30.5, li=5.5, ri_count=3, rq_count=2, re_count=2)
     path = tmp_path / "qaf.spice"
     path.write_text("\n".join(network_fit.network_lines(values)) + "\n")
-    assert network_fit.values_from(path) == values
+    assert network_fit.values_from(path, _top(tmp_path, values)) == values
+    assert not any("ind_q10" in line for line in network_fit.network_lines(values))
     path.write_text("\n".join(line for line in network_fit.network_lines(values) if not line.startswith("xri_nb")))
     with pytest.raises(network_fit.FitError):
-        network_fit.values_from(path)
+        network_fit.values_from(path, _top(tmp_path, values))
 
 
 @pytest.mark.parametrize("arm", ["i", "q"])
@@ -78,7 +86,9 @@ def test_line_resistor_and_joined_shunt_round_trip(tmp_path, arm):
     assert sum(line.startswith("xre_p") for line in lines) == 24
     path = tmp_path / "qaf.spice"
     path.write_text("\n".join(lines) + "\n")
-    assert network_fit.values_from(path) == values
+    assert network_fit.values_from(path, _top(tmp_path, values)) == values
+    assert lines[0].split()[9:15] == (["n_p", "n_n", "ri_p", "ri_n", "lq_p", "lq_n"] if arm == "q"
+                                      else ["n_p", "n_n", "ri_p", "ri_n", "qtrim0", "qtrim1"])
     assert "cq" not in values.free_names and "re_length" in values.free_names
 
 

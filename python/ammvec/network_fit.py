@@ -152,7 +152,8 @@ def core_lines():
     rig = _without_instance((ROOT / "benches" / "include" / "rig.spice").read_text(), "xdut")
     top = (ROOT / "spice" / "ammvec.spice").read_text()
     body = top[top.lower().index(".subckt ammvec"):top.lower().index(".ends")]
-    body = "\n".join(_without_instance("\n".join(_without_instance(body, ".subckt")), "xqaf"))
+    for name in (".subckt", "xqaf", "xli_p", "xli_n", "xlq_p", "xlq_n"):
+        body = "\n".join(_without_instance(body, name))
     body = re.sub(r"\bvss\b", "0", body)
     return rig + ["* ammvec without its network", body]
 
@@ -343,8 +344,8 @@ def network_lines(values, name="qaf", symbolic=False):
     """The network subcircuit; symbolic leaves the free values as subcircuit parameters."""
     v = {key: (f"{{{key}}}" if symbolic and key in values.free_names else getattr(values, key))
          for key in values.__dict__}
-    coil = (lambda key: f"{{{key}*1n}}") if symbolic else (lambda key: f"{v[key]:g}n")
-    ports = "in_p in_n i_p i_n q_p q_n vg qtrim0 qtrim1 qtrim2 vss"
+    q_line = bool(values.re_count) and values.line_arm == "q"
+    ports = "in_p in_n i_p i_n q_p q_n vg n_p n_n ri_p ri_n " + ("lq_p lq_n " if q_line else "") + "qtrim0 qtrim1 qtrim2 vss"
     params = (" params: " + " ".join(f"{key}={getattr(values, key):g}" for key in values.free_names)) if symbolic else ""
     line = {"i": bool(values.re_count) and values.line_arm == "i", "q": bool(values.re_count) and values.line_arm == "q"}
     lines = [f".subckt {name} {ports}{params}", ""]
@@ -355,7 +356,7 @@ def network_lines(values, name="qaf", symbolic=False):
               "xrb_p n_p vg vss sky130_fd_pr__res_high_po w=0.35 l=20.5",
               "xrb_n n_n vg vss sky130_fd_pr__res_high_po w=0.35 l=20.5", ""]
 
-    lines += ["* I arm: series C, shunt R + L to the vg centre tap",
+    lines += ["* I arm: series C, shunt R, then L (outside) to the vg centre tap",
               "* The shunt resistor is parallel segments, because the head resistance dominates a short one."]
     if line["i"]:
         lines += [f"xci_p n_p ci_p sky130_fd_pr__cap_mim_m3_1 w={v['ci']} l={v['ci']}",
@@ -368,24 +369,21 @@ def network_lines(values, name="qaf", symbolic=False):
                   f"xci_n n_n i_n sky130_fd_pr__cap_mim_m3_1 w={v['ci']} l={v['ci']}"]
     lines += _segments("xri_p", "i_p", "ri_p", values.ri_count, v["ri_length"])
     lines += _segments("xri_n", "i_n", "ri_n", values.ri_count, v["ri_length"])
-    lines += [f"xli_p ri_p vg ind_q10 l={coil('li')}", f"xli_n ri_n vg ind_q10 l={coil('li')}",
-              "* stands in for the Q bank at mid code, so both arms carry the same load",
+    lines += ["* stands in for the Q bank at mid code, so both arms carry the same load",
               f"xcfix i_p i_n sky130_fd_pr__cap_mim_m3_1 w={v['cfix']} l={v['cfix']}", ""]
 
     if values.cq:
-        lines += ["* Q arm: series L, shunt R + C across the pair",
+        lines += ["* Q arm: series L (outside), shunt R + C across the pair",
                   "* The shunt C is large, so the branch is mostly its resistor and the gates' capacitance",
                   "* sets the arm's phase slope in the band."]
     else:
-        lines += ["* Q arm: series L, shunt R across the pair",
+        lines += ["* Q arm: series L (outside), shunt R across the pair",
                   "* q_p and q_n both sit at vg through the series inductors, so the shunt halves join",
                   "* directly and carry no DC current."]
     if line["q"]:
-        lines += [f"xlq_p n_p lq_p ind_q10 l={coil('lq')}", f"xlq_n n_n lq_n ind_q10 l={coil('lq')}", *LINE_NOTE]
+        lines += LINE_NOTE
         lines += _segments("xre_p", "lq_p", "q_p", values.re_count, v["re_length"], v["re_width"])
         lines += _segments("xre_n", "lq_n", "q_n", values.re_count, v["re_length"], v["re_width"])
-    else:
-        lines += [f"xlq_p n_p q_p ind_q10 l={coil('lq')}", f"xlq_n n_n q_n ind_q10 l={coil('lq')}"]
     if values.cq:
         lines += _segments("xrq_p", "q_p", "rq_p", values.rq_count, v["rq_length"])
         lines += _segments("xrq_n", "q_n", "rq_n", values.rq_count, v["rq_length"])
@@ -397,6 +395,14 @@ def network_lines(values, name="qaf", symbolic=False):
     lines += BANK.strip("\n").splitlines()
     lines += [f".ends {name}"]
     return lines
+
+
+def inductor_lines(values, tag=""):
+    """The four lumped inductors that spice/ammvec.spice places around the network."""
+    q_end = "lq" if values.re_count and values.line_arm == "q" else "q"
+    return [f"xli_p{tag} ri_p{tag} vg ind_q10 l={values.li:g}n", f"xli_n{tag} ri_n{tag} vg ind_q10 l={values.li:g}n",
+            f"xlq_p{tag} n_p{tag} {q_end}_p{tag} ind_q10 l={values.lq:g}n",
+            f"xlq_n{tag} n_n{tag} {q_end}_n{tag} ind_q10 l={values.lq:g}n"]
 
 
 LINE_NOTE = ["* line resistor, equalises the I and Q gain",
@@ -477,8 +483,11 @@ def network_deck(cond, load, candidates, with_noise):
             for m, frequency in enumerate(BAND_HZ):
                 tag = f"{k}{label}{m}"
                 omega = 2 * np.pi * frequency
+                q_line = bool(values.re_count) and values.line_arm == "q"
+                ends = f"n_p{tag} n_n{tag} ri_p{tag} ri_n{tag} " + (f"lq_p{tag} lq_n{tag} " if q_line else "")
                 lines += [f"rs_p{tag} src_p in_p{tag} 50 noisy=0", f"rs_n{tag} src_n in_n{tag} 50 noisy=0",
-                          f"x{tag} in_p{tag} in_n{tag} i_p{tag} i_n{tag} q_p{tag} q_n{tag} vg qtrim0 qtrim1 qtrim2 0 {names[k]} {params}"]
+                          f"x{tag} in_p{tag} in_n{tag} i_p{tag} i_n{tag} q_p{tag} q_n{tag} vg {ends}qtrim0 qtrim1 qtrim2 0 {names[k]} {params}",
+                          *inductor_lines(values, tag)]
                 for arm, name in enumerate("iq"):
                     y = side_admittance(gates, arm)[m]
                     if y.imag <= 0:
@@ -826,9 +835,10 @@ def fit(study, start, evaluations, log=print):
 
 # The network as spice/qaf.spice carries it
 
-def values_from(path=ROOT / "spice" / "qaf.spice"):
-    """Values of a network file of this structure; the bank and bias resistors are fixed."""
-    text = Path(path).read_text()
+def values_from(path=ROOT / "spice" / "qaf.spice", top=ROOT / "spice" / "ammvec.spice"):
+    """Values of a network file of this structure, with its inductors from the top level; the bank
+    and bias resistors are fixed."""
+    text = Path(path).read_text() + "\n" + Path(top).read_text()
 
     def geometry(name):
         match = re.search(rf"^{name}\s.*?\bw=([\d.]+)\s+l=([\d.]+)", text, re.M | re.I)
@@ -1004,6 +1014,8 @@ def main(argv=None):
     lines = network_lines(fitted)
     (folder / "qaf_fitted.spice").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
+    print("* inductors for spice/ammvec.spice")
+    print("\n".join(inductor_lines(fitted)))
     return 0
 
 

@@ -1,0 +1,28 @@
+import pytest
+
+from ammvec import antenna
+
+FINISHED = """Running antenna checks.
+Cell: bad
+Antenna violation detected at plane metal1
+Effective antenna ratio 3851.43 > limit 400
+Cell: bad
+Antenna violation detected at plane metal2
+Effective antenna ratio 5775.99 > limit 400
+antennacheck finished.
+"""
+
+
+def test_violations_are_counted():
+    assert antenna.violations(FINISHED) == 2
+    assert antenna.violations("Running antenna checks.\nantennacheck finished.\n") == 0
+
+
+def test_an_unfinished_check_is_no_pass():
+    with pytest.raises(antenna.AntennaError):
+        antenna.violations(FINISHED.replace("antennacheck finished.\n", ""))
+
+
+def test_a_missing_layout_stops_the_bench(tmp_path, capsys):
+    assert antenna.main(["nocell", "--gds", str(tmp_path / "none.gds"), "--out", str(tmp_path / "run")]) == 1
+    assert "antenna_violations" not in capsys.readouterr().out
