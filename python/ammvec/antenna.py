@@ -37,6 +37,14 @@ def violations(log):
     return len(re.findall(r"^Antenna violation detected", log, re.M))
 
 
+def gates(netlist, cell):
+    """Transistors of the cell in its extracted netlist, every one of whose gates the check covers."""
+    text = Path(netlist).read_text(errors="replace")
+    if not re.search(rf"^\.subckt\s+{re.escape(cell)}\s", text, re.M | re.I):
+        raise AntennaError(f"{netlist} does not define {cell}")
+    return len(re.findall(r"^x\S*\s.*\bsky130_fd_pr__[np]fet_\w+", text, re.M | re.I))
+
+
 def check(cell, gds, folder):
     folder.mkdir(parents=True, exist_ok=True)
     rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
@@ -65,10 +73,14 @@ def main(argv=None):
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "antenna" / args.cell)
     try:
         count = check(args.cell, gds, folder)
+        netlist = os.environ.get("SIGNOFF_NETLIST")
+        transistors = gates(netlist, args.cell) if netlist else None
     except (AntennaError, OSError) as problem:
         print(f"antenna check stopped: {problem}", file=sys.stderr)
         return 1
     print(f"antenna_violations = {count}")
+    if transistors is not None:
+        print(f"antenna_transistors = {transistors}")
     return 0
 
 
