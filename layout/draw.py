@@ -101,10 +101,11 @@ class Canvas:
             self.box("mcon", x - 0.085, bottom, x + 0.085, bottom + LICON)
         self.box("m1", x - M1_COLUMN / 2, m0, x + M1_COLUMN / 2, m1)
 
-    def tap_strip(self, x0, x1, y, metal=True):
-        """P-tap along x, tied up to m1 along its length, or only to li where metal is false."""
+    def tap_strip(self, x0, x1, y, metal=True, implant="psdm"):
+        """Substrate tap along x (an nwell tap with implant "nsdm", inside the caller's nwell),
+        tied up to m1 along its length, or only to li where metal is false."""
         self.box("tap", x0, y - TAP_H / 2, x1, y + TAP_H / 2)
-        self.box("psdm", x0 - IMPLANT, y - TAP_H / 2 - IMPLANT, x1 + IMPLANT, y + TAP_H / 2 + IMPLANT)
+        self.box(implant, x0 - IMPLANT, y - TAP_H / 2 - IMPLANT, x1 + IMPLANT, y + TAP_H / 2 + IMPLANT)
         count = int((x1 - x0 - 2 * CONTACT_MARGIN - LICON) / LICON_PITCH + 1e-9) + 1
         start = snap(x0 + (x1 - x0 - (count - 1) * LICON_PITCH - LICON) / 2)
         for k in range(count):
