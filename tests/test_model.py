@@ -16,7 +16,7 @@ def ideal(cells=(1, 2, 4, 8), q_cells=None, frequency=(2.3e9, 2.4e9, 2.5e9)):
     gains[1] = np.array(q_cells or cells, dtype=complex)[None, :, None]
     return model.Parameters(frequency=frequency, network=network, cells=gains,
                             output=np.full((2, points), 0.1, dtype=complex),
-                            unit_current=np.full((2, 8), 1e-4), trim_exponent=np.full((2, points), 0.6 + 0j))
+                            trim_gain=np.ones((2, 8, points), dtype=complex))
 
 
 def test_steering_follows_the_table():
@@ -51,12 +51,13 @@ def test_routed_units_interpolate_linearly():
     assert model.at_routed(values, 18) == pytest.approx(4.0)
 
 
-def test_trim_scale_follows_the_unit_current():
+def test_trim_scale_is_the_channels_gain_against_mid_code():
     parameters = ideal()
-    parameters.unit_current[0, 7] = 4e-4
-    parameters.trim_exponent[0] = 0.5
-    assert np.allclose(model.trim_scale(parameters, 0, 7), 2.0)
+    parameters.trim_gain[0, 7] = 2.0 * np.exp(0.1j)
+    assert np.allclose(model.trim_scale(parameters, 0, 7), 2.0 * np.exp(0.1j))
     assert np.allclose(model.trim_scale(parameters, 1, 7), 1.0)
+    assert np.allclose(model.channel_gains(parameters, model.signs(0), 7, 4)[0],
+                       2.0 * np.exp(0.1j) * model.channel_gains(parameters, model.signs(0), 4, 4)[0])
 
 
 def test_step_error_of_a_short_top_cell_in_either_channel():
@@ -117,16 +118,16 @@ def test_noise_needs_its_parameters_and_frequency():
 
 def test_echoes_are_read_and_garbled_ones_fail(tmp_path):
     log = tmp_path / "blocks.log"
-    log.write_text("Circuit: blocks\nunit_current_i_0 = 1.25e-04\nnoise_output_i = 5e-09\n")
-    assert characterise.read_echoes(log) == {"unit_current_i_0": 1.25e-4, "noise_output_i": 5e-9}
-    log.write_text("unit_current_i_0 = 1.2.5e-04\n")
+    log.write_text("Circuit: blocks\nnoise_gain_output_i = 1.25e-04\nnoise_output_i = 5e-09\n")
+    assert characterise.read_echoes(log) == {"noise_gain_output_i": 1.25e-4, "noise_output_i": 5e-9}
+    log.write_text("noise_output_i = 1.2.5e-04\n")
     with pytest.raises(Exception):
         characterise.read_echoes(log)
 
 
 def test_a_missing_echo_fails():
-    with pytest.raises(Exception, match="unit_current_q_3"):
-        characterise.echo({"unit_current_q_2": 1e-4}, "unit_current_q_3")
+    with pytest.raises(Exception, match="noise_output_q"):
+        characterise.echo({"noise_output_i": 1e-9}, "noise_output_q")
     with pytest.raises(Exception):
         characterise.echo({"noise_output_i": float("nan")}, "noise_output_i")
 
@@ -149,20 +150,21 @@ def test_cells_come_from_half_the_flip_change():
                 waves[f"cells_c{channel}_n{units}_flip{cell}"] = {
                     "vi": np.array([gates]), "vq": np.array([gates]),
                     "vsum": np.array([(total - 2 * cells[cell]) * gates]), "vout": np.array([0j])}
-        for gtrim, scale in ((0, 0.8), (7, 1.25)):
+        for gtrim in range(8):
+            scale = 1.1 ** (gtrim - 4) * np.exp(0.02j * (gtrim - 4))
             waves[f"trim_c{channel}_g{gtrim}_straight"] = {"vi": np.array([gates]), "vq": np.array([gates]),
                                                            "vout": np.array([scale * gates])}
             waves[f"trim_c{channel}_g{gtrim}_cross"] = {"vi": np.array([gates]), "vq": np.array([gates]),
                                                         "vout": np.array([-scale * gates])}
-    echoes = {f"unit_current_{label}_{gtrim}": 1e-4 * (1 + 0.1 * gtrim) for label in "iq" for gtrim in range(8)}
-    parameters = characterise.fit(frequency, waves, echoes)
+    parameters = characterise.fit(frequency, waves)
     assert np.allclose(parameters.cells[0, 0, :, 0], cells)
     assert np.allclose(parameters.cells[1, 1, :, 0], cells)
     assert np.allclose(parameters.output[0], 0.3)
-    assert np.allclose(parameters.trim_exponent[0], np.log(1.25 / 0.8) / np.log(1.7))
-    del echoes["unit_current_q_7"]
-    with pytest.raises(Exception, match="unit_current_q_7"):
-        characterise.fit(frequency, waves, echoes)
+    assert np.allclose(parameters.trim_gain[1, 7, 0], 1.1 ** 3 * np.exp(0.06j))
+    assert np.allclose(parameters.trim_gain[:, 4], 1.0)
+    del waves["trim_c1_g7_cross"]
+    with pytest.raises(KeyError, match="trim_c1_g7_cross"):
+        characterise.fit(frequency, waves)
 
 
 def test_step_errors_from_cell_gains_and_their_refusals():

@@ -12,7 +12,6 @@ START_HZ = 2.2e9
 STOP_HZ = 2.6e9
 NOISE_HZ = 2.4e9
 QUADRATURE_PROBE_F = 1e-12
-UNIT_DEVICE = "@m.xdut.xdac_{channel}.xtail0_0.msky130_fd_pr__nfet_01v8[id]"
 
 RIG = ngspice.QUIET_SOURCE + """
 * noise probes on the gates, outside the signal path
@@ -82,7 +81,7 @@ def ac_settings():
     for channel in range(2):
         for units in model.ROUTED:
             settings += cell_settings(channel, units)
-        for gtrim in (0, 7):
+        for gtrim in range(8):
             trims = {"gtrim_i": gtrim} if channel == 0 else {"gtrim_q": gtrim}
             settings.append(Setting(f"trim_c{channel}_g{gtrim}_straight", whole(channel), **trims))
             settings.append(Setting(f"trim_c{channel}_g{gtrim}_cross", whole(channel, -1), **trims))
@@ -105,14 +104,6 @@ def deck_lines(header, netlist, vdd, points, with_noise):
     rig = RIG.replace("{shift_siemens}", f"{omega * QUADRATURE_PROBE_F:.6g}").replace(
         "{shift_farad}", f"{QUADRATURE_PROBE_F:g}")
     control = ["setplot const", "set wr_singlescale", "set wr_vecnames", "set numdgt=10"]
-
-    # DAC unit current against gtrim, the other trim at mid code
-    for channel, label in enumerate("iq"):
-        for gtrim in range(8):
-            trims = {"gtrim_i": gtrim} if channel == 0 else {"gtrim_q": gtrim}
-            control += Setting("dc", whole(channel), **trims).alter_lines(vdd)
-            control += ["op", f"let unit_current_{label}_{gtrim} = {UNIT_DEVICE.format(channel=label)}",
-                        f"print unit_current_{label}_{gtrim}", "destroy all"]
 
     control += ac_lines(ac_settings(), vdd, f"lin {points} {START_HZ:g} {STOP_HZ:g}")
 
@@ -164,7 +155,7 @@ def run(folder, name, header, netlist, vdd, points, with_noise):
     echoes = read_echoes(log)
 
     frequency, waves = read_waves(folder, ac_settings())
-    parameters = fit(frequency, waves, echoes)
+    parameters = fit(frequency, waves)
     if with_noise:
         parameters.noise = fit_noise(parameters, echoes)
     return parameters, echoes
@@ -217,8 +208,8 @@ def echo(echoes, name):
     return value
 
 
-def fit(frequency, waves, echoes):
-    """Parameters from the ac runs and the DAC operating points."""
+def fit(frequency, waves):
+    """Parameters from the ac runs."""
     network = np.array([[waves[f"network_q{qtrim}"][vector] for qtrim in range(8)] for vector in ("vi", "vq")])
 
     cells = np.empty((2, len(model.ROUTED), model.CELLS, len(frequency)), dtype=complex)
@@ -231,21 +222,16 @@ def fit(frequency, waves, echoes):
                 start = waves[f"cells_c{channel}_n{units}_base"]
                 output[point] = start["vout"] / start["vsum"]
 
-    unit_current = np.array([[echo(echoes, f"unit_current_{label}_{gtrim}") for gtrim in range(8)]
-                             for label in "iq"])
-    if np.any(unit_current <= 0):
-        raise ngspice.SimulationError("a DAC unit current is not positive")
-
-    exponent = np.empty((2, len(frequency)), dtype=complex)
+    # The gain-trim law is the channel's own AC gain at every code, because the drawn DAC
+    # renumbers its devices and no unit current can be read by name.
+    trim_gain = np.empty((2, 8, len(frequency)), dtype=complex)
     for channel in range(2):
-        arm = {gtrim: (waves[f"trim_c{channel}_g{gtrim}_straight"]["vout"]
-                       - waves[f"trim_c{channel}_g{gtrim}_cross"]["vout"])
-               / (2 * waves[f"trim_c{channel}_g{gtrim}_straight"][gates[channel]]) for gtrim in (0, 7)}
-        exponent[channel] = (np.log(arm[7] / arm[0])
-                             / np.log(unit_current[channel, 7] / unit_current[channel, 0]))
+        arm = [(waves[f"trim_c{channel}_g{gtrim}_straight"]["vout"] - waves[f"trim_c{channel}_g{gtrim}_cross"]["vout"])
+               / (2 * waves[f"trim_c{channel}_g{gtrim}_straight"][gates[channel]]) for gtrim in range(8)]
+        trim_gain[channel] = np.array(arm) / arm[model.MID]
 
     return model.Parameters(frequency=frequency, network=network, cells=cells, output=output,
-                            unit_current=unit_current, trim_exponent=exponent)
+                            trim_gain=trim_gain)
 
 
 def fit_noise(parameters, echoes):

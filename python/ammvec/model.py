@@ -10,8 +10,7 @@ G_ck is cell k's gain from its gates to the sum nodes, s_ck is +1 (straight), -1
 (cross) or 0 (bleed), and H_out carries the sum nodes to the 100 ohm load. n is the
 number of routed units, which sets the loads' common mode, and the model is linear
 in n between its two measured points. The gain trim scales every cell of a channel
-by r_c = (I_unit(gtrim) / I_unit(mid))^p_c, with a complex exponent p_c fitted from
-the channel's gain at the two end codes.
+by r_c(gtrim), the channel's complex gain at that code against mid code.
 """
 
 from dataclasses import dataclass
@@ -39,8 +38,7 @@ class Parameters:
     network: np.ndarray          # (2, 8, F) H_I, H_Q against qtrim, V per V of source EMF
     cells: np.ndarray            # (2, 2, 4, F) G[channel, routed point, cell], V at the sum nodes per V at the gates
     output: np.ndarray           # (2, F) H_out at each routed point
-    unit_current: np.ndarray     # (2, 8) A, one tail unit of each DAC against gtrim
-    trim_exponent: np.ndarray    # (2, F) p_c
+    trim_gain: np.ndarray        # (2, 8, F) each channel's gain at every gtrim code against mid code
     noise: "Noise | None" = None
 
 
@@ -80,8 +78,7 @@ def at_routed(values, units):
 
 
 def trim_scale(parameters, channel, gtrim):
-    current = parameters.unit_current[channel]
-    return (current[gtrim] / current[MID]) ** parameters.trim_exponent[channel]
+    return parameters.trim_gain[channel, gtrim]
 
 
 def channel_gains(parameters, steering, gtrim_i, gtrim_q):

@@ -231,8 +231,8 @@ cell's gain from its gates to the sum nodes, s is +1, -1 or 0 for straight, cros
 bleed, and H_out carries the sum nodes to the 100 ohm load. n is the number of units
 routed into the loads (15 in a cardinal state, 22 in a 45 degree one), and the model is
 linear in n between those two points, which is how it sees the 45 degree states land
-late. The gain trim scales a channel by the DAC's unit current to a complex power fitted
-from the channel's gain at gtrim 0 and 7. Noise at 2.4 GHz is the network's own noise at
+late. The gain trim scales a channel by its own complex gain at that gtrim code against
+mid code, measured at every code. Noise at 2.4 GHz is the network's own noise at
 the gates, carried through both channels with its I/Q cross-spectrum, plus each channel's
 input-referred noise weighted by the units it routes, plus the output's own noise.
 
@@ -245,8 +245,7 @@ every one from 2.2 to 2.6 GHz:
 | H_I, H_Q against qtrim | the network loaded by the core, code 0, every qtrim code |
 | G at 15 and 22 routed units | the whole channel routed, only cell k turned from straight to cross, half the change at the sum nodes |
 | H_out at 15 and 22 routed units | sum nodes to the load in the same states |
-| unit current against gtrim | operating point of one tail unit of each DAC, every code |
-| trim exponent | each channel's gain at gtrim 0 and 7 |
+| r against gtrim | the whole channel straight and then cross at every gtrim code, half the change at the load against mid code |
 | noise | `.noise` at the gates (with probes for the cross-spectrum) and at the output with no unit, the I channel or the Q channel routed |
 
 The bench then runs the trim procedure on the model's cardinal states (block runs at
