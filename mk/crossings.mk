@@ -65,7 +65,7 @@ endef
 
 $(foreach bench,$(CROSSINGS_SCHEMATIC),$(CROSSINGS_OUT)/$(bench).%.txt): CROSSINGS_OPTIONS := --schematic
 
-$(CROSSINGS_OUT)/%.txt: $(CROSSINGS_CONFIG) $(SIMULATED) layout/ammvec_core.py
+$(CROSSINGS_OUT)/%.txt: $(CROSSINGS_CONFIG) $(SIMULATED) $(wildcard layout/*.py)
 	$(call sim_run,$(CROSSINGS_CONFIG),1,$(CROSSINGS_OPTIONS))
 
 # The options are kept in a file, so that a run made with other options is made again.
@@ -73,7 +73,7 @@ $(MISMATCH_OUT)/options: FORCE
 	@mkdir -p $(@D)
 	@echo '$(MISMATCH_OPTIONS)' | cmp -s - $@ || echo '$(MISMATCH_OPTIONS)' > $@
 
-$(MISMATCH_OUT)/%.txt: $(MISMATCH_CONFIG) $(SIMULATED) layout/ammvec_core.py $(MISMATCH_OUT)/options
+$(MISMATCH_OUT)/%.txt: $(MISMATCH_CONFIG) $(SIMULATED) $(wildcard layout/*.py) $(MISMATCH_OUT)/options
 	$(call sim_run,$(MISMATCH_CONFIG),$(MISMATCH_CORES),$(MISMATCH_OPTIONS))
 
 FORCE:

@@ -16,8 +16,8 @@ BAND_HZ = (2.3e9, 2.4e9, 2.5e9)
 NOMINAL_VDD = 1.8
 NOMINAL_TEMP = 27.0
 SPARAMETERS = " ".join(f"S_{row}_{column}" for row in range(1, 5) for column in range(1, 5))
-SCHEMATIC_CELLS = ("qaf", "dac", "bias")
-EXTRACTED_CORE = ROOT / "build" / "extracted" / "ammvec_core.spice"
+CELLS = ("qaf", "dac", "bias", "ammvec_core")
+EXTRACTED = ROOT / "build" / "extracted"
 
 # Direct Newton never finds this circuit's operating point and gmin stepping always does, so we
 # start with gmin stepping. The S-parameters come out bit-identical and each op takes a third of the time.
@@ -140,14 +140,15 @@ def run_states(folder, name, header, netlist, states, vdd, frequencies=BAND_HZ):
 def standalone(folder):
     """Header, cell netlist and ngspice start-up file at tt, 1.8 V, 27 C for a run outside sign-off.
 
-    The core is the drawn one, from `signoff extract`, as in the sign-off runs.
+    Every block is the drawn one, from `signoff extract`, as in the sign-off runs.
     """
     folder.mkdir(parents=True, exist_ok=True)
-    if not EXTRACTED_CORE.exists():
-        raise SimulationError(f"{EXTRACTED_CORE} is missing: run make extract")
+    includes = [EXTRACTED / f"{cell}.spice" for cell in CELLS]
+    missing = [path.name for path in includes if not path.exists()]
+    if missing:
+        raise SimulationError(f"{', '.join(missing)} missing from {EXTRACTED}: run make extract")
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     netlist = folder / "cells.spice"
-    includes = [ROOT / "spice" / f"{cell}.spice" for cell in SCHEMATIC_CELLS] + [EXTRACTED_CORE]
     netlist.write_text("\n".join(f'.include "{path}"' for path in includes) + "\n")
     header = (f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
               f".option seed=1\n.temp {NOMINAL_TEMP:g}\n.param vdd={NOMINAL_VDD:g}\n")
