@@ -64,6 +64,4 @@ xdrv_bl1 en_bl1 g_bl1 vdd vss dac_driver
 xdrv_bl2 en_bl2 g_bl2 vdd vss dac_driver
 xdrv_bl3 en_bl3 g_bl3 vdd vss dac_driver
 
-* bias routing, estimate
-cw_ibias ibias vss 20f
 .ends dac
