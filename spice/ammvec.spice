@@ -28,6 +28,10 @@ xcore i_p i_n q_p q_n sum_p sum_n out_p out_n vsf tail_i0 tail_i1 tail_i2 tail_i
 + g_st_i0 g_st_i1 g_st_i2 g_st_i3 g_cr_i0 g_cr_i1 g_cr_i2 g_cr_i3 g_bl_i0 g_bl_i1 g_bl_i2 g_bl_i3
 + g_st_q0 g_st_q1 g_st_q2 g_st_q3 g_cr_q0 g_cr_q1 g_cr_q2 g_cr_q3 g_bl_q0 g_bl_q1 g_bl_q2 g_bl_q3 vdd vss ammvec_core
 
+* DAC reference lines from the bias, estimated
+cw_ibias_i ibias_i vss 20f
+cw_ibias_q ibias_q vss 20f
+
 * wiring from the network to the core gates, estimated
 cw_i_p i_p vss 8f
 cw_i_n i_n vss 8f
