@@ -7,7 +7,9 @@ xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.
 
 * follower sink gate
 * An RC filter keeps follower-sink kickback off the reference node. No DC current flows in it.
-xr_vsf iref vsf vss sky130_fd_pr__res_high_po w=1 l=30  $ about 10 kohm
+* The resistor is 0.69 um wide because Magic extracts res_high_po only at its fixed widths.
+* Its length keeps the 10.1 kohm of the former 1 x 30 um at tt, heads included.
+xr_vsf iref vsf vss sky130_fd_pr__res_high_po w=0.69 l=20.38  $ about 10 kohm
 xc_vsf vsf vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25  $ about 1 pF
 
 * pfet mirror
@@ -22,6 +24,8 @@ xsrc_q ibias_q pgate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 
 * vg is one input device's gate-source voltage above a resistor level that sets the tail voltage.
 xsrc_vg vg pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 50 uA
 xrep vg vg lvl vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 nf=4 ad=1.044 as=1.566 pd=8.76 ps=13.16  $ 50 uA on 7.2 um is the unit input density
-xr_lvl lvl vss vss sky130_fd_pr__res_high_po w=1 l=22.5  $ about 7.7 kohm, the tail level, so the tail sinks keep 50 mV with res low at 85 C
+* The level resistor is 1.41 um wide, a width that Magic extracts, and keeps the 7.70 kohm of
+* the former 1 x 22.5 um at tt, heads included. The tail sinks then keep 50 mV with res low at 85 C.
+xr_lvl lvl vss vss sky130_fd_pr__res_high_po w=1.41 l=32.175  $ about 7.7 kohm, the tail level
 xc_vg vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ about 1.9 pF, vg feeds the gates through the network resistors
 .ends bias
