@@ -188,9 +188,33 @@ class Canvas:
         self.box("m4", x0 + 0.3, y0 + 0.3, x0 + width - 0.3, y0 + length - 0.3)
         nx = int((width - 1.0) / pitch) + 1
         ny = int((length - 1.0) / pitch) + 1
-        first_x = x0 + (width - (nx - 1) * pitch) / 2
-        first_y = y0 + (length - (ny - 1) * pitch) / 2
+        first_x = snap(x0 + (width - (nx - 1) * pitch) / 2)
+        first_y = snap(y0 + (length - (ny - 1) * pitch) / 2)
         for i in range(nx):
             for j in range(ny):
                 x, y = first_x + i * pitch, first_y + j * pitch
                 self.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+    def resistor_up(self, x, y0, width, length):
+        """res_high_po along y from y0, centred on x, contacted up to m1 at both heads; returns its far end."""
+        y1 = y0 + 2 * HEAD + length
+        self.box("poly", x - width / 2, y0, x + width / 2, y1)
+        self.box("polyres", x - width / 2, y0 + HEAD, x + width / 2, y1 - HEAD)
+        slots = int((width - 2 * 0.265 - 0.19) / 0.71 + 1e-9) + 1
+        first = snap(x - (slots - 1) * 0.71 / 2)
+        for outer, inner, step in ((y0, y0 + HEAD, 1), (y1, y1 - HEAD, -1)):
+            for k in range(slots):
+                xc = first + k * 0.71
+                self.box("licon", xc - 0.095, outer + step * 0.08, xc + 0.095, inner)
+            self.box("li", x - width / 2, outer, x + width / 2, inner + step * 0.08)
+            low, high = sorted((outer + step * 0.06, inner + step * 0.025))
+            self.box("m1", x - width / 2 + 0.02, low, x + width / 2 - 0.02, high)
+            nx = int((width - 0.04 - 2 * 0.06 - LICON) / MCON_PITCH + 1e-9) + 1
+            ny = int((high - low - 2 * 0.06 - LICON) / MCON_PITCH + 1e-9) + 1
+            sx = snap(x - ((nx - 1) * MCON_PITCH + LICON) / 2)
+            sy = snap(low + (high - low - (ny - 1) * MCON_PITCH - LICON) / 2)
+            for i in range(nx):
+                for j in range(ny):
+                    self.box("mcon", sx + i * MCON_PITCH, sy + j * MCON_PITCH,
+                             sx + i * MCON_PITCH + LICON, sy + j * MCON_PITCH + LICON)
+        return y1
