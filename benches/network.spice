@@ -3,6 +3,11 @@
 .include include/rig.spice
 .include ../spice/ammvec.spice
 
+* next stage, as schematics
+.include ../spice/ammvec_core.spice
+.include ../spice/dac.spice
+.include ../spice/bias.spice
+
 vin src_p 0 dc 0 ac 1
 ein src_n 0 src_p 0 -1
 rs_p src_p in_p 50
