@@ -158,9 +158,9 @@ def core_lines():
     return rig + ["* ammvec without its network", body]
 
 
-def cells_lines(core):
-    return [f'.include "{ROOT / "spice" / "dac.spice"}"', f'.include "{ROOT / "spice" / "bias.spice"}"',
-            f'.include "{core}"']
+def cells_lines(core, blocks=()):
+    blocks = blocks or (ROOT / "spice" / "dac.spice", ROOT / "spice" / "bias.spice")
+    return [*(f'.include "{path}"' for path in blocks), f'.include "{core}"']
 
 
 @dataclass
@@ -184,7 +184,7 @@ LOAD_CODES = CARDINAL + (NOISE_CODE,)
 SIX_PORT = " ".join(f"S_{row}_{column}" for row in range(1, 7) for column in range(1, 7))
 
 
-def characterise(folder, cond, core):
+def characterise(folder, cond, core, blocks=()):
     """The load at one condition from one ngspice run of the core, DACs and bias."""
     control = ["op", "let vg_dc = v(vg)", 'echo "vg_dc = $&vg_dc"', "set wr_singlescale", "set wr_vecnames"]
     for code in LOAD_CODES:
@@ -194,7 +194,7 @@ def characterise(folder, cond, core):
     control += ngspice.state_lines(NOISE_CODE, trim.MID, trim.MID, trim.MID, cond.vdd)
     control += [f"noise v(o_p,o_n) vp1 lin 1 {NOISE_FREQUENCY:g} {NOISE_FREQUENCY:g} 1",
                 "setplot noise1", "print all"]
-    deck = [f"* load of the network at {cond.label}", header(cond).rstrip(), *cells_lines(core),
+    deck = [f"* load of the network at {cond.label}", header(cond).rstrip(), *cells_lines(core, blocks),
             *core_lines(), LOAD_PORTS, ngspice.OP_OPTIONS, ".control", *control, ".endc", ".end", ""]
     log = run_deck(folder, "load", deck)
 
@@ -214,7 +214,7 @@ def characterise(folder, cond, core):
 GAIN_CODES = range(2, 7)
 
 
-def characterise_gain_trim(folder, cond, core):
+def characterise_gain_trim(folder, cond, core, blocks=()):
     """Each arm's gain at every code in GAIN_CODES against mid code, gates driven as in codes 0 and 8."""
     control = ["op", "set wr_singlescale", "set wr_vecnames"]
     for arm, code in (("i", 0), ("q", 8)):
@@ -223,7 +223,7 @@ def characterise_gain_trim(folder, cond, core):
             control += ngspice.state_lines(code, trim.MID, *codes, cond.vdd)
             control += [f"sp lin {len(BAND_HZ)} {BAND_HZ[0]:g} {BAND_HZ[-1]:g}",
                         f"wrdata gain_{arm}{gtrim}.txt {SIX_PORT}", "destroy all"]
-    deck = [f"* gain trim of the arms at {cond.label}", header(cond).rstrip(), *cells_lines(core),
+    deck = [f"* gain trim of the arms at {cond.label}", header(cond).rstrip(), *cells_lines(core, blocks),
             *core_lines(), LOAD_PORTS, ngspice.OP_OPTIONS, ".control", *control, ".endc", ".end", ""]
     run_deck(folder, "gain_trim", deck)
 
@@ -294,6 +294,7 @@ class Values:
     re_length: float = 0.5
     re_width: float = SEGMENT_WIDTH
     line_arm: str = "i"
+    only: tuple = ()
 
     LOWER = {"cac": 20.0, "ci": 8.0, "li": 1.0, "ri_length": 0.5, "lq": 1.0, "rq_length": 0.5, "cq": 8.0,
              "re_length": 0.5}
@@ -306,6 +307,8 @@ class Values:
 
     @property
     def free_names(self):
+        if self.only:
+            return tuple(self.only)
         names = ["cac", "ci", "li", "ri_length", "lq", "rq_length"]
         if self.cq:
             names.append("cq")
@@ -466,8 +469,13 @@ def structures(candidates):
     return names, [network_lines(values, name, symbolic=True) for name, values in bodies.values()]
 
 
-def network_deck(cond, load, candidates, with_noise):
-    names, subcircuits = structures(candidates)
+def network_deck(cond, load, candidates, with_noise, drawn=None):
+    """Every candidate at every load set and band frequency. With drawn, the network is that
+    extracted qaf and only the lumped inductors differ between candidates."""
+    if drawn:
+        names, subcircuits = ["qaf"] * len(candidates), [[f'.include "{drawn}"']]
+    else:
+        names, subcircuits = structures(candidates)
     lines = [f"* network fit at {cond.label}, {len(candidates)} candidates", header(cond).rstrip(),
              f'.include "{ROOT / "spice" / "ind_q10.spice"}"',
              *(line for subcircuit in subcircuits for line in subcircuit),
@@ -475,7 +483,7 @@ def network_deck(cond, load, candidates, with_noise):
              "vqtrim0 qtrim0 0 dc 0", "vqtrim1 qtrim1 0 dc 0", f"vqtrim2 qtrim2 0 dc {cond.vdd:g}"]
     vectors = []
     for k, values in enumerate(candidates):
-        params = " ".join(f"{name}={getattr(values, name):.6g}" for name in values.free_names)
+        params = "" if drawn else " ".join(f"{name}={getattr(values, name):.6g}" for name in values.free_names)
         for label, codes in LOAD_SETS.items():
             if label == "n" and not with_noise:
                 continue
@@ -533,8 +541,8 @@ def output_lines(k, tag, transfer, omega):
     return lines
 
 
-def sweep(folder, cond, load, candidates, with_noise):
-    deck = network_deck(cond, load, candidates, with_noise)
+def sweep(folder, cond, load, candidates, with_noise, drawn=None):
+    deck = network_deck(cond, load, candidates, with_noise, drawn)
     log = run_deck(folder, "network", deck)
     result = Sweep()
     for qtrim in QTRIMS:
@@ -632,6 +640,8 @@ class Study:
     runs: int = 0
     jobs: int = JOBS
     imbalance_db: float = IMBALANCE_DB
+    drawn: Path = None                               # extracted qaf, when only the inductors are fitted
+    blocks: tuple = ()                               # extracted dac and bias, else their schematics
 
     @classmethod
     def plan(cls, folder, core, names=None):
@@ -669,13 +679,15 @@ class Study:
                 raise FitError(f"{stored} holds no load for {sorted(missing)}")
         else:
             def one(label):
-                return label, characterise(self.folder / "load" / label, self.conditions[label], self.core)
+                return label, characterise(self.folder / "load" / label, self.conditions[label], self.core,
+                                           self.blocks)
             with ThreadPoolExecutor(self.jobs) as pool:
                 self.loads = dict(pool.map(one, sorted(self.conditions)))
 
         # loads stored before the gain trim runs existed get them added
         def turns(label):
-            return label, characterise_gain_trim(self.folder / "load" / label, self.conditions[label], self.core)
+            return label, characterise_gain_trim(self.folder / "load" / label, self.conditions[label], self.core,
+                                                 self.blocks)
         bare = sorted(label for label in self.conditions if not getattr(self.loads[label], "gain_trim", None))
         with ThreadPoolExecutor(self.jobs) as pool:
             for label, found in pool.map(turns, bare):
@@ -690,7 +702,8 @@ class Study:
 
         def one(label):
             folder = self.folder / "network" / label
-            return label, sweep(folder, self.conditions[label], self.loads[label], candidates, label in noisy)
+            return label, sweep(folder, self.conditions[label], self.loads[label], candidates, label in noisy,
+                                self.drawn)
         with ThreadPoolExecutor(self.jobs) as pool:
             sweeps = dict(pool.map(one, sorted(self.conditions)))
         results = []
@@ -969,6 +982,8 @@ def main(argv=None):
     parser.add_argument("--i-shunt-segments", type=int, help="segments of the I shunt resistor")
     parser.add_argument("--line-study", help="segment counts, comma separated: report the start with a line resistor "
                         "of each count in each arm, without fitting")
+    parser.add_argument("--drawn", action="store_true",
+                        help="fit only the lumped inductors around the extracted qaf, loaded by the extracted blocks")
     parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at once")
     parser.add_argument("--imbalance-db", type=float, default=IMBALANCE_DB,
                         help="imbalance at mid codes that weighs as much as a degree of quadrature")
@@ -977,8 +992,15 @@ def main(argv=None):
     folder = Path(args.out).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        core = Path(args.core) if args.core else extract(folder)
+        if args.drawn:
+            extracted = extract(folder, ("ammvec_core", "dac", "bias", "qaf"))
+            core = extracted["ammvec_core"]
+        else:
+            core = Path(args.core) if args.core else extract(folder)["ammvec_core"]
         study = Study.plan(folder, core)
+        if args.drawn:
+            study.drawn = extracted["qaf"]
+            study.blocks = (extracted["dac"], extracted["bias"])
         study.jobs = args.jobs
         study.imbalance_db = args.imbalance_db
         study.characterise(reuse=args.reuse_loads)
@@ -992,6 +1014,8 @@ def main(argv=None):
             start = Values(**{**start.__dict__, "cq": args.q_shunt_mim})
         if args.i_shunt_segments:
             start = Values(**{**start.__dict__, "ri_count": args.i_shunt_segments})
+        if args.drawn:
+            start = Values(**{**start.__dict__, "only": ("li", "lq")})
         print(f"start: {start}")
         print(f"start: {resistance_note(start)}")
         if args.line_study:
@@ -1019,13 +1043,13 @@ def main(argv=None):
     return 0
 
 
-def extract(folder):
-    done = subprocess.run(["signoff", "extract", "signoff/ammvec.toml", "ammvec_core", "--to", str(folder / "extract")],
+def extract(folder, cells=("ammvec_core",)):
+    done = subprocess.run(["signoff", "extract", "signoff/ammvec.toml", *cells, "--to", str(folder / "extract")],
                           cwd=ROOT, capture_output=True, text=True)
-    netlist = folder / "extract" / "ammvec_core.spice"
-    if done.returncode or not netlist.exists():
+    netlists = {cell: folder / "extract" / f"{cell}.spice" for cell in cells}
+    if done.returncode or not all(path.exists() for path in netlists.values()):
         raise FitError(f"signoff extract failed: {done.stdout[-300:]} {done.stderr[-300:]}")
-    return netlist
+    return netlists
 
 
 if __name__ == "__main__":
