@@ -17,10 +17,10 @@
 xqaf in_p in_n i_p i_n q_p q_n vg n_p n_n ri_p ri_n lq_p lq_n qtrim0 qtrim1 qtrim2 vss qaf
 
 * network inductors, lumped with Q = 10 and never drawn
-xli_p ri_p vg ind_q10 l=6n
-xli_n ri_n vg ind_q10 l=6n
-xlq_p n_p lq_p ind_q10 l=4.95n
-xlq_n n_n lq_n ind_q10 l=4.95n
+xli_p ri_p vg ind_q10 l=5.65n
+xli_n ri_n vg ind_q10 l=5.65n
+xlq_p n_p lq_p ind_q10 l=4.75n
+xlq_n n_n lq_n ind_q10 l=4.75n
 
 xbias iref vg vsf ibias_i ibias_q vdd vss bias
 

@@ -15,7 +15,7 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--width", type=int, default=1400)
-    parser.add_argument("--height", type=int, default=780)
+    parser.add_argument("--height", type=int, help="default: the width scaled by the cell's aspect")
     args = parser.parse_args()
 
     view = lay.LayoutView()
@@ -28,7 +28,9 @@ def main():
         layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN
     view.max_hier()
     view.zoom_fit()
-    view.save_image(args.png, args.width, args.height)
+    box = view.cellview(0).layout().top_cell().dbbox()
+    height = args.height or max(1, round(args.width * box.height() / box.width()))
+    view.save_image(args.png, args.width, height)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-# Datasheet plots: the main job, return loss and noise sweeps at tt, the core's picture
+# Datasheet plots: the main job, return loss and noise sweeps at tt, pictures of the drawn blocks
 
 BUILD ?= build
 PYTHON ?= python3
@@ -7,12 +7,12 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 DATASHEET_RUNS := $(BUILD)/datasheet
 DATASHEET_PLOTS := doc/datasheet
 DATASHEET_CORNER := tt, 1.8 V, 27 C
-DATASHEET_CIRCUIT := extracted core
+DATASHEET_CIRCUIT := every block extracted, wiring between them estimated
 
 # A run is made again when its circuit, bench or command changes, not when a plot does.
 DATASHEET_SIMULATED := $(wildcard spice/*.spice benches/include/*.spice) \
 	$(filter-out python/ammvec/plots.py python/ammvec/report.py,$(wildcard python/ammvec/*.py)) \
-	layout/ammvec_core.py
+	$(wildcard layout/*.py)
 DATASHEET_RECORDS := $(foreach run,main s11 noise layout,$(DATASHEET_RUNS)/$(run)/run.txt)
 
 .PHONY: datasheet-plots datasheet-runs
@@ -41,10 +41,12 @@ $(DATASHEET_RUNS)/s11/run.txt $(DATASHEET_RUNS)/noise/run.txt: $(DATASHEET_RUNS)
 	$(PYTHON) -m ammvec.sweeps $* --out $(@D)
 	$(call record_run,python -m ammvec.sweeps $*,$(DATASHEET_CORNER),$(DATASHEET_CIRCUIT))
 
-# a smaller picture than make layout-png draws, to keep the file small
-$(DATASHEET_RUNS)/layout/run.txt: layout/ammvec_core.py layout/picture.py
+# smaller pictures than make layout-png draws, to keep the files small
+$(DATASHEET_RUNS)/layout/run.txt: $(wildcard layout/*.py)
 	@rm -f $@
 	@mkdir -p $(@D)
-	$(KLAYOUT_PYTHON) layout/ammvec_core.py -o $(@D)/ammvec_core.gds
-	$(KLAYOUT_PYTHON) layout/picture.py $(@D)/ammvec_core.gds $(@D)/ammvec_core.png --width 1000 --height 557
-	$(call record_run,layout/picture.py,none,drawn core)
+	@for cell in $(LAYOUT_CELLS); do \
+		$(KLAYOUT_PYTHON) layout/$$cell.py -o $(@D)/$$cell.gds && \
+		$(KLAYOUT_PYTHON) layout/picture.py $(@D)/$$cell.gds $(@D)/$$cell.png --width 1000 || exit 1; \
+	done
+	$(call record_run,layout/picture.py,none,drawn blocks)

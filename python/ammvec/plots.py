@@ -300,8 +300,12 @@ def main(argv=None):
         return_loss(runs / "s11" / "return_loss.csv", run_label(read_run(runs / "s11")), out / "return_loss_tt.png")
         noise_figure(runs / "noise" / "noise_figure.csv", run_label(read_run(runs / "noise")),
                      out / "noise_figure_tt.png")
-        copy_picture(runs / "layout" / "ammvec_core.png", run_label(read_run(runs / "layout")),
-                     out / "ammvec_core.png")
+        layout = read_run(runs / "layout")
+        pictures = sorted((runs / "layout").glob("*.png"))
+        if not pictures:
+            raise PlotError(f"no layout pictures in {runs / 'layout'}")
+        for picture in pictures:
+            copy_picture(picture, run_label(layout), out / picture.name)
         if args.model_record and Path(args.model_record).exists():
             phase_rms_against_frequency(args.model_record, model_label(args.model_record),
                                         out / "phase_rms_model.png")

@@ -39,9 +39,32 @@ coupling capacitor, 27.7 fF on each I series capacitor, 5.2 fF on the fixed capa
 too.
 
 Fix: none in the drawing. The segment count and size are part of the fit, and the heads
-are as short as the kit's 2 um contact slots allow. The network's values must be fitted
-once more against the extracted network, which the fit does not see yet. Until then the
-trim takes up the offset. With the schematic core, the qaf_trim bench's null moves from
-code 5 to code 3 at tt and from code 4 to code 3 at ff_cold (the bench run at those two
-corners through a copy of signoff/qaf.toml, layout of commit bb42c06), and its smaller
-reach stays at 12.1 and 10.1 degrees.
+are as short as the kit's 2 um contact slots allow. With the schematic core, the qaf_trim
+bench's null moved from code 5 to code 3 at tt and from code 4 to code 3 at ff_cold (the
+bench run at those two corners through a copy of signoff/qaf.toml, layout of commit
+bb42c06), and its smaller reach stayed at 12.1 and 10.1 degrees.
+
+## Re-centre on the extracted blocks
+
+With every block extracted in the main configuration, qaf_trim read a null at code 3 at tt
+and code 2 at ss_hot and ff_cold (quad_code4_deg -6.14, -7.40 and -5.84, reach 11.7, 12.4
+and 10.0 degrees), against code 4 at every corner with the schematic network. The null
+and reach targets still held, but the trim solve sat two codes below mid code.
+
+Run fit11 (`python -m ammvec.network_fit --drawn --evaluations 8`) holds the extracted qaf
+as drawn, loads it with the extracted core, DACs and bias, and fits only the four lumped
+inductors, which are outside every drawing. It took li from 6.0 to 5.65 nH and lq from 4.95
+to 4.75 nH. In its own figures, the band-edge quadrature after trim fell from 4.66 to 3.74
+degrees at ss_hot and from 1.90 to 1.22 at tt, for 0.07 dB of noise figure at ss_hot
+(13.32 dB) and about 2 dB of return loss (18.5 dB worst), while the null stayed at code 3 at
+tt (quad_code4_deg -6.25) and the solve kept qtrim 2. The inductors move the band slope
+much more than the mid-code offset.
+
+The offset needs a drawn part. On the schematic network at tt (network bench), the fixed
+I capacitor at 9.5 um instead of 7.47 um moved the mid-code quadrature by +6.1 degrees, as
+much as the offset, but also the imbalance at mid code by +1.7 dB, on top of the +1.0 dB
+that the extraction already leaves, which the gain trim would then spend. Centring the
+null and the imbalance together takes the whole fit on the network's MIMs and resistors
+with the extracted parasitics in it, and a redraw. That is not done: the null stays at
+code 3 at tt, inside the row's 3 to 5, with the trim reach at least 9.8 degrees at every
+corner in fit11's figures.
