@@ -431,3 +431,82 @@ Review of the accuracy work and of the plan for modes and views
      - The operating point holds the enables and trims where the decoder puts them, and
        reset and the trim load come before the first clock edge.
      - ``tran``; ``unmute``
+
+Review of the plan for drawing every block
+------------------------------------------
+
+The plan for drawing the network, the DACs and the bias was checked against the sign-off
+manual and the landed project before the blocks were drawn, and the drawing itself
+turned up three more cases. The rows below are what failed, with the change and the run or
+configuration that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With the DAC drawn, every bench of ``signoff/ammvec.toml`` simulates the extracted
+       DAC, whose devices are renumbered. The model's block runs read the DAC unit
+       current by its schematic device name, so the model bench would stop at every
+       corner, and the missing tail unit fault patched only ``spice/dac.spice``, which no
+       longer reaches the simulated circuit.
+     - blocks CI
+     - The model's gain-trim law is each channel's own AC gain at every gtrim code against
+       mid code, so nothing in the main configuration reads a DAC device by name. The
+       fault is one patch to ``layout/dac.py`` and ``spice/dac.spice`` (a cell 3 slot
+       becomes a dummy), rebuilt with ``make layout``, so LVS still matches and the
+       extracted DAC carries it. The DAC's own row reads the tail currents at its ports
+       through the bench's sense sources.
+     - ``model`` (``model_agreement``) and ``dac_step`` with the fault in
+       ``signoff/ammvec.toml``; ``dac_ratio`` (``tail_binary_ratio``) with the same fault
+       in ``signoff/dac.toml``
+   * - A row on the network alone was to load it with a fixed capacitance for the gates,
+       which misses the gates' conductance and its spread over the corners.
+     - breaks a requirement
+     - The network bench loads the drawn network with the schematic core, DACs and bias
+       through ``spice/ammvec.spice``, as qaf_trim does.
+     - ``network`` (``network_quadrature``) in ``signoff/qaf.toml``
+   * - With every block drawn but no top level, the wiring between the blocks stays an
+       estimate, and the old estimates (8 fF on each gate line, 20 fF on each DAC
+       reference) came from no floorplan.
+     - costs margin
+     - The estimates in ``spice/ammvec.spice`` are set from the planned floorplan's lengths
+       and Magic's area and fringe values for each metal: the gate lines, the 24 cascode
+       gate lines and 8 tails, the DAC references, vg and vsf. The README says that the
+       top level is not drawn, and no figure is called fully extracted.
+     - every bench of ``signoff/ammvec.toml``; ``tests/test_benches.py`` keeps the bias
+       bench's copy of the top level equal to it
+   * - Three more configurations and four extracted blocks add to a CI run that already
+       took 1143 to 1164 s.
+     - blocks CI
+     - The block configurations run beside the main one, each with one short bench at
+       four corners and its antenna check at tt. CI is measured on a whole run.
+     - CI wall time in the README
+   * - The drawn network read about 5 degrees lower in quadrature than its schematic,
+       because Magic extracts the poly of the 50 resistor heads on q and lq as wiring
+       besides the capacitance of the kit's model. With every block extracted, the trim
+       solve picked qtrim 2 at every corner.
+     - costs margin
+     - The lumped inductors, which are outside every drawing, were refitted around the
+       extracted network and blocks (fit11). That flattened the band but left the null at
+       code 3 at tt. Moving it by the fixed I capacitor would add 1.7 dB of imbalance, so
+       it waits for a fit of the drawn values with the extracted parasitics and a redraw.
+     - ``qaf_trim`` (``quad_null_code``, ``quad_trim_span``); the note on the drawn
+       network's offset
+   * - The bias mirrors, drawn in equal fingers, gave 105 uA into each DAC at tt and a
+       follower sink 16 % stronger with a fingered reference, because the single-finger
+       schematic had been sized in other model bins.
+     - wrong result
+     - The schematic gives each mirror its drawn fingers, the reference is two 6 um
+       fingers, and xmir_n is 6.15 um. vg moves by -12.5 to +7.6 mV.
+     - ``bias_point`` (``dac_reference_current``) in ``signoff/bias.toml``; ``headroom``;
+       the note on the bias mirror fingers
+   * - The drawn DAC's 3 um fingers give a unit current 3.5 to 4.5 % under the schematic's
+       single 45 um devices, for the same reason.
+     - costs margin
+     - Kept: the fingers are what is built, and every bench of the main configuration
+       simulates them.
+     - ``gain_mean``, ``gain_trim_span`` and the rest of ``signoff/ammvec.toml``
