@@ -1,12 +1,8 @@
 """Layout of ammvec_core: both amplifier arrays, the shared load and the output followers."""
 
-import argparse
-import os
-
 import klayout.db as db
 
-from draw import (CONTACT_MARGIN, DIFF_END, GATE_GAP, GRID, HEAD, IMPLANT, LICON, LICON_PITCH, M1_COLUMN,
-                  MCON_PITCH, POLY_END, TAP_H, Canvas, pitch_of, snap)
+from draw import DIFF_END, IMPLANT, LICON, M1_COLUMN, POLY_END, Canvas, pitch_of, snap, write
 
 # Device sizes, as in spice/vm_amp.spice and spice/combiner.spice
 INPUT_W = 12.0
@@ -527,24 +523,13 @@ def draw_output(c, x_vdd, x_sum, x_load_end, y_follower):
     return y_out, (sources[-1] + scols[1]) / 2, x_bias, x_vss, x_mim, x_outer
 
 
-def build(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("ammvec_core")
+def build(layout, top):
     unit = layout.create_cell("ammvec_unit")
     dummy = layout.create_cell("ammvec_unit_dummy")
     draw_unit(Canvas(layout, unit), dummy=False)
     draw_unit(Canvas(layout, dummy), dummy=True)
     draw_top(Canvas(layout, top), unit, dummy)
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    layout.write(path)
-
-
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("-o", "--output", default="build/gds/ammvec_core.gds")
-    build(parser.parse_args().output)
 
 
 if __name__ == "__main__":
-    main()
+    write(build, "ammvec_core", __doc__)

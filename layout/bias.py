@@ -1,11 +1,6 @@
 """Layout of the bias: reference and pfet mirrors, the vg replica with its level resistor, and the decoupling MIMs."""
 
-import argparse
-import os
-
-import klayout.db as db
-
-from draw import DIFF_END, IMPLANT, LICON, TAP_H, Canvas
+from draw import DIFF_END, IMPLANT, LICON, TAP_H, Canvas, write
 
 # Device sizes, as in spice/bias.spice
 MIRROR_L = 0.5
@@ -205,20 +200,9 @@ def draw_resistor(c, x0, y, width, length):
     return x1
 
 
-def build(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("bias")
+def build(layout, top):
     draw(Canvas(layout, top))
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    layout.write(path)
-
-
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("-o", "--output", default="build/gds/bias.gds")
-    build(parser.parse_args().output)
 
 
 if __name__ == "__main__":
-    main()
+    write(build, "bias", __doc__)

@@ -1,11 +1,8 @@
 """Layout of dac: the tail sink array around its reference diode, the gain trim and the cascode gate drivers."""
 
-import argparse
-import os
-
 import klayout.db as db
 
-from draw import DIFF_END, IMPLANT, LICON, POLY_END, TAP_H, Canvas, pitch_of
+from draw import DIFF_END, IMPLANT, LICON, POLY_END, TAP_H, Canvas, pitch_of, write
 
 # Device sizes, as in spice/dac.spice. Every sink and reference finger is 3 um wide, so that
 # the unit, the fixed part and each trim segment keep their ratios in the drawn fingers too.
@@ -341,10 +338,7 @@ def draw_trim(c, p):
     return y_logic, left, x_edge, y_inputs
 
 
-def build(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("dac")
+def build(layout, top):
     c = Canvas(layout, top)
     p = plan()
     draw_array(c, p)
@@ -409,15 +403,7 @@ def build(path):
     c.label("m4", "vdd", x_vdd_left, y_high)
     c.label("m4", "vss", x_edge_left + 0.5, y_low)
 
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    layout.write(path)
-
-
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("-o", "--output", default="build/gds/dac.gds")
-    build(parser.parse_args().output)
 
 
 if __name__ == "__main__":
-    main()
+    write(build, "dac", __doc__)

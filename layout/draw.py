@@ -4,6 +4,9 @@ cuts with their landing pads, contact columns, substrate taps, nfet strips, poly
 Each script places its own devices with these; nothing here routes or generates a block.
 """
 
+import argparse
+import os
+
 import klayout.db as db
 
 LAYERS = {
@@ -28,6 +31,19 @@ M1_COLUMN = 0.26
 CONTACT_MARGIN = 0.12
 TAP_H = 0.35
 HEAD = 2.08
+
+def write(build, cell, description):
+    """A layout script's command line: build(layout, top) draws the cell into a new layout,
+    which is written to the GDS that -o names."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("-o", "--output", default=f"build/gds/{cell}.gds")
+    path = parser.parse_args().output
+    layout = db.Layout()
+    layout.dbu = 0.001
+    build(layout, layout.create_cell(cell))
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    layout.write(path)
+
 
 def snap(value):
     return round(value / GRID) * GRID

@@ -1,11 +1,8 @@
 """Layout of qaf: the quadrature network's capacitors, resistors and Q trim bank, without its inductors."""
 
-import argparse
-import os
-
 import klayout.db as db
 
-from draw import HEAD, IMPLANT, LICON, LICON_PITCH, MCON_PITCH, Canvas, snap
+from draw import HEAD, IMPLANT, LICON, LICON_PITCH, MCON_PITCH, Canvas, snap, write
 
 # Device sizes from spice/qaf.spice. ct1 is drawn at 7.465 um, the nearest size on the 5 nm grid to 7.466.
 COUPLING = 55.53
@@ -304,22 +301,11 @@ def draw_top(c, half):
     c.label("m1", "vss", X_RIGHT - edge, Y_TAP)
 
 
-def build(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("qaf")
+def build(layout, top):
     half = layout.create_cell("qaf_half")
     draw_half(Canvas(layout, half))
     draw_top(Canvas(layout, top), half)
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    layout.write(path)
-
-
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("-o", "--output", default="build/gds/qaf.gds")
-    build(parser.parse_args().output)
 
 
 if __name__ == "__main__":
-    main()
+    write(build, "qaf", __doc__)
