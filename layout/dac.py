@@ -4,12 +4,15 @@ import klayout.db as db
 
 from draw import DIFF_END, IMPLANT, LICON, POLY_END, TAP_H, Canvas, pitch_of, write
 
-# Device sizes, as in spice/dac.spice. Every sink and reference finger is 3 um wide, so that
-# the unit, the fixed part and each trim segment keep their ratios in the drawn fingers too.
-FINGER_W = 3.0
+# Device sizes, as in spice/dac.spice. Tail and fixed reference fingers are 9 um wide, so that
+# their ratio holds in the drawn fingers, and the trim segments keep 3 um fingers on a strip of
+# their own. Magic extracts every finger as a transistor, and wide fingers keep the extracted
+# DAC quick to simulate.
+FINGER_W = 9.0
+TRIM_W = 3.0
 SINK_L = 1.0
-UNIT_FINGERS = 15
-END_FINGERS = 2
+UNIT_FINGERS = 5
+END_FINGERS = 1
 LOGIC_L = 0.15
 # the trim inverters and each driver's first stage
 INVERTER_N = 0.42
@@ -19,13 +22,15 @@ DRIVER_P = 1.68
 
 # Cell of each slot, left to right, from the top row down, where x is a dummy slot. The lower
 # half is the upper half turned through 180 degrees, and cell 0 is split between the two inner
-# rows: the 8 left fingers of its slot in the upper half, the 7 right fingers in the lower half.
+# rows: the 2 left fingers of its slot in the upper half, the 3 right fingers in the lower half.
 ROWS = ["3231", "3023", "3203", "1323"]
-CELL0_UPPER = range(0, 8)
-CELL0_LOWER = range(8, UNIT_FINGERS)
+CELL0_UPPER = range(0, 2)
+CELL0_LOWER = range(2, UNIT_FINGERS)
 
-# Reference diode drains along its strip: fixed part 6 fingers, trim segments 1, 2 and 4
-REF_DRAINS = ["dtrim2", "dfix", "dtrim1", "dfix", "dfix", "dtrim2", "dtrim0"]
+# Reference diode columns: fixed part 2 fingers, and beside it the trim strip with segments
+# of 1, 2 and 4 fingers
+FIX_COLUMNS = ["vss", "dfix", "vss"]
+TRIM_COLUMNS = ["vss", "dtrim2", "vss", "dtrim1", "vss", "dtrim2", "vss", "dtrim0"]
 
 # Segment switches left to right, each under the inverter that drives its gate
 SWITCHES = [("dtrim0", "gtrim_b0", 1.0), ("dtrim1", "gtrim_b1", 2.0), ("dtrim2", "gtrim_b2", 4.0),
@@ -35,14 +40,15 @@ DRIVERS = [f"{kind}{k}" for kind in ("st", "cr", "bl") for k in range(4)]
 # Row plan, y = 0 at the bottom of the diffusion; buses in the channel above it
 SINK_PITCH = pitch_of(SINK_L)
 SLOT_GAP = 1.0
+STRIP_STEP = SLOT_GAP + LICON + 2 * DIFF_END
 Y_GATE = -0.345
 Y_TAP = -1.2
-CHANNEL = [3.9, 4.7, 5.4, 6.1, 6.8]
+CHANNEL = [FINGER_W + offset for offset in (0.9, 1.7, 2.4, 3.1, 3.8)]
 BUS_W = [0.6, 0.4, 0.4, 0.4, 0.4]
 TAIL_BUSES = ["vss", "tail3", "tail2", "tail1", "tail0"]
 REF_BUSES = ["vss", "dfix", "dtrim2", "dtrim1", "dtrim0"]
-ROW_TOP = 7.0
-ROW_PITCH = 9.0
+ROW_TOP = FINGER_W + 4.0
+ROW_PITCH = FINGER_W + 6.0
 ROW_GAP = 0.5
 
 # Logic rows, y = 0 at the bottom of the nfets
@@ -88,17 +94,21 @@ def groups(indices):
     return runs
 
 
-def draw_strip(c, x0, gate_nets, column_nets, buses):
+def draw_strip(c, x0, width, gate_nets, column_nets, buses):
     """Sink fingers along one diffusion. Gates on ibias share a bar below the strip, gates on
     vss a bar in the channel, and every column rises on m1 to its own bus."""
-    cols, gates = c.mos(x0, 0.0, FINGER_W, SINK_L, len(column_nets), implant=False)
+    cols, gates = c.mos(x0, 0.0, width, SINK_L, len(column_nets), implant=False)
     for net, side in (("ibias", -1), ("vss", 1)):
         chosen = [k for k, n in enumerate(gate_nets) if n == net]
         for run in groups(chosen):
-            c.gate_bar([gates[k] for k in run], 0.0 if side < 0 else FINGER_W, side)
+            y = c.gate_bar([gates[k] for k in run], 0.0 if side < 0 else width, side)
+            if net == "vss" and len(run) == 1:
+                # a lone grounded gate's bar covers no column, so it is run over to a vss one
+                k = run[0] if column_nets[run[0]] == "vss" else run[0] + 1
+                c.box("m1", cols[k], y - 0.16, gates[run[0]], y + 0.16)
     for x, net in zip(cols, column_nets):
         y = buses[net]
-        c.box("m1", x - 0.13, FINGER_W, x + 0.13, y + 0.16)
+        c.box("m1", x - 0.13, width, x + 0.13, y + 0.16)
         c.via1(x, y)
 
 
@@ -122,15 +132,18 @@ def strip_width(fingers):
     return fingers * SINK_PITCH
 
 
+def row_width(strips):
+    return sum(strip_width(strip[0]) for strip in strips) + (len(strips) - 1) * STRIP_STEP
+
+
 def draw_row(c, strips, span, bus_names):
-    """One row of strips centred on x = 0, each given as (fingers, gate nets, column nets)."""
+    """One row of strips centred on x = 0, each given as (fingers, width, gate nets, column nets)."""
     buses = dict(zip(bus_names, CHANNEL))
-    step = SLOT_GAP + LICON + 2 * DIFF_END
-    total = sum(strip_width(f) for f, _, _ in strips) + (len(strips) - 1) * step
+    total = row_width(strips)
     x = -total / 2
-    for fingers, gate_nets, column_nets in strips:
-        draw_strip(c, x, gate_nets, column_nets, buses)
-        x += strip_width(fingers) + step
+    for fingers, width, gate_nets, column_nets in strips:
+        draw_strip(c, x, width, gate_nets, column_nets, buses)
+        x += strip_width(fingers) + STRIP_STEP
     edge = total / 2 + LICON / 2 + DIFF_END
     c.box("nsdm", -edge - IMPLANT, -IMPLANT, edge + IMPLANT, FINGER_W + IMPLANT)
 
@@ -145,22 +158,26 @@ def draw_row(c, strips, span, bus_names):
     c.box("m1", left, Y_TAP - 0.145, right, Y_TAP + 0.145)
 
 
+def dummy_strip():
+    return END_FINGERS, FINGER_W, ["vss"] * END_FINGERS, ["vss"] * (END_FINGERS + 1)
+
+
 def tail_row(cells, upper):
-    dummy = ["vss"] * END_FINGERS, ["vss"] * (END_FINGERS + 1)
-    strips = [(END_FINGERS, *dummy)]
+    strips = [dummy_strip()]
     for cell in cells:
-        strips.append((UNIT_FINGERS, *slot_nets(cell, upper)))
-    strips.append((END_FINGERS, *dummy))
+        strips.append((UNIT_FINGERS, FINGER_W, *slot_nets(cell, upper)))
+    strips.append(dummy_strip())
     return strips
 
 
-def ref_row():
-    dummy = ["vss"] * END_FINGERS, ["vss"] * (END_FINGERS + 1)
-    columns = []
-    for net in REF_DRAINS:
-        columns += ["vss", net]
+def diode_strip(columns, width):
     fingers = len(columns) - 1
-    return [(END_FINGERS, *dummy), (fingers, ["ibias"] * fingers, columns), (END_FINGERS, *dummy)]
+    return fingers, width, ["ibias"] * fingers, columns
+
+
+def ref_row():
+    return [dummy_strip(), diode_strip(FIX_COLUMNS, FINGER_W), diode_strip(TRIM_COLUMNS, TRIM_W),
+            dummy_strip()]
 
 
 def draw_inverter(c, x0, wn, wp):
@@ -222,7 +239,7 @@ def plan():
     # the inner rows' channels face the reference row's, one gap away
     y_inner = -(y_ref + ROW_TOP + ROW_GAP) - ROW_TOP
     half_width = (4 * strip_width(UNIT_FINGERS) + 2 * strip_width(END_FINGERS)) / 2 \
-        + 5 * (SLOT_GAP + LICON + 2 * DIFF_END) / 2 + LICON / 2 + DIFF_END
+        + 5 * STRIP_STEP / 2 + LICON / 2 + DIFF_END
     x_vss_left = -half_width - 1.2
     x_vss_right = half_width + 1.2
     x_ibias = x_vss_left - SPINE_PITCH
@@ -261,7 +278,7 @@ def draw_array(c, p):
 
     # reference row, its segment buses out to the switches
     rc = Placed(layout, top, db.DCplxTrans(1, 0, False, 0, p["y_ref"]))
-    ref_width = strip_width(len(REF_DRAINS) * 2 - 1) / 2
+    ref_width = row_width(ref_row()) / 2 - strip_width(END_FINGERS) - STRIP_STEP
     span = {"vss": ground, "tap": ground, "ibias": (p["x_ibias"] - 0.2, ref_width)}
     for (net, _, _), x in zip(SWITCHES, p["switch_x"]):
         span[net] = (x + LOGIC_PITCH - 0.2, ref_width)
