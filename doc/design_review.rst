@@ -504,9 +504,11 @@ configuration that now covers it.
        fingers, and xmir_n is 6.15 um. vg moves by -12.5 to +7.6 mV.
      - ``bias_point`` (``dac_reference_current``) in ``signoff/bias.toml``; ``headroom``;
        the note on the bias mirror fingers
-   * - The drawn DAC's 3 um fingers give a unit current 3.5 to 4.5 % under the schematic's
-       single 45 um devices, for the same reason.
+   * - The drawn DAC's 3 um fingers gave a unit current 3.5 to 4.5 % under the schematic's
+       single 45 um devices, for the same reason, and 331 extracted transistors per DAC.
      - costs margin
-     - Kept: the fingers are what is built, and every bench of the main configuration
-       simulates them.
-     - ``gain_mean``, ``gain_trim_span`` and the rest of ``signoff/ammvec.toml``
+     - The tails and the fixed reference part are drawn in 9 um fingers. The extracted
+       DAC has 157 transistors, and its unit current lies within -0.1 to +0.5 % of the
+       schematic's in ``dac_ratio``.
+     - ``dac_ratio`` in ``signoff/dac.toml``; ``gain_mean``, ``gain_trim_span`` and the
+       rest of ``signoff/ammvec.toml``; the note on the DAC's finger width
