@@ -22,8 +22,8 @@ MISMATCH_OPTIONS :=
 MISMATCH_CORES ?= 2
 MISMATCH_RUNS := $(MISMATCH_CORNERS:%=$(MISMATCH_OUT)/trim.%.txt)
 
-# A run is made again when its circuit, bench, command or configuration changes.
-SIMULATED := $(wildcard spice/*.spice benches/*.spice benches/include/*.spice) \
+# A run is made again when its circuit, layout, bench, command or configuration changes.
+SIMULATED := $(wildcard spice/*.spice benches/*.spice benches/include/*.spice layout/*.py) \
 	$(filter-out python/ammvec/report.py,$(wildcard python/ammvec/*.py)) $(RTL_COSIM)
 
 .PHONY: crossings crossings-runs mismatch mismatch-runs
@@ -65,7 +65,7 @@ endef
 
 $(foreach bench,$(CROSSINGS_SCHEMATIC),$(CROSSINGS_OUT)/$(bench).%.txt): CROSSINGS_OPTIONS := --schematic
 
-$(CROSSINGS_OUT)/%.txt: $(CROSSINGS_CONFIG) $(SIMULATED) $(wildcard layout/*.py)
+$(CROSSINGS_OUT)/%.txt: $(CROSSINGS_CONFIG) $(SIMULATED)
 	$(call sim_run,$(CROSSINGS_CONFIG),1,$(CROSSINGS_OPTIONS))
 
 # The options are kept in a file, so that a run made with other options is made again.
@@ -73,7 +73,7 @@ $(MISMATCH_OUT)/options: FORCE
 	@mkdir -p $(@D)
 	@echo '$(MISMATCH_OPTIONS)' | cmp -s - $@ || echo '$(MISMATCH_OPTIONS)' > $@
 
-$(MISMATCH_OUT)/%.txt: $(MISMATCH_CONFIG) $(SIMULATED) $(wildcard layout/*.py) $(MISMATCH_OUT)/options
+$(MISMATCH_OUT)/%.txt: $(MISMATCH_CONFIG) $(SIMULATED) $(MISMATCH_OUT)/options
 	$(call sim_run,$(MISMATCH_CONFIG),$(MISMATCH_CORES),$(MISMATCH_OPTIONS))
 
 FORCE:

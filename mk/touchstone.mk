@@ -19,7 +19,7 @@ touchstone-runs: $(TOUCHSTONE_RUNS)
 
 # One corner: the bench writes its files into its signoff folder, and they are copied out
 # only when every state is there, so a failed run leaves no folder that looks complete.
-$(TOUCHSTONE_OUT)/%/run.txt: $(TOUCHSTONE_CONFIG) $(SIMULATED) $(wildcard layout/*.py)
+$(TOUCHSTONE_OUT)/%/run.txt: $(TOUCHSTONE_CONFIG) $(SIMULATED)
 	@rm -rf $(TOUCHSTONE_OUT)/$* $(TOUCHSTONE_OUT)/$*.part $(TOUCHSTONE_OUT)/runs/$*
 	@mkdir -p $(TOUCHSTONE_OUT)/runs
 	@commit=$$(git rev-parse --short HEAD); \

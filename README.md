@@ -252,19 +252,19 @@ The bench then runs the trim procedure on the model's cardinal states (block run
 1.8 V and 27 C), predicts the 32 states and the 64 of the 6-bit mode at its corner,
 simulates the 64 transistor states with the same codes, and prints both. CI runs it at tt
 for the model's row, and `make model-record` at every corner. These figures are from
-`make model-record` on commit a4e4eec (circuit of f18c2bf, model against the extracted
-core), whose tt run gives the same figures as the CI run.
+`make model-record` on commit f0500c2 (every block extracted, the wiring between them
+estimated).
 
 | Corner | Codes (q, gi, gq) | rms phase, model | rms phase, transistors | Difference | 64 states, model | 64 states, transistors | NF code 4, model | NF code 4, transistors |
 |---|---|---|---|---|---|---|---|---|
-| tt | 4, 5, 4 | 1.77 deg | 1.75 deg | 0.04 deg | 1.92 deg | 1.88 deg | 11.03 dB | 11.18 dB |
-| ss_hot | 3, 5, 3 | 1.63 deg | 1.87 deg | 0.24 deg | 1.77 deg | 1.99 deg | 13.12 dB | 13.25 dB |
-| ss_cold | 3, 5, 3 | 1.64 deg | 1.87 deg | 0.23 deg | 1.78 deg | 1.99 deg | 10.05 dB | 10.18 dB |
-| ff_cold | 4, 3, 4 | 1.81 deg | 2.16 deg | 0.35 deg | 1.93 deg | 2.25 deg | 8.58 dB | 8.74 dB |
+| tt | 2, 5, 4 | 1.69 deg | 1.68 deg | 0.06 deg | 1.81 deg | 1.79 deg | 11.09 dB | 11.24 dB |
+| ss_hot | 2, 6, 3 | 2.40 deg | 2.23 deg | 0.17 deg | 2.50 deg | 2.33 deg | 13.19 dB | 13.32 dB |
+| ss_cold | 2, 6, 3 | 2.46 deg | 2.31 deg | 0.18 deg | 2.56 deg | 2.42 deg | 10.05 dB | 10.18 dB |
+| ff_cold | 2, 4, 4 | 1.54 deg | 1.86 deg | 0.31 deg | 1.68 deg | 1.96 deg | 8.62 dB | 8.78 dB |
 
 The difference is the largest gap between the two rms figures over 2.3, 2.4 and 2.5 GHz.
-The bench also prints the rms of the state-by-state phase difference (0.27 to 0.49 deg)
-and gain difference (0.06 to 0.09 dB).
+The bench also prints the rms of the state-by-state phase difference (0.26 to 0.42 deg)
+and gain difference (0.07 to 0.12 dB).
 
 The DAC step row reads the `dac_step` bench, which runs only the model's cell-gain block
 runs at 2.4 GHz with 15 units routed and takes each DAC's worst step from them (0.045 to
@@ -275,9 +275,9 @@ four corners in CI, against the project row's 0.25 LSB.
 `make model-record` writes the rms phase and gain error after trim from 2.2 to 2.6 GHz,
 over the 32 states and over the 64, to `build/model_record/record.csv`, and the
 transistors' figures at the band points to `build/model_record/transistors.csv`. Its run
-on commit a4e4eec gives at worst 1.81 deg over the 32 states and 1.93 deg over the 64
-inside the band, and 4.0 deg at 2.2 GHz at ff_cold and 3.1 deg at 2.6 GHz at tt outside
-it. The datasheet plots both.
+on commit f0500c2 gives at worst 2.46 deg over the 32 states and 2.56 deg over the 64
+inside the band (ss_cold, 2.5 GHz), and 3.5 deg at 2.2 GHz at ff_cold and 4.4 deg at
+2.6 GHz at ss_cold outside it. The datasheet plots both.
 
 ## Decoder
 
@@ -394,7 +394,7 @@ Each command does all set-up on a machine with the tools below:
 | `make crossings` | Outside CI: runs each block's shortest bench and the trim and transient benches once at the four crossings of `crossings/crossings.toml`, two runs at a time, and writes `doc/crossings.rst` (36 runs, about 70 CPU minutes) |
 | `make mismatch` | Outside CI: runs the mismatch rows with CI's eight samples and sweep at ss_hot and ff_cold (`crossings/mismatch.toml`) and writes `doc/mismatch.rst` (64 trim runs, about 2.8 CPU hours) |
 | `make model-record` | Outside CI: the model bench at every corner on a 5 MHz grid from 2.2 to 2.6 GHz, two corners at a time, into `build/model_record/record.csv` (about 12 CPU minutes) |
-| `make datasheet-plots` | Runs the main job and the return loss and noise sweeps at tt, draws the core, and writes the datasheet's plots to `doc/datasheet/`, with the model record's plot where `make model-record` has run |
+| `make datasheet-plots` | Runs the main job and the return loss and noise sweeps at tt, draws every block, and writes the datasheet's plots and the blocks' pictures to `doc/datasheet/`, with the model record's plot where `make model-record` has run |
 | `make logic` | The decoder's testbench and reset test in Icarus, as the `logic` bench runs them |
 | `make flow` | The decoder through the stock OpenROAD flow into `build/flow`, as the `flow` bench runs it (about 4 minutes) |
 | `make touchstone` | Outside CI: the 4-port S-parameters of the 64 states of the 6-bit mode and mute after trim, 1 to 4 GHz, at the four corners, into `build/touchstone/` (`crossings/touchstone.toml`, about 9 CPU minutes). The datasheet says how to use them |
@@ -412,7 +412,10 @@ for the layout, OpenROAD, Yosys (with read_slang) and OpenROAD-flow-scripts in
 `signoff` is the project's sign-off tool and is needed for `make test`. It runs the
 benches in `signoff/ammvec.toml` at every corner and judges each row against the
 limits in `signoff/ammvec.limits.toml`, and does the same for
-`signoff/ammvec_schematic.toml` against `signoff/ammvec_schematic.limits.toml`. Its
+`signoff/ammvec_schematic.toml` against `signoff/ammvec_schematic.limits.toml`. The
+drawn blocks' configurations (`signoff/ammvec_core.toml`, `signoff/qaf.toml`,
+`signoff/dac.toml` and `signoff/bias.toml`) take their corners from
+`signoff/drawn.limits.toml` and add DRC, LVS, extraction and their own rows. Its
 last line is the verdict, and only `SIGNOFF PASS` is signed off. While items stand in
 `signoff/pending` the verdict is at best `SIGNOFF OPEN`. One bench at one corner is run
 with `signoff sim signoff/ammvec.toml BENCH --corner tt`, and a bench that reads device
@@ -432,7 +435,9 @@ The study benches in `benches/` with their own small configurations (`phase_stat
 corner at a time with `signoff sim benches/NAME.toml NAME --corner CORNER`, and the notes
 that use them name their runs. `benches/mute.toml` holds two (`mute_isolation` and
 `mute_skew`), which the note on mute describes. `python -m ammvec.network_fit --out DIR` repeats the
-network's fit (see the note on flat quadrature).
+network's fit (see the note on flat quadrature), and with `--drawn` it holds the extracted
+network as drawn and fits only its four lumped inductors (see the note on the drawn
+network's offset).
 
 ## Ports
 
@@ -452,12 +457,12 @@ network's fit (see the note on flat quadrature).
 |---|---|
 | `spice/` | One block a file: qaf, ind_q10, vm_amp, dac, bias, combiner, ammvec_core, and the top level ammvec |
 | `benches/` | ngspice decks, with shared sources in `benches/include/`, and the study benches with their configurations |
-| `python/ammvec/` | ngspice runner and deck fragments, decoder table (5-bit, 6-bit and mute), measurements, trim solver, trim procedure, the quadrature network's fit, the eight-code and unmute transient benches, the model with its block runs and bench, the DAC step bench, the Touchstone writer, the logic and flow benches, the datasheet plots and the tables of the runs outside CI |
-| `layout/` | The layout script of ammvec_core and the script that draws its picture |
+| `python/ammvec/` | ngspice runner and deck fragments, decoder table (5-bit, 6-bit and mute), measurements, trim solver, trim procedure, the quadrature network's fit, the eight-code and unmute transient benches, the model with its block runs and bench, the DAC step bench, the antenna check of a drawn block, the Touchstone writer, the logic and flow benches, the datasheet plots and the tables of the runs outside CI |
+| `layout/` | The layout scripts of ammvec_core, qaf, dac and bias, their shared drawing primitives, and the script that draws a picture of a drawn block |
 | `rtl/` | ammvec_ctrl and its co-simulation wrapper |
 | `tb/` | The decoder's testbench and reset test |
 | `flow/` | The decoder's settings and constraints for the stock OpenROAD flow |
 | `signoff/` | The sign-off configurations, the locked limits and the pending list |
 | `crossings/` | Configurations of the runs outside CI (crossings, mismatch at ss_hot and ff_cold, the unmute transient, the Touchstone views) and the text of their pages |
 | `tests/` | pytest cases, and planted faults in `tests/faults/` |
-| `doc/` | The datasheet with its plots, the design review table, the crossings, mismatch and unmute pages, notes on each design failure met, and the picture of the drawn core |
+| `doc/` | The datasheet with its plots and the pictures of the drawn blocks, the design review table, the crossings and mismatch pages, notes on each design failure met, and the picture of the drawn core |

@@ -34,20 +34,23 @@ ammvec_ctrl, turns the 5-bit phase code into the per-cell enables and holds the 
               vg -+ qtrim[2:0] on Q   +-- q_p/q_n --> vm_amp Q --+   (R_D loads,      (source     100 ohm diff
                                                         ^    ^        shared)          followers)
  iref --> bias --> vg, vsf, ibias --> dac I, dac Q: binary tails, cascode gate drivers, gtrim[2:0] each
- phase[4:0], trims --> ammvec_ctrl (SystemVerilog) --> per-cell enables, trim lines
+ phase[5:0], mode, mute, trims --> ammvec_ctrl (SystemVerilog) --> per-cell enables, trim lines
 ```
 
 | Block | Function |
 |---|---|
-| qaf | Quadrature all-pass network. Series C and shunt R and L on the I arm, series L and shunt R and C on the Q arm, with the 3-bit trim bank (58, 116 and 232 fF) across the Q outputs. The inductors are lumped, with a Q of 10, and sit outside the drawn core. |
+| qaf | Quadrature all-pass network. Series C and shunt R and L on the I arm, series L and shunt R on the Q arm with a series line resistor, with the 3-bit trim bank (58, 116 and 232 fF) across the Q outputs. The four inductors are lumped, with a Q of 10, and sit outside every drawn block. |
 | vm_amp I, vm_amp Q | Four binary cells of 1, 2, 4 and 8 units, each with its own input pair and split straight, cross and bleed cascodes. |
 | dac I, dac Q | Binary tail sinks of the cells, the gate drivers of the cascodes, and the 3-bit gain trim of the unit current. |
 | combiner | The shared R_D loads from VDD to sum_p and sum_n, and the source followers with their sinks. |
 | bias | Mirrors iref to the DACs and the follower sinks, and sets the input gate level vg. |
 | ammvec_ctrl | Registered decoder from phase code to enables, and the trim registers. |
 
-The drawn core (ammvec_core) holds both amplifiers and the combiner. The network, the DACs
-and the bias are simulated as schematic beside it.
+Every block is drawn: the core (ammvec_core, both amplifiers and the combiner), the network
+without its inductors, the DAC (drawn once and placed for I and Q) and the bias. The top
+level that wires them is not drawn yet, so the wiring between the blocks is an estimate
+from the planned floorplan, and the figures below come from the four blocks' extractions
+with those estimates.
 
 ## Operating conditions
 
@@ -469,15 +472,16 @@ the other corners were not compared with a trim run.
 
 ## Plots
 
-The plots are drawn by `make datasheet-plots`, which makes its own runs at tt on the
-extracted core and labels each plot with the run that made it.
+The plots are drawn by `make datasheet-plots`, which makes its own runs at tt with every
+block extracted (the wiring between the blocks estimated) and labels each plot with the
+run that made it.
 
 ![Gain and phase error of the 32 states after trim at tt](datasheet/gain_tt.png)
 
 Gain and phase error of every state after trim at 2.3, 2.4 and 2.5 GHz, from the main job
-(`python -m ammvec.main`) in `make datasheet-plots` at commit 9618f1b, tt, extracted core.
-The trim chose qtrim 4 and gtrim 5/4 here, and the rms phase error is 1.75, 1.18 and
-1.73 deg at 2.3, 2.4 and 2.5 GHz. The gain ripple follows the magnitudes of the
+(`python -m ammvec.main`) in `make datasheet-plots` at commit 3c0a306, tt, every block
+extracted. The trim chose qtrim 2 and gtrim 5/4 here, and the rms phase error is 0.94, 1.06
+and 1.68 deg at 2.3, 2.4 and 2.5 GHz. The gain ripple follows the magnitudes of the
 weight table, which run from 14.4 units (codes 3, 5, 11 and the like) to 15.6 units (the
 45 degree states). The phase error repeats every 16 codes, which is the pattern of the
 quadrature error and imbalance that the trim leaves at the band edges.
@@ -490,45 +494,65 @@ The same states on a polar plot, from the same run.
 
 Input return loss from 2.0 to 2.8 GHz at mid trims for every fourth code, and the least over
 all 32 codes, from `python -m ammvec.sweeps s11` in `make datasheet-plots` at commit
-9618f1b, tt, extracted core. The band is shaded. The least over the band is 20.3 dB, and
-the 32 codes lie within 0.7 dB of each other, because the input devices carry their full
+f0500c2, tt, every block extracted. The band is shaded. The least over the band is
+19.1 dB, and the 32 codes lie within 0.5 dB of each other, because the input devices carry their full
 current in every state.
 
 ![Noise figure against phase code at tt](datasheet/noise_figure_tt.png)
 
 Noise figure at 2.4 GHz of all 32 codes at mid trims, from `python -m ammvec.sweeps noise`
-in `make datasheet-plots` at commit 9618f1b, tt, extracted core. Code 4 reads 11.18 dB
-here, 0.4 dB above the network without its line resistor. The sweep and the testbench keep their source
+in `make datasheet-plots` at commit f0500c2, tt, every block extracted. Code 4 reads
+11.25 dB here. The sweep and the testbench keep their source
 resistors quiet and add the source's noise at T0 from the gain. Before commit e11eb31 the
 testbench gave them temp=16.85, which ngspice 45 takes as 16.85 degrees above the nominal
 27 C, so they sat at 317 K at every corner and the testbench read 0.02 to 0.05 dB high.
-The quietest states are codes 8 and 24 (10.84 and 10.87 dB), where the I amplifier bleeds
-every cell. The noisiest are codes 11, 13 and 29 (12.1 to 12.2 dB), beside the noisy
-diagonal of codes 12 and 28. Before the line resistor was restored (commit a8fbe46) the
+The quietest states are codes 8 and 24 (10.98 and 11.00 dB), where the I amplifier bleeds
+every cell. The noisiest are codes 13 and 29 (13.1 dB), beside the noisy diagonal of codes
+12 and 28. Before the line resistor was restored (commit a8fbe46) the
 quietest were codes 0 and 16 (10.39 dB), where the Q amplifier bleeds every cell.
 
 ![rms phase error after trim against frequency, model, every corner](datasheet/phase_rms_model.png)
 
 rms phase error over the 32 states after trim from 2.2 to 2.6 GHz at each corner, from the
-model (`make model-record` at commit a4e4eec, whose circuit is that of f18c2bf, 81 points,
-model fitted from block runs on the extracted core). The trim is solved on 2.3, 2.4 and
-2.5 GHz at 1.8 V and 27 C, and each corner is then predicted at its own supply and
-temperature. Inside the band the worst is 1.81 deg (ff_cold, 2.3 GHz). Outside it the
-error grows to 4.0 deg at 2.2 GHz at ff_cold and 3.1 deg at 2.6 GHz at tt. With the
-network before its last refit (commit 4084269) the worst was 2.58 deg inside the band and
-4.1 deg outside it.
+model (`make model-record` at commit f0500c2, 81 points, model fitted from block runs with
+every block extracted). The trim is solved on 2.3, 2.4 and 2.5 GHz at 1.8 V and 27 C, and
+each corner is then predicted at its own supply and temperature. Inside the band the worst
+is 2.46 deg (ss_cold, 2.5 GHz). Outside it the error grows to 3.5 deg at 2.2 GHz at ff_cold
+and 4.4 deg at 2.6 GHz at ss_cold. With only the core drawn (commit a4e4eec) the worst was
+1.81 deg inside the band, and the drawn network's parasitics account for most of the rise
+at the slow corners (the note on the drawn network's offset).
 
 ![rms phase error of the 6-bit mode after trim against frequency, model and transistors](datasheet/phase_rms_6bit_model.png)
 
 The same for the 64 states of the 6-bit mode, from the same run, with the transistors'
 figure at 2.3, 2.4 and 2.5 GHz beside it (the model bench's own transistor check, at each
 corner's supply and temperature with the model's trim codes). Inside the band the model
-reads at most 1.93 deg (ff_cold) and the transistors at most 2.25 deg (ff_cold, 2.3 GHz),
-against 3.5 deg for the project row. The 6-bit table alone leaves 0.76 deg rms.
+reads at most 2.56 deg (ss_cold, 2.5 GHz) and the transistors at most 2.42 deg (ss_cold,
+2.5 GHz), against 3.5 deg for the project row. The 6-bit table alone leaves 0.76 deg rms.
 
 ![ammvec_core as drawn](datasheet/ammvec_core.png)
 
-The drawn core, from `layout/picture.py` on the layout of commit 9618f1b in
+The drawn core, from `layout/picture.py` on the layout of commit f0500c2 in
 `make datasheet-plots`. The two rows of 15 amplifier units sit left of the loads and the
 followers, with the cascode gate and tail buses in the channel between the rows. The two
 large MIMs at the right couple the sum nodes to the follower gates.
+
+![qaf as drawn](datasheet/qaf.png)
+
+The drawn network, from the same run. The coupling capacitors stand at the left beside
+the input and inductor ports, the Q line resistor's 24 segments a side lie in three rows
+next to the axis, and the fixed I capacitor, the Q shunt and the three trim units straddle
+the axis at the right, where both outputs leave for the core. The p half is the n half
+mirrored about the axis.
+
+![dac as drawn](datasheet/dac.png)
+
+The drawn DAC, from the same run. The 15 tail units lie in four rows about the reference
+diode's strip at the centre, with dummies at the row ends. The trim switches and inverters
+sit at the left and the twelve gate drivers in a column at the right, towards the core.
+
+![bias as drawn](datasheet/bias.png)
+
+The drawn bias, from the same run. The two decoupling MIMs fill the top, and the pfet
+mirror strip, the reference and nfet mirror and the replica with its level resistor lie
+below them.
