@@ -71,3 +71,20 @@ an operating point without them, but a nodeset on their outputs did not rescue t
 circuit, and gminfactor 100 or 1000, source stepping and
 KLU were each slower than the present options. So the trim's cost per state is unchanged
 and the cut is in the states measured.
+
+## Every block extracted
+
+With the network, the DACs and the bias drawn and simulated from their extractions, the
+first whole run (clean clone of commit 5676142, empty HOME, 8 cores, nothing else running)
+passed every configuration but took 2093 s. The main configuration's rows took 1984 s
+against 1062 s, and its planted faults 69 s.
+
+Cause: Magic extracts every drawn finger as a transistor, and the DAC was drawn in 3 um
+fingers, so each extracted DAC held 331 transistors and the two of them more than the
+core's 614. The simulated circuit went from about 770 transistors to about 1310, and each
+trim run from about 2 to about 3.5 minutes under CI's load.
+
+Fix: the DAC's tail units and the fixed part of its reference are drawn in 9 um fingers
+(the note on the DAC's finger width), which leaves 157 transistors a DAC. Five trim runs
+at tt side by side then took 129 s (`signoff sim signoff/ammvec.toml trim --corner tt
+--samples 0 -j 5` on commit 4dfe632, idle machine).
