@@ -483,8 +483,10 @@ configuration that now covers it.
        took 1143 to 1164 s.
      - blocks CI
      - The block configurations run beside the main one, each with one short bench at
-       four corners and its antenna check at tt. CI is measured on a whole run.
-     - CI wall time in the README
+       four corners and its antenna check at tt. CI is measured on a whole run: the first,
+       with the DAC in 3 um fingers, took 2093 s, and with the DAC redrawn in 9 um fingers
+       it took 1487 s.
+     - CI wall time in the README; the note on the CI time
    * - The drawn network read about 5 degrees lower in quadrature than its schematic,
        because Magic extracts the poly of the 50 resistor heads on q and lq as wiring
        besides the capacitance of the kit's model. With every block extracted, the trim

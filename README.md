@@ -46,6 +46,9 @@ equalises the I and Q gain, at a cost of 0.34 to 0.39 dB of noise figure (noise 
 extracted core, with and without it on commit 4fa6e35), and the two Q shunt
 resistor halves join directly, with no blocking MIM, because q_p and q_n both sit at vg
 through the series inductors. The note on flat quadrature has the fit and what is left.
+Once the network was drawn, its four lumped inductors were refitted around the extracted
+network and blocks (run fit11, `--drawn`: li 5.65 nH, lq 4.75 nH), because the drawn
+resistor heads load the Q arm (the note on the drawn network's offset).
 
 The phase convention: Sdd21 advances by 11.25 degrees per code. I leads Q by 90
 degrees, so code 0 is I through the straight path, code 8 is Q through the cross path,
@@ -62,65 +65,72 @@ bench checks every supported pair in code 4.
 ## Results
 
 The figures below come from one whole `signoff run` of each configuration in `.ci/run` on a
-clean clone of commit b6d8309. In `signoff/ammvec.toml` the drawn core is simulated from
-its extraction (Magic, capacitance only), with the network, the DACs and the bias as
-schematic and lumped Q = 10 inductors, as the specification asks. signoff labels these rows
-"on the schematic" because part of the circuit is schematic. The model's row compares the
-model, fitted from block runs on the same extracted core, with the transistor circuit. The
-decoder's rows come from its register-level benches in Icarus and from the routed decoder.
-The last column is the CI run of commit 4ed1916, before the network's last refit (line
-resistor restored, Q shunt MIM taken out), mute and the 6-bit mode.
+clean clone of commit e4e0389. In `signoff/ammvec.toml` every block (the network, the core,
+both DACs and the bias) is simulated from its extraction (Magic, capacitance only), with
+the four lumped Q = 10 inductors of the network and the wiring between the blocks
+estimated from the planned floorplan, because the top level is not drawn yet. So these are
+not the figures of a fully extracted macro. The model's row compares the model, fitted
+from block runs on the same circuit, with the transistor circuit. The decoder's rows come
+from its register-level benches in Icarus and from the routed decoder. The last column is
+the CI run of commit b6d8309, where only the core was drawn and the network, the DACs and
+the bias were simulated as schematics.
 
-| Row | Limit | Extracted core, worst | Where | Before (4ed1916) |
+| Row | Limit | Every block extracted, worst | Where | Only the core drawn (b6d8309) |
 |---|---|---|---|---|
-| rms phase error over 32 states after trim, -40 to 85 C, 1.62 to 1.98 V | at most 5.6 deg | 2.16 deg | ff_cold, -40 C, 1.98 V | 2.66 deg |
-| rms phase error after trim at half a 6-bit step (stretch project row `phase_rms_fine`) | at most 2.8 deg | 2.16 deg | ff_cold, -40 C, 1.98 V | 2.66 deg |
-| rms gain error over 32 states after trim | at most 1.0 dB | 0.32 dB | tt, -40 C, 1.62 V | 0.32 dB |
-| rms phase error over the 64 states of the 6-bit mode after trim (project row `phase_rms_6bit`) | at most 3.5 deg | 2.25 deg | ff_cold, -40 C, 1.98 V | not built |
-| the same at half a 6-bit step (stretch project row `phase_rms_6bit_fine`) | at most 2.8 deg | 2.25 deg | ff_cold, -40 C, 1.98 V | not built |
-| rms gain error over the 64 states after trim (project row `gain_rms_6bit`) | at most 1.0 dB | 0.33 dB | tt, -40 C, 1.62 V | not built |
-| rms phase error after trim, 8 mismatch samples | at most 5.6 deg | 2.12 deg | tt, -40 C, 1.62 V, sample 2 | 1.95 deg |
-| rms gain error after trim, 8 mismatch samples | at most 1.0 dB | 0.35 dB | tt, -40 C, 1.62 V, sample 2 | 0.33 dB |
-| mean gain over 32 states, ss_hot at 85 C and 1.62 V | at least -4 dB | -0.27 dB | ss_hot | 0.12 dB |
-| input return loss, every state and mute, 2.3 to 2.5 GHz | at least 10 dB | 19.5 dB | ss_hot | 14.8 dB |
-| Sdd21 in mute under code 0's, 2.3 to 2.5 GHz (project row `mute_isolation`) | at least 30 dB | 45.8 dB | ss_hot | not built |
-| noise figure at 2.4 GHz, 45 degree state | at most 15 dB | 13.25 dB | ss_hot | 12.81 dB |
-| supply current, highest-current state (both gain trims at 7) | at most 14 mA | 12.5 mA (12.5 mA in mute) | tt | 12.5 mA |
-| quadrature trim reach each side of mid code | at least 8 deg | 9.8 deg | ff_cold | 9.4 deg |
-| gain trim reach each side of mid code | at least 1.0 dB | 1.81 dB | ss_hot | 1.82 dB |
-| Rollett K, I and Q cascodes, 0.1 to 10 GHz, every state | above 1 | 15.3 (I), 118 (Q) | ff_cold | 13.0 (I), 107 (Q) |
-| transient with the decoder, 8 codes 45 degrees apart, worst phase error | at most 11.25 deg | 1.72 deg at tt, 2.01 deg worst | ss_hot | 1.08 deg at tt, 1.72 deg worst |
-| first 3 ns window after a 30 ns mute against code 4 before it (project row `unmute_phase_error`) | at most 11.25 deg | 1.09 deg | ss_hot | not built |
-| model rms phase error against the transistors (model against extracted core) | within 1.0 deg | 0.04 deg | tt | 0.16 deg |
-| DAC step error from the cells' gains (project row, `dac_step` bench) | at most 0.25 LSB | 0.12 LSB | ff_cold | 0.10 LSB |
-| decoder bench mismatches against the table, vectors checked | 0, at least 32 | 0 of 1525 | register level | 0 of 479 |
+| rms phase error over 32 states after trim, -40 to 85 C, 1.62 to 1.98 V | at most 5.6 deg | 2.21 deg | ss_hot, -40 C, 1.62 V | 2.16 deg |
+| rms phase error after trim at half a 6-bit step (stretch project row `phase_rms_fine`) | at most 2.8 deg | 2.21 deg | ss_hot, -40 C, 1.62 V | 2.16 deg |
+| rms gain error over 32 states after trim | at most 1.0 dB | 0.33 dB | tt, -40 C, 1.62 V | 0.32 dB |
+| rms phase error over the 64 states of the 6-bit mode after trim (project row `phase_rms_6bit`) | at most 3.5 deg | 2.31 deg | ss_hot, -40 C, 1.62 V | 2.25 deg |
+| the same at half a 6-bit step (stretch project row `phase_rms_6bit_fine`) | at most 2.8 deg | 2.31 deg | ss_hot, -40 C, 1.62 V | 2.25 deg |
+| rms gain error over the 64 states after trim (project row `gain_rms_6bit`) | at most 1.0 dB | 0.35 dB | tt, -40 C, 1.62 V | 0.33 dB |
+| rms phase error after trim, 8 mismatch samples | at most 5.6 deg | 1.83 deg | tt, 85 C, 1.98 V, sample 4 | 2.12 deg |
+| rms gain error after trim, 8 mismatch samples | at most 1.0 dB | 0.36 dB | tt, 85 C, 1.98 V, sample 4 | 0.35 dB |
+| mean gain over 32 states, ss_hot at 85 C and 1.62 V | at least -4 dB | -0.07 dB | ss_hot | -0.27 dB |
+| input return loss, every state and mute, 2.3 to 2.5 GHz | at least 10 dB | 18.5 dB | ss_hot | 19.5 dB |
+| Sdd21 in mute under code 0's, 2.3 to 2.5 GHz (project row `mute_isolation`) | at least 30 dB | 44.9 dB | ss_hot | 45.8 dB |
+| noise figure at 2.4 GHz, 45 degree state | at most 15 dB | 13.17 dB | ss_hot | 13.25 dB |
+| supply current, highest-current state (both gain trims at 7) | at most 14 mA | 12.6 mA (12.6 mA in mute) | tt | 12.5 mA |
+| quadrature trim reach each side of mid code | at least 8 deg | 9.8 deg | ff_cold | 9.8 deg |
+| gain trim reach each side of mid code | at least 1.0 dB | 1.77 dB | ss_hot | 1.81 dB |
+| Rollett K, I and Q cascodes, 0.1 to 10 GHz, every state | above 1 | 14.7 (I), 127 (Q) | ff_cold | 15.3 (I), 118 (Q) |
+| transient with the decoder, 8 codes 45 degrees apart, worst phase error | at most 11.25 deg | 1.78 deg at tt, the worst corner | tt | 1.72 deg at tt, 2.01 deg worst |
+| first 3 ns window after a 30 ns mute against code 4 before it (project row `unmute_phase_error`) | at most 11.25 deg | 0.79 deg | tt | 1.09 deg |
+| model rms phase error against the transistors | within 1.0 deg | 0.12 deg | tt | 0.04 deg |
+| DAC step error from the cells' gains (project row, `dac_step` bench) | at most 0.25 LSB | 0.11 LSB | ff_cold | 0.12 LSB |
+| decoder bench mismatches against the table, vectors checked | 0, at least 32 | 0 of 1525 | register level | 0 of 1525 |
 | unknown outputs after reset in Icarus | 0 | 0 | register level | 0 |
-| routed decoder, worst setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.101 ns, 0.225 ns | slow corner, fast corner | 0.086 ns, 0.165 ns |
-| routed decoder, router and DRC violations | 0 | 0 | | 0 |
-| rms phase error before trim under mismatch (stretch) | at most 9 deg | 2.42 deg | tt, sample 7 | 1.77 deg |
-| output 1 dB compression (stretch) | above -10 dBm | -11.20 dBm, missed | tt | -11.18 dBm, missed |
-| qtrim code that nulls quadrature (project row) | 3 to 5 | 4 | tt | 4 |
-| I channel gain of the core alone, code 0 (project row, `signoff/ammvec_core.toml`) | -0.5 to 4.7 dB | -0.21 to 3.36 dB | ss_hot, ff_cold | -0.21 to 3.36 dB |
+| routed decoder, worst setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.101 ns, 0.225 ns | slow corner, fast corner | 0.101 ns, 0.225 ns |
+| routed decoder, router and DRC violations | 0 | 0 |  | 0 |
+| rms phase error before trim under mismatch (stretch) | at most 9 deg | 5.88 deg | tt, sample 7 | 2.42 deg |
+| output 1 dB compression (stretch) | above -10 dBm | -10.83 dBm, missed | tt | -11.20 dBm, missed |
+| qtrim code that nulls quadrature (project row) | 3 to 5 | 3 | tt | 4 |
+| quadrature at mid codes of the drawn network alone (project row `network_quadrature`, `signoff/qaf.toml`) | -6.0 to -1.5 deg | -3.05 to -4.56 deg | tt, ff_cold | not drawn |
+| worst ratio of neighbouring DAC tails (project row `tail_binary_ratio`, `signoff/dac.toml`) | 1.99 to 2.01 | 2.000 | every corner | not drawn |
+| lower DAC reference current of the drawn bias (project row `dac_reference_current`, `signoff/bias.toml`) | 90 to 106 uA | 93.1 to 102.4 uA | ss_cold, ff_cold | not drawn |
+| I channel gain of the core alone, code 0 (project row, `signoff/ammvec_core.toml`) | -0.5 to 4.7 dB | -0.17 to 3.46 dB | ss_hot, ff_cold | -0.21 to 3.36 dB |
+| antenna violations of each drawn block, kit's Magic rules (project row `antenna` of each block's configuration) | 0 | 0 in every block | tt | not counted |
 | steering, DC branch currents against binary weight (project row, schematic) | at most 5 % | 0.021 % | ss_hot | 0.021 % |
-| saturation margin, code 4, every supported trim pair (project row, schematic) | at least 50 mV | 96.2 mV | ss_hot, input pairs | 96.2 mV |
+| saturation margin, code 4, every supported trim pair (project row, schematic) | at least 50 mV | 103 mV | ss_hot, input pairs | 96.2 mV |
 
 The steering and saturation rows run in `signoff/ammvec_schematic.toml` on the schematic,
-because they read devices by their schematic names.
+because they read devices by their schematic names. The saturation margin rose because the
+bias now simulates its mirrors in their drawn fingers (the note on the bias mirror fingers).
 
 Two design targets of the accuracy work are printed by the trim bench beside its rows,
 with no row of their own:
 
-| Figure (trim bench) | Target | Worst in CI | Where | Before (4ed1916) |
+| Figure (trim bench) | Target | Worst in CI | Where | Only the core drawn (b6d8309) |
 |---|---|---|---|---|
-| quadrature error of the cardinal states after trim at 2.3 and 2.5 GHz (`quadrature_edge_max_deg`) | at most 2 deg | 2.97 deg | ss_hot, 85 C, 1.98 V | 3.96 deg at ss_hot, -40 C, 1.62 V |
-| mean phase of the 28 mixing states against the cardinal states' vector sum at 2.4 GHz (`mixing_offset_deg`) | within 0.3 deg either way | +0.26 deg | ss_hot, -40 C, 1.98 V | +0.25 deg |
+| quadrature error of the cardinal states after trim at 2.3 and 2.5 GHz (`quadrature_edge_max_deg`) | at most 2 deg | 3.26 deg | ss_hot, -40 C, 1.98 V | 2.97 deg at ss_hot, 85 C, 1.98 V |
+| mean phase of the 28 mixing states against the cardinal states' vector sum at 2.4 GHz (`mixing_offset_deg`) | within 0.3 deg either way | +0.29 deg | ss_hot, -40 C, 1.98 V | +0.26 deg |
 
-The mixing target is met at every corner and point. The band-edge target is met only at
-ff_cold at 85 C and 1.62 V (1.88 deg), and reads 2.4 to 2.8 deg at tt, 2.7 to 3.0 deg at
-ss_hot and 2.1 to 2.4 deg at ff_cold elsewhere. The network's last refit lowered the worst
-point from 3.96 to 2.97 deg, and each gain-trim step, which turns its arm by about
-1.15 deg, now enters the trim's choice, so tt trims with gtrim_i at 5. The note on flat
-quadrature has the fit, its attempts and what is left.
+The mixing target is met at every corner and point. The band-edge target is met at tt
+(0.88 to 1.24 deg) and ff_cold (0.76 to 1.00 deg) and missed at ss_hot (2.83 to 3.26 deg),
+where the loaded network's slope does not track the poly resistors and MIMs. The drawn
+network's resistor heads load the Q arm (the note on the drawn network's offset), and the
+refit of the lumped inductors around the extracted network (fit11) flattened the band
+again but not to the schematic network's figures. The note on flat quadrature has the
+earlier fit, its attempts and what is left.
 
 The mismatch rows were also run once outside CI at ss_hot and ff_cold with CI's eight
 samples and sweep (`make mismatch`, on the extracted core). At ss_hot (commit 88662d8)
@@ -160,39 +170,40 @@ model fits them. `phase_rms_fine` is a stretch row at 2.8 degrees, half a 6-bit 
 the trim bench's runs of the specification's row, so it adds none, and the three 6-bit
 rows use the same runs. `mute_isolation` and `unmute_phase_error` hold mute (see below).
 The steering and headroom benches read devices by their schematic names, which the
-extracted core does not keep, so they and the driver fault run in a second configuration,
+extracted blocks do not keep, so they and the driver fault run in a second configuration,
 `signoff/ammvec_schematic.toml`, that always simulates the schematic.
 
 The polar plot below is from the main job (`python -m ammvec.main`, the trim procedure at
-tt, then all 32 states) as `make datasheet-plots` ran it on commit 9618f1b.
+tt, then all 32 states) as `make datasheet-plots` ran it on commit 18756f1, every block
+extracted.
 
 ![Sdd21 of the 32 states after trim at tt](doc/datasheet/polar_tt.png)
 
 ## Mute and the 6-bit mode
 
 Mute steers every cell to bleed. Every input pair keeps its current, so the supply current
-and the network's load stay as in any state: the idd bench reads 12.52 mA in mute at tt
-against 12.51 mA in the highest-current state, and the return-loss bench includes mute
-among its states. Sdd21 in mute lies 45.8 to 49.2 dB under code 0's over 2.3 to 2.5 GHz
+and the network's load stay as in any state: the idd bench reads 12.61 mA in mute at tt
+against 12.60 mA in the highest-current state, and the return-loss bench includes mute
+among its states. Sdd21 in mute lies 44.9 to 49.4 dB under code 0's over 2.3 to 2.5 GHz
 (project row `mute_isolation`, at least 30 dB, return-loss bench). These figures come
-from the CI run of the Results, extracted core.
+from the CI run of the Results, every block extracted.
 
 Mute moves every unit out of the loads, so the sum nodes rise, and the step reaches the
 outputs through the coupling MIMs. After a 30 ns mute the unmute drops the output common
-mode by 237 to 407 mV, and 30 ns later 9 to 52 mV of it is left (ff_cold to ss_hot). The
-first 3 ns window after unmute lands within 0.46 to 1.09 degrees of code 4 before the mute
-(project row `unmute_phase_error`, at most 11.25 degrees), but its gain is 0.35 to
-0.90 dB under the settled gain, against a design target of 0.5 dB that is missed at
+mode by 253 to 452 mV, and 30 ns later 9 to 57 mV of it is left (ff_cold to ss_hot). The
+first 3 ns window after unmute lands within 0.53 to 0.79 degrees of code 4 before the mute
+(project row `unmute_phase_error`, at most 11.25 degrees), but its gain is 0.34 to
+1.01 dB under the settled gain, against a design target of 0.5 dB that is missed at
 ss_hot, ss_cold and tt. These figures come from the unmute bench in the CI run of the
-Results, extracted core. The note on mute
+Results, every block extracted. The note on mute
 records the two ways tried to meet the gain target and why neither is built.
 
 | Corner | Common-mode step at unmute | Left after 30 ns | First window against the last, phase | Same, gain |
 |---|---|---|---|---|
-| tt | -343 mV | -28 mV | -0.74 deg | -0.75 dB |
-| ss_hot | -407 mV | -52 mV | -0.87 deg | -0.90 dB |
-| ss_cold | -366 mV | -41 mV | -0.61 deg | -0.68 dB |
-| ff_cold | -237 mV | -9 mV | -0.45 deg | -0.35 dB |
+| tt | -331 mV | -27 mV | -0.70 deg | -0.65 dB |
+| ss_hot | -452 mV | -57 mV | -0.47 deg | -1.01 dB |
+| ss_cold | -420 mV | -46 mV | +0.99 deg | -0.71 dB |
+| ff_cold | -253 mV | -9 mV | -0.51 deg | -0.34 dB |
 
 With mode high the decoder reads phase[5:0] as a 6-bit index of 5.625 degree steps. The
 5-bit code k is the index 2k with the same weights, and the odd indices take the pair of
@@ -204,8 +215,8 @@ rows hold: `phase_rms_6bit` at most 3.5 degrees, `phase_rms_6bit_fine` at most
 predicts the 64 states too, and the datasheet plots its rms across the band with the
 transistors' beside it. In the eight-code transient the last four codes go through the
 co-simulated decoder as 6-bit indices with mode high, and two odd indices follow them,
-which land within 1.64 degrees of their targets (`odd_error_max_deg`, CI run of the
-Results, extracted core).
+which land within 1.43 degrees of their targets (`odd_error_max_deg`, CI run of the
+Results, every block extracted).
 
 `make touchstone` writes the 4-port S-parameters of the 64 states and mute after trim at
 the four corners, 1 to 4 GHz, into `build/touchstone/`. The datasheet says how to use them.
@@ -214,10 +225,13 @@ the four corners, 1 to 4 GHz, into `build/touchstone/`. The datasheet says how t
 
 Every row that is not met stands in `signoff/pending` with its reason, and CI prints
 that list. Every part of the specification is built, and the only item left is the
-stretch row for output compression, which is missed (-11.20 dBm against -10 dBm) after three
+stretch row for output compression, which is missed (-10.83 dBm against -10 dBm) after three
 recorded attempts and gates nothing (see the note on output compression). Two design
 targets without rows are missed and recorded in notes: the band-edge quadrature after trim
-(above) and the gain of the first window after unmute (the note on mute).
+(above) and the gain of the first window after unmute (the note on mute). The drawn
+network's parasitics leave the quadrature null at qtrim 3 at tt and 2 at the other corners
+(the note on the drawn network's offset), inside the project row but two codes under mid
+code, and the macro's top level, which would replace the wiring estimates, is not drawn.
 
 ## Model
 
@@ -252,18 +266,18 @@ The bench then runs the trim procedure on the model's cardinal states (block run
 1.8 V and 27 C), predicts the 32 states and the 64 of the 6-bit mode at its corner,
 simulates the 64 transistor states with the same codes, and prints both. CI runs it at tt
 for the model's row, and `make model-record` at every corner. These figures are from
-`make model-record` on commit f0500c2 (every block extracted, the wiring between them
+`make model-record` on commit 18756f1 (every block extracted, the wiring between them
 estimated).
 
 | Corner | Codes (q, gi, gq) | rms phase, model | rms phase, transistors | Difference | 64 states, model | 64 states, transistors | NF code 4, model | NF code 4, transistors |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2, 5, 4 | 1.69 deg | 1.68 deg | 0.06 deg | 1.81 deg | 1.79 deg | 11.09 dB | 11.24 dB |
-| ss_hot | 2, 6, 3 | 2.40 deg | 2.23 deg | 0.17 deg | 2.50 deg | 2.33 deg | 13.19 dB | 13.32 dB |
-| ss_cold | 2, 6, 3 | 2.46 deg | 2.31 deg | 0.18 deg | 2.56 deg | 2.42 deg | 10.05 dB | 10.18 dB |
-| ff_cold | 2, 4, 4 | 1.54 deg | 1.86 deg | 0.31 deg | 1.68 deg | 1.96 deg | 8.62 dB | 8.78 dB |
+| tt | 2, 5, 3 | 1.67 deg | 1.79 deg | 0.12 deg | 1.79 deg | 1.89 deg | 10.97 dB | 11.13 dB |
+| ss_hot | 2, 6, 3 | 2.35 deg | 2.18 deg | 0.20 deg | 2.45 deg | 2.28 deg | 13.04 dB | 13.17 dB |
+| ss_cold | 2, 6, 3 | 2.36 deg | 2.21 deg | 0.22 deg | 2.46 deg | 2.31 deg | 9.93 dB | 10.05 dB |
+| ff_cold | 2, 4, 4 | 1.51 deg | 1.83 deg | 0.32 deg | 1.65 deg | 1.93 deg | 8.55 dB | 8.71 dB |
 
 The difference is the largest gap between the two rms figures over 2.3, 2.4 and 2.5 GHz.
-The bench also prints the rms of the state-by-state phase difference (0.26 to 0.42 deg)
+The bench also prints the rms of the state-by-state phase difference (0.29 to 0.42 deg)
 and gain difference (0.07 to 0.12 dB).
 
 The DAC step row reads the `dac_step` bench, which runs only the model's cell-gain block
@@ -275,7 +289,7 @@ four corners in CI, against the project row's 0.25 LSB.
 `make model-record` writes the rms phase and gain error after trim from 2.2 to 2.6 GHz,
 over the 32 states and over the 64, to `build/model_record/record.csv`, and the
 transistors' figures at the band points to `build/model_record/transistors.csv`. Its run
-on commit f0500c2 gives at worst 2.46 deg over the 32 states and 2.56 deg over the 64
+on commit 18756f1 gives at worst 2.36 deg over the 32 states and 2.46 deg over the 64
 inside the band (ss_cold, 2.5 GHz), and 3.5 deg at 2.2 GHz at ff_cold and 4.4 deg at
 2.6 GHz at ss_cold outside it. The datasheet plots both.
 
@@ -310,7 +324,7 @@ Liberty views, a 3.0 ns clock and a 5 % derate. These are the kit's nearest view
 specification's range. The slow one is harsher, and the fast one is 30 mV below the
 highest supply. The floorplan is at 40 % utilisation for setup margin.
 
-| Figure (flow bench, CI run of commit b6d8309) | Value |
+| Figure (flow bench, CI run of commit e4e0389) | Value |
 |---|---|
 | worst setup slack | 0.101 ns (phase[2] to the first stage's magnitudes, slow corner) |
 | worst hold slack | 0.225 ns (reset removal, fast corner) |
@@ -361,7 +375,7 @@ sum-node varactor under its sink, and beyond the followers the 30 x 30 um coupli
 | out_p, out_n | 74.1 fF each |
 
 The area comes from `signoff run signoff/ammvec_core.toml` in the CI run of commit
-b6d8309, and the capacitances from the extracted netlist of the same layout (`make extract`,
+e4e0389, and the capacitances from the extracted netlist of the same layout (`make extract`,
 commit 4084269), summed over every capacitor on each net. The sum nodes carry about 77 fF
 more than before the coupling MIMs were added, most of it between the m4 sum route and
 the MIM's bottom plate, which adds to the coupling.
@@ -370,18 +384,87 @@ The project row `core_gain_i` is the I channel's voltage gain from its gates int
 differential at 2.4 GHz, code 0 with mid gain trims, with the DACs and bias as schematic
 (`benches/core_gain.spice`). It must lie between -0.5 and 4.7 dB.
 
-| Corner | Drawn core, extracted (CI, commit b6d8309) | Before the coupled followers (CI, commit b8477bf) |
-|---|---|---|
-| tt | 1.36 dB | 2.08 dB |
-| ss_hot | -0.21 dB | 0.14 dB |
-| ss_cold | 2.03 dB | 2.47 dB |
-| ff_cold | 3.36 dB | 4.44 dB |
+| Corner | Drawn core, extracted (CI, commit e4e0389) | Same, before the bias mirrors' fingers (CI, commit b6d8309) | Before the coupled followers (CI, commit b8477bf) |
+|---|---|---|---|
+| tt | 1.41 dB | 1.36 dB | 2.08 dB |
+| ss_hot | -0.17 dB | -0.21 dB | 0.14 dB |
+| ss_cold | 2.22 dB | 2.03 dB | 2.47 dB |
+| ff_cold | 3.46 dB | 3.36 dB | 4.44 dB |
 
 The coupling MIMs divide the signal against the followers' input (about 0.6 dB), and the
 loads at 280 ohm with the sinks at 2.4 mA win most of it back. One missing load segment
 raised the drawn core's gain at ff_cold to 4.94 dB when the window was chosen (followers at
 16 fingers), and the planted fault `tests/faults/open_tail_finger.patch` (an open source on
 one finger of every unit) is caught by LVS.
+
+## Drawn blocks
+
+The network, the DAC and the bias are drawn too, each by a short klayout.db script in
+`layout/` that `make layout` runs into `build/gds/`. The scripts share the drawing
+primitives of `layout/draw.py` (boxes on the kit's layers, cuts with their pads, contact
+columns, taps, MOS strips, poly resistors and MIMs), and each places its own devices.
+Every block has its own configuration, which checks DRC in Magic's full rules and in the
+kit's KLayout deck, LVS in Magic and netgen and capacitance extraction, counts antenna
+violations with the kit's Magic rules (`python/ammvec/antenna.py`, since signoff checks no
+antennas), and holds one row on the block alone, loaded by its next stage.
+
+The four inductors are not drawn. They sit in `spice/ammvec.spice` as lumped Q = 10
+instances between the network's ports (n_p, n_n, lq_p, lq_n, ri_p, ri_n and vg), so the
+drawn network and its schematic hold the same devices. The top level is not drawn yet.
+The wiring between the blocks is an estimate in `spice/ammvec.spice`, set from the
+planned floorplan: the network left of the core with a 30 um channel between them, DAC I
+above and DAC Q below the network's right half with their driver edges at the channel,
+and the bias left of the network. Each line's capacitance to substrate comes from its
+planned length and Magic's area and fringe values (about 6 fF on each gate line, 7 to
+8 fF on each cascode gate line and tail, 12 fF on each DAC reference and 39 fF on vsf).
+No figure here is of a fully extracted macro.
+
+![qaf as drawn](doc/datasheet/qaf.png)
+
+The network (`layout/qaf.py`, 175 x 132 um) draws its n half above the axis and mirrors
+it for the p half. The coupling capacitors stand at the left edge beside the inductor and
+input ports, the 24-segment Q line resistor lies in three rows next to the axis, and the
+I series capacitor and I shunt lie further out. The Q shunt, the fixed I capacitor and
+the three trim units straddle the axis on the right, each switch with its channel across
+the axis, and both outputs leave on 2 um m4 lines of equal length for the core.
+
+![dac as drawn](doc/datasheet/dac.png)
+
+The DAC (`layout/dac.py`, 66 x 79 um) is drawn once for both channels. Its 15 tail units
+stand in four rows of four slots, each unit five 9 um fingers, the upper two rows the lower
+two turned through 180 degrees, so cells 1 to 3 are point-symmetric and cell 0 is split
+between the two inner rows, with a dummy finger at each row end. The reference diode's
+fixed part, two 9 um fingers like the tails', and its trim segments in 3 um fingers lie in
+the row at the array's centre. The trim switches and inverters sit on the left, and the
+twelve gate drivers form a column on the right edge, towards the core. The fingers are
+9 um wide because Magic extracts every finger as a transistor, and the first drawing's
+3 um fingers (331 transistors a DAC) made CI's runs too slow (the note on the DAC's finger
+width).
+
+![bias as drawn](doc/datasheet/bias.png)
+
+The bias (`layout/bias.py`, 53 x 46 um) holds its two MIMs in the top 33 um. Below them
+the pfet mirror and its copies share one strip of 5 um fingers, with drain columns placed
+so that each device's centroid is at the strip's middle, and the reference diode's two
+fingers stand either side of the nfet mirror.
+
+| Configuration | Area | Extracted wiring | Antenna violations | Row | tt | ss_hot | ss_cold | ff_cold | Window |
+|---|---|---|---|---|---|---|---|---|---|
+| `signoff/qaf.toml` | 23100 um² | 1060 fF | 0 | `network_quadrature`, quadrature at mid codes, 2.4 GHz | -3.05 deg | -3.09 deg | -3.62 deg | -4.56 deg | -6.0 to -1.5 deg |
+| `signoff/dac.toml` | 5238 um² | 403 fF | 0 | `tail_binary_ratio`, worst ratio of neighbouring tails | 2.000 | 2.000 | 2.000 | 2.000 | 1.99 to 2.01 |
+| `signoff/bias.toml` | 2452 um² | 199 fF | 0 | `dac_reference_current`, the lower DAC reference | 100.5 uA | 98.4 uA | 93.1 uA | 102.4 uA | 90 to 106 uA |
+| `signoff/ammvec_core.toml` | 12806 um² | 1753 fF | 0 | `core_gain_i`, I channel gain of the core | 1.41 dB | -0.17 dB | 2.22 dB | 3.46 dB | -0.5 to 4.7 dB |
+
+Every figure in the table comes from the CI run of commit e4e0389, each block from its own
+extraction with its next stage as schematic. The network's row loads the drawn network
+with the schematic core, DACs and bias through `spice/ammvec.spice`, the DAC's reads the
+tail currents at the DAC's ports through the bench's own sense sources, and the bias's
+reads the DAC reference currents the same way, with the network, DACs and core as its
+load. The DAC's unit current there lies within 0.5 % of the schematic's at every corner
+(the note on the DAC's finger width). The planted fault
+`tests/faults/missing_tail_unit.patch` turns one of cell 3's slots into a dummy in
+`layout/dac.py` and drops it from `spice/dac.spice`, so LVS still matches, and the DAC's
+row reads 1.75 with it at every corner in the same run.
 
 ## Using it
 
@@ -421,11 +504,12 @@ last line is the verdict, and only `SIGNOFF PASS` is signed off. While items sta
 with `signoff sim signoff/ammvec.toml BENCH --corner tt`, and a bench that reads device
 names with `signoff sim signoff/ammvec_schematic.toml BENCH --corner tt --schematic`.
 
-CI (`.ci/run`) passed on a clean clone of commit b6d8309 with an empty HOME in
-1143 s on 8 cores, with nothing else running. The three configurations signed off
-with SIGNOFF PASS, with the compression stretch row printed as missed. The main configuration's rows took 1062 s
-and its planted faults 32 s, and the other two configurations ran beside it. Most of
-the time goes to the 53 runs of the trim bench on the extracted core, each of which
+CI (`.ci/run`) passed on a clean clone of commit e4e0389 with an empty HOME in
+1487 s on 8 cores, with nothing else running. The six configurations signed off
+with SIGNOFF PASS, with the compression stretch row printed as missed. The main configuration's rows took 1399 s
+and its planted faults 43 s, and the other five configurations ran beside it (the drawn
+blocks' DRC, LVS, extraction, rows and faults take 32 to 93 s each). Most of
+the time goes to the 53 runs of the trim bench on the extracted blocks, each of which
 measures 60 cardinal states, 4 to confirm and 32 to 64 to verify, and to the four unmute
 and four eight-code transients through the co-simulated decoder. The note on the CI time
 says what was cut for the modes and views.

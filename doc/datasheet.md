@@ -179,11 +179,11 @@ clock-to-output delay after the next rising edge, so they follow the inputs two 
 later. The cascode gate drivers in the DACs follow the enables. In the transient
 testbench each code is presented half a clock (1.5 ns) before its edge, and the output
 phase is fitted over the last 1.25 ns of each 3.0 ns window. Eight codes 45 degrees apart
-land within 1.72 degrees of their targets at tt and within 2.01 degrees at every
-corner (run CI, extracted core). The last four of them go in as 6-bit indices 32 to 56 with
+land within 1.78 degrees of their targets at tt, the worst corner, and within 0.70 degree
+at ff_cold (run CI). The last four of them go in as 6-bit indices 32 to 56 with
 mode high, and two odd indices follow (9 and 57), so the 6-bit mode passes through the
-co-simulated decoder as well. The odd indices land within 0.57 degree of their targets
-at ff_cold and 1.64 degrees at tt, the worst corner (run CI).
+co-simulated decoder as well. The odd indices land within 0.49 degree of their targets
+at ss_hot and 1.43 degrees at tt, the worst corner (run CI).
 
 Phase changes never touch the trim registers. Reset is asynchronous. While rst_n is low,
 the macro is held at code 0 with every trim at mid code 4 and mute off. The trim codes of
@@ -195,16 +195,16 @@ Every figure below names its run. The runs are:
 
 | Run | What was run | Commit | Circuit |
 |---|---|---|---|
-| CI | `signoff run signoff/ammvec.toml` in `.ci/run` on a clean clone, with every corner, the trim at -40 and 85 C and 1.62 and 1.98 V, and 8 mismatch samples at tt | b6d8309 | extracted core, with the network, DACs and bias as schematic; the model fitted from block runs on the same circuit |
-| CI schematic | `signoff run signoff/ammvec_schematic.toml` in the same CI run | b6d8309 | schematic |
-| CI core | `signoff run signoff/ammvec_core.toml` in the same CI run | b6d8309 | extracted core alone, DACs and bias as schematic |
-| record | `make model-record`, the model bench at every corner from 2.2 to 2.6 GHz in 5 MHz steps | a4e4eec | model, and the transistors at the band points |
-| mismatch | `make mismatch`, the mismatch rows at ss_hot and ff_cold with the 8 samples of CI, on the network before its last refit | 88662d8 (ss_hot only) | extracted core |
-| plots | `make datasheet-plots` at tt, 1.8 V and 27 C: the main job (`python -m ammvec.main`) and the sweeps of `python -m ammvec.sweeps`, with the core's picture | 9618f1b | extracted core |
+| CI | `signoff run signoff/ammvec.toml` in `.ci/run` on a clean clone, with every corner, the trim at -40 and 85 C and 1.62 and 1.98 V, and 8 mismatch samples at tt | e4e0389 | every block extracted, the wiring between them estimated; the model fitted from block runs on the same circuit |
+| CI schematic | `signoff run signoff/ammvec_schematic.toml` in the same CI run | e4e0389 | schematic |
+| CI core | `signoff run signoff/ammvec_core.toml` in the same CI run | e4e0389 | extracted core alone, DACs and bias as schematic |
+| CI blocks | `signoff run` of `signoff/qaf.toml`, `signoff/dac.toml` and `signoff/bias.toml` in the same CI run | e4e0389 | each block extracted alone, its next stage as schematic |
+| record | `make model-record`, the model bench at every corner from 2.2 to 2.6 GHz in 5 MHz steps | 18756f1 | model, and the transistors at the band points, every block extracted |
+| mismatch | `make mismatch`, the mismatch rows at ss_hot and ff_cold with the 8 samples of CI, on the network before its last refit | 88662d8 (ss_hot only) | extracted core, the rest schematic |
+| plots | `make datasheet-plots` at tt, 1.8 V and 27 C: the main job (`python -m ammvec.main`) and the sweeps of `python -m ammvec.sweeps`, with the blocks' pictures | 18756f1 | every block extracted, the wiring between them estimated |
 
-Commits a4e4eec, 9618f1b and b6d8309 hold the same circuits and layout. In the last the
-unmute bench joined the CI configuration and the eight-code transient gained its 6-bit
-windows, which moved none of the figures taken here from the other runs.
+Commits 18756f1 and e4e0389 hold the same circuits and layout; the second adds only the
+plots and a note.
 
 The least and greatest figures are over the four corners of sign-off: tt (tt, 1.8 V, 27 C),
 ss_hot (ss, 1.62 V, 85 C, R and C high), ss_cold (ss, 1.62 V, -40 C, R and C high) and
@@ -216,40 +216,46 @@ target.
 
 | Parameter | Conditions | Least | Typical | Greatest | Limit |
 |---|---|---|---|---|---|
-| Mean gain over the 32 states after trim | -40 and 85 C, 1.62 and 1.98 V, worst frequency | -0.27 dB at ss_hot, 85 C, 1.62 V (CI) | 1.91 dB (plots) | 3.59 dB at tt, -40 C, 1.98 V (CI) | at least -4 dB at ss_hot |
-| rms phase error over the 32 states after trim | -40 and 85 C, 1.62 and 1.98 V | 1.76 deg at tt, 85 C, 1.98 V (CI) | 1.75 deg at 1.8 V, 27 C (plots) | 2.16 deg at ff_cold, -40 C, 1.98 V (CI) | at most 5.6 deg, stretch 2.8 deg (project row) |
-| rms gain error over the 32 states after trim | -40 and 85 C, 1.62 and 1.98 V | 0.30 dB at ff_cold, 85 C, 1.62 V (CI) | 0.31 dB at 1.8 V, 27 C (plots) | 0.32 dB at tt, -40 C, 1.62 V (CI) | at most 1.0 dB |
-| rms phase error over the 64 states of the 6-bit mode after trim | -40 and 85 C, 1.62 and 1.98 V | 1.89 deg at ff_cold, 85 C, 1.62 V (CI) | 1.88 deg at 1.8 V, 27 C (record) | 2.25 deg at ff_cold, -40 C, 1.98 V (CI) | at most 3.5 deg, stretch 2.8 deg (project rows) |
-| rms gain error over the 64 states after trim | -40 and 85 C, 1.62 and 1.98 V | 0.31 dB at ff_cold, 85 C, 1.62 V (CI) | | 0.33 dB at tt, -40 C, 1.62 V (CI) | at most 1.0 dB (project row) |
-| Quadrature error of the cardinal states after trim at 2.3 and 2.5 GHz | -40 and 85 C, 1.62 and 1.98 V | 1.88 deg at ff_cold, 85 C, 1.62 V (CI) | | 2.97 deg at ss_hot, 85 C, 1.98 V (CI) | at most 2 deg (design target, missed) |
-| Mean phase of the 28 mixing states against the cardinal states' vector sum | 2.4 GHz, -40 and 85 C, 1.62 and 1.98 V | -0.09 deg at ff_cold, -40 C, 1.98 V (CI) | | +0.26 deg at ss_hot, -40 C, 1.98 V (CI) | within 0.3 deg (design target) |
-| rms phase error after trim, 8 mismatch samples | tt, -40 and 85 C, 1.62 and 1.98 V | | | 2.12 deg at -40 C, 1.62 V, sample 2 (CI) | at most 5.6 deg |
-| | ss_hot and ff_cold, same points | | | 2.59 deg at ss_hot, -40 C, 1.62 V, sample 7 (mismatch) | |
-| rms gain error after trim, 8 mismatch samples | tt, -40 and 85 C, 1.62 and 1.98 V | | | 0.35 dB at -40 C, 1.62 V, sample 2 (CI) | at most 1.0 dB |
-| | ss_hot and ff_cold, same points | | | 0.37 dB at ss_hot, 85 C, 1.98 V, sample 3 (mismatch) | |
-| rms phase error before trim, 8 mismatch samples | tt | | | 2.42 deg, sample 7 (CI) | at most 9 deg (stretch) |
-| | ss_hot and ff_cold | | | 4.19 deg at ss_hot (mismatch) | |
-| Worst phase error in the transient through the decoder | 8 codes 45 degrees apart, 3.0 ns each | 1.18 deg at ff_cold (CI) | 1.72 deg (CI) | 2.01 deg at ss_hot (CI) | at most 11.25 deg |
-| Largest output common-mode step at a code change | the same transient | 102 mV at ff_cold (CI) | 143 mV (CI) | 179 mV at ss_hot (CI) | none |
-| Phase of the first 3 ns window after a 30 ns mute, against code 4 before it | code 4, through the decoder | 0.46 deg at ff_cold (CI) | 0.83 deg (CI) | 1.09 deg at ss_hot (CI) | at most 11.25 deg (project row) |
-| Gain of that window against the window 30 ns later | the same transient | 0.35 dB low at ff_cold (CI) | 0.75 dB low (CI) | 0.90 dB low at ss_hot (CI) | within 0.5 dB (design target, missed) |
-| Input return loss, every state and mute | 2.3 to 2.5 GHz | 19.5 dB at ss_hot (CI) | 20.3 dB (CI) | 22.1 dB at ff_cold (CI) | at least 10 dB |
-| Sdd21 in mute under code 0's | 2.3 to 2.5 GHz | 45.8 dB at ss_hot (CI) | 47.6 dB (CI) | 49.2 dB at ff_cold (CI) | at least 30 dB (project row) |
-| Noise figure, code 4 | 2.4 GHz | 8.74 dB at ff_cold (CI) | 11.18 dB (CI) | 13.25 dB at ss_hot (CI) | at most 15 dB |
-| Noise figure, worst of codes 4, 12, 20 and 28 | 2.4 GHz | 10.02 dB at ff_cold (CI) | 11.96 dB (CI) | 13.81 dB at ss_hot (CI) | none |
-| Supply current, highest-current state | both gain trims at 7 | | 12.5 mA (CI) | | at most 14 mA at tt |
-| Supply current in mute | both gain trims at 7 | | 12.5 mA (CI) | | none |
-| Output 1 dB compression point | codes 0 and 4, into 100 ohm differential | | -11.20 dBm (CI) | | above -10 dBm (stretch, missed) |
-| Quadrature trim reach each side of mid code | 2.4 GHz | 9.8 deg at ff_cold (CI) | 12.0 deg (CI) | 13.8 deg at ss_cold (CI) | at least 8 deg |
-| Largest quadrature step of one qtrim code | 2.4 GHz | 3.54 deg at ff_cold (CI) | 4.23 deg (CI) | 4.89 deg at ss_cold (CI) | none |
-| qtrim code that nulls quadrature | 2.4 GHz | 3 at ff_cold (CI) | 4 (CI) | 4 at ss_hot and ss_cold (CI) | 3 to 5 at tt (project row) |
-| Gain trim reach each side of mid code, smaller of both DACs | 2.4 GHz | 1.81 dB at ss_hot (CI) | 2.26 dB (CI) | 2.26 dB at tt (CI) | at least 1.0 dB |
-| Rollett K of the I cascode, every state | 0.1 to 10 GHz | 15.3 at ff_cold (CI) | 20.3 (CI) | 25.8 at ss_hot (CI) | above 1 |
-| Rollett K of the Q cascode, every state | 0.1 to 10 GHz | 118 at ff_cold (CI) | 150 (CI) | 191 at ss_hot (CI) | above 1 |
-| I channel gain of the core alone, code 0 | 2.4 GHz, into 100 ohm differential | -0.21 dB at ss_hot (CI core) | 1.36 dB (CI core) | 3.36 dB at ff_cold (CI core) | -0.5 to 4.7 dB (project row) |
-| Smallest saturation margin in code 4, every supported gain-trim pair | DC | 96.2 mV at ss_hot, input pairs (CI schematic) | 152.4 mV (CI schematic) | 168.6 mV at ss_cold (CI schematic) | at least 50 mV (project row) |
+| Mean gain over the 32 states after trim | -40 and 85 C, 1.62 and 1.98 V, worst frequency | -0.09 dB at ff_cold, 85 C, 1.62 V (CI) | 1.55 dB (plots) | 3.67 dB at ff_cold, -40 C, 1.98 V (CI) | at least -4 dB at ss_hot (-0.07 dB there, CI) |
+| rms phase error over the 32 states after trim | -40 and 85 C, 1.62 and 1.98 V | 1.68 deg at ff_cold, 85 C, 1.62 V (CI) | 1.79 deg at 1.8 V, 27 C (plots) | 2.21 deg at ss_hot, -40 C, 1.62 V (CI) | at most 5.6 deg, stretch 2.8 deg (project row) |
+| rms gain error over the 32 states after trim | -40 and 85 C, 1.62 and 1.98 V | 0.28 dB at ss_hot, -40 C, 1.98 V (CI) | 0.33 dB at 1.8 V, 27 C (plots) | 0.33 dB at tt, -40 C, 1.62 V (CI) | at most 1.0 dB |
+| rms phase error over the 64 states of the 6-bit mode after trim | -40 and 85 C, 1.62 and 1.98 V | 1.80 deg at ff_cold, 85 C, 1.62 V (CI) | 1.89 deg at 1.8 V, 27 C (plots) | 2.31 deg at ss_hot, -40 C, 1.62 V (CI) | at most 3.5 deg, stretch 2.8 deg (project rows) |
+| rms gain error over the 64 states after trim | -40 and 85 C, 1.62 and 1.98 V | 0.29 dB at ss_hot, -40 C, 1.98 V (CI) | 0.34 dB at 1.8 V, 27 C (plots) | 0.35 dB at tt, -40 C, 1.62 V (CI) | at most 1.0 dB (project row) |
+| Quadrature error of the cardinal states after trim at 2.3 and 2.5 GHz | -40 and 85 C, 1.62 and 1.98 V | 0.76 deg at ff_cold, 85 C, 1.98 V (CI) | 1.16 deg at 1.8 V, 27 C (plots) | 3.26 deg at ss_hot, -40 C, 1.98 V (CI) | at most 2 deg (design target, missed at ss_hot) |
+| Mean phase of the 28 mixing states against the cardinal states' vector sum | 2.4 GHz, -40 and 85 C, 1.62 and 1.98 V | -0.10 deg at ss_hot, -40 C, 1.62 V (CI) | +0.17 deg at 1.8 V, 27 C (plots) | +0.29 deg at ss_hot, -40 C, 1.98 V (CI) | within 0.3 deg (design target) |
+| rms phase error after trim, 8 mismatch samples | tt, -40 and 85 C, 1.62 and 1.98 V | | | 1.83 deg at 85 C, 1.98 V, sample 4 (CI) | at most 5.6 deg |
+| | ss_hot and ff_cold, same points, only the core drawn | | | 2.59 deg at ss_hot, -40 C, 1.62 V, sample 7 (mismatch) | |
+| rms gain error after trim, 8 mismatch samples | tt, -40 and 85 C, 1.62 and 1.98 V | | | 0.36 dB at 85 C, 1.98 V, sample 4 (CI) | at most 1.0 dB |
+| | ss_hot and ff_cold, same points, only the core drawn | | | 0.37 dB at ss_hot, 85 C, 1.98 V, sample 3 (mismatch) | |
+| rms phase error before trim, 8 mismatch samples | tt, all trims at mid code | 5.64 deg, sample 8 (CI) | | 5.88 deg, sample 7 (CI) | at most 9 deg (stretch) |
+| | ss_hot and ff_cold, only the core drawn | | | 4.19 deg at ss_hot (mismatch) | |
+| Worst phase error in the transient through the decoder | 8 codes 45 degrees apart, 3.0 ns each | 0.70 deg at ff_cold (CI) | 1.78 deg (CI) | 1.78 deg at tt (CI) | at most 11.25 deg |
+| Largest output common-mode step at a code change | the same transient | 104 mV at ff_cold (CI) | 147 mV (CI) | 218 mV at ss_hot (CI) | none |
+| Phase of the first 3 ns window after a 30 ns mute, against code 4 before it | code 4, through the decoder | 0.53 deg at ff_cold (CI) | 0.79 deg (CI) | 0.79 deg at tt (CI) | at most 11.25 deg (project row) |
+| Gain of that window against the window 30 ns later | the same transient | 0.34 dB low at ff_cold (CI) | 0.65 dB low (CI) | 1.01 dB low at ss_hot (CI) | within 0.5 dB (design target, missed) |
+| Input return loss, every state and mute | 2.3 to 2.5 GHz | 18.5 dB at ss_hot (CI) | 19.1 dB (CI) | 20.7 dB at ff_cold (CI) | at least 10 dB |
+| Sdd21 in mute under code 0's | 2.3 to 2.5 GHz | 44.9 dB at ss_hot (CI) | 47.8 dB (CI) | 49.4 dB at ff_cold (CI) | at least 30 dB (project row) |
+| Noise figure, code 4 | 2.4 GHz | 8.72 dB at ff_cold (CI) | 11.13 dB (CI) | 13.17 dB at ss_hot (CI) | at most 15 dB |
+| Noise figure, worst of codes 4, 12, 20 and 28 | 2.4 GHz | 10.60 dB at ff_cold (CI) | 12.64 dB (CI) | 14.56 dB at ss_hot (CI) | none |
+| Supply current, highest-current state | both gain trims at 7 | | 12.6 mA (CI) | | at most 14 mA at tt |
+| Supply current in mute | both gain trims at 7 | | 12.6 mA (CI) | | none |
+| Output 1 dB compression point | codes 0 and 4, into 100 ohm differential | | -10.83 dBm (CI) | | above -10 dBm (stretch, missed) |
+| Quadrature trim reach each side of mid code | 2.4 GHz | 9.8 deg at ff_cold (CI) | 11.6 deg (CI) | 13.0 deg at ss_cold (CI) | at least 8 deg |
+| Largest quadrature step of one qtrim code | 2.4 GHz | 3.64 deg at ff_cold (CI) | 4.25 deg (CI) | 4.99 deg at ss_cold (CI) | none |
+| qtrim code that nulls quadrature | 2.4 GHz | 2 at ss_cold and ff_cold (CI) | 3 (CI) | 3 at ss_hot (CI) | 3 to 5 at tt (project row) |
+| Gain trim reach each side of mid code, smaller of both DACs | 2.4 GHz | 1.77 dB at ss_hot (CI) | 2.23 dB (CI) | 2.23 dB at tt (CI) | at least 1.0 dB |
+| Rollett K of the I cascode, every state | 0.1 to 10 GHz | 14.7 at ff_cold (CI) | 19.5 (CI) | 24.5 at ss_hot (CI) | above 1 |
+| Rollett K of the Q cascode, every state | 0.1 to 10 GHz | 127 at ff_cold (CI) | 164 (CI) | 207 at ss_hot (CI) | above 1 |
+| I channel gain of the core alone, code 0 | 2.4 GHz, into 100 ohm differential | -0.17 dB at ss_hot (CI core) | 1.41 dB (CI core) | 3.46 dB at ff_cold (CI core) | -0.5 to 4.7 dB (project row) |
+| Quadrature of the drawn network alone at mid codes, loaded by the schematic core | 2.4 GHz, code 0 | -4.56 deg at ff_cold (CI blocks) | -3.05 deg (CI blocks) | -3.05 deg at tt (CI blocks) | -6.0 to -1.5 deg (project row) |
+| Worst ratio of neighbouring DAC tail currents | code 0, mid gain trim | 2.000 (CI blocks) | 2.000 (CI blocks) | 2.000 (CI blocks) | 1.99 to 2.01 (project row) |
+| DAC unit current | code 0, mid gain trim | 154.6 uA at ss_cold (CI blocks) | 165.9 uA (CI blocks) | 166.7 uA at ff_cold (CI blocks) | none |
+| DAC reference current from the bias | DC | 93.1 uA at ss_cold (CI blocks) | 100.5 uA (CI blocks) | 102.4 uA at ff_cold (CI blocks) | 90 to 106 uA (project row) |
+| Input common mode vg | DC | 1104 mV at ff_cold (CI blocks) | 1170 mV (CI blocks) | 1243 mV at ss_cold (CI blocks) | none |
+| Smallest saturation margin in code 4, every supported gain-trim pair | DC | 103.0 mV at ss_hot, input pairs (CI schematic) | 146.5 mV (CI schematic) | 166.1 mV at ss_cold (CI schematic) | at least 50 mV (project row) |
 | DC branch current against binary weight, codes 0, 4, 8 and 16 | DC | | | 0.021 % at ss_hot (CI schematic) | at most 5 % (project row) |
-| Area of the drawn core | | | 12806 um² (CI core) | | none |
+| Area of the drawn blocks | | | core 12806 um², network 23100 um², DAC 5238 um² (two placed), bias 2452 um² (CI core, CI blocks) | | none |
+| Antenna violations of the drawn blocks | kit's Magic antenna rules | | 0 in every block (CI core, CI blocks) | | 0 (project rows) |
 
 ### Model against transistors
 
@@ -260,11 +266,11 @@ The other corners come from the record run, whose tt figures equal CI's.
 
 | Parameter | Least | Typical | Greatest | Limit |
 |---|---|---|---|---|
-| Difference of rms phase error, model against transistors, worst of 2.3, 2.4 and 2.5 GHz | 0.04 deg at tt (CI) | 0.04 deg (CI) | 0.35 deg at ff_cold (record) | within 1.0 deg at tt |
-| rms phase error after trim, model, 32 states | 1.63 deg at ss_hot (record) | 1.77 deg (CI) | 1.81 deg at ff_cold (record) | none |
-| rms phase error after trim, model, 64 states | 1.77 deg at ss_hot (record) | 1.92 deg (CI) | 1.93 deg at ff_cold (record) | none |
-| Noise figure at code 4, model | 8.58 dB at ff_cold (record) | 11.03 dB (CI) | 13.12 dB at ss_hot (record) | none |
-| DAC step error, worst step of either DAC against its mean step, from the cells' gains | 0.045 LSB at ss_hot (CI) | 0.068 LSB (CI) | 0.118 LSB at ff_cold (CI) | at most 0.25 LSB (project row) |
+| Difference of rms phase error, model against transistors, worst of 2.3, 2.4 and 2.5 GHz | 0.12 deg at tt (CI) | 0.12 deg (CI) | 0.32 deg at ff_cold (record) | within 1.0 deg at tt |
+| rms phase error after trim, model, 32 states | 1.51 deg at ff_cold (record) | 1.67 deg (CI) | 2.36 deg at ss_cold (record) | none |
+| rms phase error after trim, model, 64 states | 1.65 deg at ff_cold (record) | 1.79 deg (CI) | 2.46 deg at ss_cold (record) | none |
+| Noise figure at code 4, model | 8.55 dB at ff_cold (record) | 10.97 dB (CI) | 13.04 dB at ss_hot (record) | none |
+| DAC step error, worst step of either DAC against its mean step, from the cells' gains | 0.043 LSB at ss_hot (CI) | 0.064 LSB (CI) | 0.109 LSB at ff_cold (CI) | at most 0.25 LSB (project row) |
 
 ### Decoder
 
@@ -291,31 +297,33 @@ names, so it runs on the schematic.
 
 | Corner | Output common mode (mV) | Spread over the 32 settled states (mV) |
 |---|---|---|
-| tt | 922 | 0 |
-| ss_hot | 734 | 0 |
-| ss_cold | 684 | 0 |
-| ff_cold | 1129 | 0 |
+| tt | 920 | 0 |
+| ss_hot | 732 | 0 |
+| ss_cold | 681 | 0 |
+| ff_cold | 1127 | 0 |
 
 This holds at DC only. The sum nodes fall by about 190 mV in a 45 degree state (22 units
 routed against 15), and at a code change between a cardinal and a 45 degree state that
 step passes through the coupling MIMs to the follower gates. It then decays with the
 bias resistor's time constant, about 5 kohm against 1.9 pF. Read from the output common
-mode's recovery in the unmute transient of the CI run, it is 11 ns at tt, 14 ns at ss_hot,
-13 ns at ss_cold and 8 ns at ff_cold (a fit over the ten windows after unmute). The eight-code
-transient prints the largest step of the output common mode across a code change, taken
-between the last 1.25 ns of the clock periods on each side of it: 143 mV at tt and 102 to
-179 mV over the corners (run CI, extracted core). Over the eight codes, each held for one
-clock, the common mode moves up and down around its settled level: at tt it reads 810 to 973 mV in the fitted part of the
-windows against 909 mV at the operating point (the same run's waveform).
+mode's recovery in the unmute transient of the CI run of commit b6d8309 (only the core
+drawn), it is 11 ns at tt, 14 ns at ss_hot, 13 ns at ss_cold and 8 ns at ff_cold (a fit
+over the ten windows after unmute). The eight-code transient prints the largest step of
+the output common mode across a code change, taken between the last 1.25 ns of the clock
+periods on each side of it: 147 mV at tt and 104 to 218 mV over the corners (run CI). Over
+the eight codes, each held for one clock, the common mode moves up and down around its
+settled level: at tt it read 810 to 973 mV in the fitted part of the windows against
+909 mV at the operating point (the waveform of the CI run of commit b6d8309).
 
 Mute moves every unit out of the loads, so the sum nodes rise, and the step reaches the
 outputs as well. In the unmute transient, which mutes from code 4, the output common mode
-rises by 233 mV (ff_cold) to 390 mV (ss_hot) at mute and is back within 20 to 73 mV of
-its level before the mute 30 ns later. The unmute then drops the output common mode by
-237 mV (ff_cold) to 407 mV (ss_hot), 343 mV at tt, and 30 ns later 9 to 52 mV of that
-step is left (run CI). At ss_hot and ss_cold the lowest instant
-of either output is 0.20 V, about 1.4 ns after the edge, where the follower sinks keep
-little margin (the same run's waveforms).
+rose by 233 mV (ff_cold) to 390 mV (ss_hot) at mute and was back within 20 to 73 mV of
+its level before the mute 30 ns later (waveforms of the CI run of commit b6d8309). The
+unmute then drops the output common mode by 253 mV (ff_cold) to 452 mV (ss_hot), 331 mV
+at tt, and 30 ns later 9 to 57 mV of that step is left (run CI). In the run of commit
+b6d8309 the lowest instant of either output at ss_hot and ss_cold was 0.20 V, about
+1.4 ns after the edge, where the follower sinks keep little margin; the larger step at
+ss_hot in run CI takes it lower, and its waveform was not read.
 
 The next stage should load the outputs with 100 ohm differential, as every testbench here
 does, with no common-mode path. A common-mode termination behind a DC block once took the
@@ -338,7 +346,7 @@ headroom testbench checks every one of them in code 4.
 
 A higher gtrim code gives a larger unit current and more gain in its channel. A higher
 qtrim code puts more capacitance across the Q outputs and moves the quadrature error
-down (at tt from +14.3 degrees at code 0 to -13.2 degrees at code 7, run CI).
+down (at tt from +10.2 degrees at code 0 to -17.8 degrees at code 7, run CI).
 
 ### Trim procedure
 
@@ -375,14 +383,15 @@ ss_cold, which shares the process, R and C of ss_hot, gets the same codes as ss_
 
 | Corner | Quadrature error at mid codes, 2.4 GHz | Imbalance at mid codes, 2.4 GHz | qtrim | gtrim_i | gtrim_q | Confirmed, worst over the band |
 |---|---|---|---|---|---|---|
-| tt | -0.79 deg | +0.14 dB | 4 | 4 | 4 | 2.07 deg, 0.33 dB |
-| ss_hot | +0.84 deg | +1.35 dB | 4 | 5 | 3 | 3.76 deg, 0.32 dB |
-| ff_cold | -3.83 deg | -1.42 dB | 3 | 3 | 5 | 1.77 deg, 0.40 dB |
+| tt | -6.01 deg | +1.00 dB | 2 | 5 | 3 | 1.16 deg, 0.69 dB |
+| ss_hot | -7.09 deg | +1.71 dB | 2 | 6 | 3 | 3.16 deg, 0.40 dB |
+| ff_cold | -6.30 deg | -0.10 dB | 2 | 4 | 4 | 0.88 deg, 0.62 dB |
 
 The quadrature error left after the trim is largest at the band edges. The network is
 fitted to hold quadrature across the band, but at the slow corner its slope is still about
-4 degrees from 2.3 to 2.5 GHz, and the trim's steps of 3.4 to 5 degrees can leave the
-centre up to half a step off.
+4 degrees from 2.3 to 2.5 GHz, and the trim's steps of 3.6 to 5 degrees can leave the
+centre up to half a step off. The drawn network reads about 6 degrees low at mid codes,
+so every corner trims at qtrim 2 (the note on the drawn network's offset).
 
 ## Touchstone views
 
@@ -454,7 +463,9 @@ in one ngspice run, writes the files and reads every one back with scikit-rf bef
 
 The figures below come from `make touchstone` on commit f18c2bf. The core is simulated from
 its extraction (Magic, capacitance only), with the network, the DACs and the bias as
-schematic and lumped Q = 10 inductors, as in the main sign-off configuration.
+schematic and lumped Q = 10 inductors, as the main sign-off configuration then did. They
+were not made again with every block drawn; `make touchstone` now simulates the four
+blocks' extractions, as `crossings/touchstone.toml` lists them.
 
 | Corner | qtrim, gtrim_i, gtrim_q | Sdd21, index 0, 2.4 GHz | Phase error of index 8 at 2.4 GHz | Mute under index 0, least over 2.3 to 2.5 GHz | Run time, one core |
 |---|---|---|---|---|---|
@@ -479,9 +490,9 @@ run that made it.
 ![Gain and phase error of the 32 states after trim at tt](datasheet/gain_tt.png)
 
 Gain and phase error of every state after trim at 2.3, 2.4 and 2.5 GHz, from the main job
-(`python -m ammvec.main`) in `make datasheet-plots` at commit 3c0a306, tt, every block
-extracted. The trim chose qtrim 2 and gtrim 5/4 here, and the rms phase error is 0.94, 1.06
-and 1.68 deg at 2.3, 2.4 and 2.5 GHz. The gain ripple follows the magnitudes of the
+(`python -m ammvec.main`) in `make datasheet-plots` at commit 18756f1, tt, every block
+extracted. The trim chose qtrim 2 and gtrim 5/3 here, and the rms phase error is 1.79, 0.83
+and 0.89 deg at 2.3, 2.4 and 2.5 GHz. The gain ripple follows the magnitudes of the
 weight table, which run from 14.4 units (codes 3, 5, 11 and the like) to 15.6 units (the
 45 degree states). The phase error repeats every 16 codes, which is the pattern of the
 quadrature error and imbalance that the trim leaves at the band edges.
@@ -494,30 +505,30 @@ The same states on a polar plot, from the same run.
 
 Input return loss from 2.0 to 2.8 GHz at mid trims for every fourth code, and the least over
 all 32 codes, from `python -m ammvec.sweeps s11` in `make datasheet-plots` at commit
-f0500c2, tt, every block extracted. The band is shaded. The least over the band is
+18756f1, tt, every block extracted. The band is shaded. The least over the band is
 19.1 dB, and the 32 codes lie within 0.5 dB of each other, because the input devices carry their full
 current in every state.
 
 ![Noise figure against phase code at tt](datasheet/noise_figure_tt.png)
 
 Noise figure at 2.4 GHz of all 32 codes at mid trims, from `python -m ammvec.sweeps noise`
-in `make datasheet-plots` at commit f0500c2, tt, every block extracted. Code 4 reads
-11.25 dB here. The sweep and the testbench keep their source
+in `make datasheet-plots` at commit 18756f1, tt, every block extracted. Code 4 reads
+11.13 dB here. The sweep and the testbench keep their source
 resistors quiet and add the source's noise at T0 from the gain. Before commit e11eb31 the
 testbench gave them temp=16.85, which ngspice 45 takes as 16.85 degrees above the nominal
 27 C, so they sat at 317 K at every corner and the testbench read 0.02 to 0.05 dB high.
-The quietest states are codes 8 and 24 (10.98 and 11.00 dB), where the I amplifier bleeds
-every cell. The noisiest are codes 13 and 29 (13.1 dB), beside the noisy diagonal of codes
+The quietest states are codes 8 and 24 (10.87 and 10.89 dB), where the I amplifier bleeds
+every cell. The noisiest are codes 13 and 29 (13.0 dB), beside the noisy diagonal of codes
 12 and 28. Before the line resistor was restored (commit a8fbe46) the
 quietest were codes 0 and 16 (10.39 dB), where the Q amplifier bleeds every cell.
 
 ![rms phase error after trim against frequency, model, every corner](datasheet/phase_rms_model.png)
 
 rms phase error over the 32 states after trim from 2.2 to 2.6 GHz at each corner, from the
-model (`make model-record` at commit f0500c2, 81 points, model fitted from block runs with
+model (`make model-record` at commit 18756f1, 81 points, model fitted from block runs with
 every block extracted). The trim is solved on 2.3, 2.4 and 2.5 GHz at 1.8 V and 27 C, and
 each corner is then predicted at its own supply and temperature. Inside the band the worst
-is 2.46 deg (ss_cold, 2.5 GHz). Outside it the error grows to 3.5 deg at 2.2 GHz at ff_cold
+is 2.36 deg (ss_cold, 2.5 GHz). Outside it the error grows to 3.5 deg at 2.2 GHz at ff_cold
 and 4.4 deg at 2.6 GHz at ss_cold. With only the core drawn (commit a4e4eec) the worst was
 1.81 deg inside the band, and the drawn network's parasitics account for most of the rise
 at the slow corners (the note on the drawn network's offset).
@@ -527,12 +538,12 @@ at the slow corners (the note on the drawn network's offset).
 The same for the 64 states of the 6-bit mode, from the same run, with the transistors'
 figure at 2.3, 2.4 and 2.5 GHz beside it (the model bench's own transistor check, at each
 corner's supply and temperature with the model's trim codes). Inside the band the model
-reads at most 2.56 deg (ss_cold, 2.5 GHz) and the transistors at most 2.42 deg (ss_cold,
+reads at most 2.46 deg (ss_cold, 2.5 GHz) and the transistors at most 2.31 deg (ss_cold,
 2.5 GHz), against 3.5 deg for the project row. The 6-bit table alone leaves 0.76 deg rms.
 
 ![ammvec_core as drawn](datasheet/ammvec_core.png)
 
-The drawn core, from `layout/picture.py` on the layout of commit f0500c2 in
+The drawn core, from `layout/picture.py` on the layout of commit 18756f1 in
 `make datasheet-plots`. The two rows of 15 amplifier units sit left of the loads and the
 followers, with the cascode gate and tail buses in the channel between the rows. The two
 large MIMs at the right couple the sum nodes to the follower gates.
@@ -547,8 +558,9 @@ mirrored about the axis.
 
 ![dac as drawn](datasheet/dac.png)
 
-The drawn DAC, from the same run. The 15 tail units lie in four rows about the reference
-diode's strip at the centre, with dummies at the row ends. The trim switches and inverters
+The drawn DAC, from the same run. The 15 tail units, each five 9 um fingers, lie in four
+rows of four slots about the reference diode's row at the centre, with a dummy finger at
+each row end. The trim switches and inverters
 sit at the left and the twelve gate drivers in a column at the right, towards the core.
 
 ![bias as drawn](datasheet/bias.png)

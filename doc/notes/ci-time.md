@@ -88,3 +88,15 @@ Fix: the DAC's tail units and the fixed part of its reference are drawn in 9 um 
 (the note on the DAC's finger width), which leaves 157 transistors a DAC. Five trim runs
 at tt side by side then took 129 s (`signoff sim signoff/ammvec.toml trim --corner tt
 --samples 0 -j 5` on commit 4dfe632, idle machine).
+
+The whole run with the redrawn DAC (clean clone of commit e4e0389, empty HOME, 8 cores,
+nothing else running) passed in 1487 s:
+
+| Configuration | Rows | Planted faults | Other checks |
+|---|---|---|---|
+| signoff/ammvec.toml | 1399 s | 43 s | |
+| signoff/ammvec_core.toml | 35 s | 9 s | DRC 24 s, LVS 13 s, extraction 12 s |
+| signoff/qaf.toml | 19 s | | DRC 22 s, LVS 4 s, extraction 3 s |
+| signoff/dac.toml | 15 s | 15 s | DRC 20 s, LVS 6 s, extraction 6 s |
+| signoff/bias.toml | 10 s | | DRC 19 s, LVS 2 s, extraction 2 s |
+| signoff/ammvec_schematic.toml | 61 s | 11 s | |

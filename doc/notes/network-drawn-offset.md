@@ -68,3 +68,7 @@ null and the imbalance together takes the whole fit on the network's MIMs and re
 with the extracted parasitics in it, and a redraw. That is not done: the null stays at
 code 3 at tt, inside the row's 3 to 5, with the trim reach at least 9.8 degrees at every
 corner in fit11's figures.
+
+In the CI run of commit e4e0389 (every block extracted, the DAC in 9 um fingers) qaf_trim
+reads the null at code 3 at tt and ss_hot and at code 2 at ss_cold and ff_cold, with a
+reach of 9.8 to 13.0 degrees, and the trim chooses qtrim 2 at every corner.
