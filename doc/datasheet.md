@@ -320,10 +320,11 @@ outputs as well. In the unmute transient, which mutes from code 4, the output co
 rose by 233 mV (ff_cold) to 390 mV (ss_hot) at mute and was back within 20 to 73 mV of
 its level before the mute 30 ns later (waveforms of the CI run of commit b6d8309). The
 unmute then drops the output common mode by 253 mV (ff_cold) to 452 mV (ss_hot), 331 mV
-at tt, and 30 ns later 9 to 57 mV of that step is left (run CI). In the run of commit
-b6d8309 the lowest instant of either output at ss_hot and ss_cold was 0.20 V, about
-1.4 ns after the edge, where the follower sinks keep little margin; the larger step at
-ss_hot in run CI takes it lower, and its waveform was not read.
+at tt, and 30 ns later 9 to 57 mV of that step is left (run CI). The lowest instant of
+either output is 0.18 V at ss_hot and 0.17 V at ss_cold, about 0.4 ns after the output
+common mode's steepest fall at unmute, where the follower sinks keep little margin (the
+unmute waveforms of run CI; 0.20 V in the run of commit b6d8309). At tt it is 0.38 V and
+at ff_cold 0.64 V.
 
 The next stage should load the outputs with 100 ohm differential, as every testbench here
 does, with no common-mode path. A common-mode termination behind a DC block once took the
