@@ -505,7 +505,10 @@ with `signoff sim signoff/ammvec.toml BENCH --corner tt`, and a bench that reads
 names with `signoff sim signoff/ammvec_schematic.toml BENCH --corner tt --schematic`.
 
 CI (`.ci/run`) passed on a clean clone of commit e4e0389 with an empty HOME in
-1487 s on 8 cores, with nothing else running. The six configurations signed off
+1487 s on 8 cores, with nothing else running. Two later whole runs, on commits aaef9f1 and
+43ef8e7, which change only documents and remove an unused module, gave every figure equal
+and took 1541 s and 1061 s (main rows 983 s), so the wall time on this machine varies by
+about a third from run to run. The six configurations signed off
 with SIGNOFF PASS, with the compression stretch row printed as missed. The main configuration's rows took 1399 s
 and its planted faults 43 s, and the other five configurations ran beside it (the drawn
 blocks' DRC, LVS, extraction, rows and faults take 32 to 93 s each). Most of

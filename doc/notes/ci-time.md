@@ -100,3 +100,8 @@ nothing else running) passed in 1487 s:
 | signoff/dac.toml | 15 s | 15 s | DRC 20 s, LVS 6 s, extraction 6 s |
 | signoff/bias.toml | 10 s | | DRC 19 s, LVS 2 s, extraction 2 s |
 | signoff/ammvec_schematic.toml | 61 s | 11 s | |
+
+Two later whole runs of the same circuit (commits aaef9f1 and 43ef8e7, documents only and an
+unused module removed) gave every figure equal to this one and took 1541 s and 1061 s (main
+rows 983 s in the second), with nothing else started on the machine, so the wall time
+varies by about a third between runs.
