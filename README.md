@@ -231,7 +231,9 @@ targets without rows are missed and recorded in notes: the band-edge quadrature 
 (above) and the gain of the first window after unmute (the note on mute). The drawn
 network's parasitics leave the quadrature null at qtrim 3 at tt and 2 at the other corners
 (the note on the drawn network's offset), inside the project row but two codes under mid
-code, and the macro's top level, which would replace the wiring estimates, is not drawn.
+code. The same offset lifts the rms phase error before trim under mismatch from 2.42 to
+5.88 degrees (stretch row, at most 9). The macro's top level, which would replace the
+wiring estimates, is not drawn.
 
 ## Model
 
