@@ -383,9 +383,7 @@ def draw_combiner(c, x_vdd, x_sum, x_load, reach):
         for dx in (-1.5, -1.0, -0.5):
             c.via1(x_end + dx, y)
     top = ys[0] + LOAD_W / 2
-    c.box("npc", x_load - 0.095, -top - 0.095, x_end + 0.095, top + 0.095)
-    c.box("psdm", x_load - 0.11, -top - 0.11, x_end + 0.11, top + 0.11)
-    c.box("rpm", x_load - 0.2, -top - 0.2, x_end + 0.2, top + 0.2)
+    c.resistor_implants(x_load, -top, x_end, top)
 
     # supply ends of the loads, back to the supply join on m4
     c.box("m2", x_end - 1.66, ys[-1] - 1.2, x_end - 0.34, ys[0] + 1.2)
@@ -506,10 +504,7 @@ def draw_output(c, x_vdd, x_sum, x_load_end, y_follower):
     x_res = x_mim + COUPLING_W + 0.14 + 1.0
     y_res = y_mim + 1.5
     x_res_end = c.resistor(x_res, y_res, GATE_RES_W, GATE_RES_L)
-    c.box("npc", x_res - 0.095, y_res - GATE_RES_W / 2 - 0.095, x_res_end + 0.095, y_res + GATE_RES_W / 2 + 0.095)
-    c.box("psdm", x_res - 0.11, y_res - GATE_RES_W / 2 - 0.11, x_res_end + 0.11, y_res + GATE_RES_W / 2 + 0.11)
-    # rpm is drawn 1.28 um tall, because rpm.1a wants 1.27 um and the resistor is narrower
-    c.box("rpm", x_res - 0.2, y_res - 0.64, x_res_end + 0.2, y_res + 0.64)
+    c.resistor_implants(x_res, y_res - GATE_RES_W / 2, x_res_end, y_res + GATE_RES_W / 2)
     x_inner = x_res + 1.0
     c.box("m3", x_mim + COUPLING_W, y_res - 0.3, x_inner + 0.2, y_res + 0.3)
     c.via1(x_inner, y_res)

@@ -100,7 +100,8 @@ def draw(c):
 
     # level resistor beside the replica, lvl head first
     x_lvl = x_rep_end + IMPLANT + RES_GAP
-    x_lvl_end = draw_resistor(c, x_lvl, REP_TRACKS["lvl"], LVL_RES_W, LVL_RES_L)
+    x_lvl_end = c.resistor(x_lvl, REP_TRACKS["lvl"], LVL_RES_W, LVL_RES_L)
+    c.resistor_implants(x_lvl, REP_TRACKS["lvl"] - LVL_RES_W / 2, x_lvl_end, REP_TRACKS["lvl"] + LVL_RES_W / 2)
     for dx in (0.5, 1.0, 1.5):
         c.via1(x_lvl + dx, REP_TRACKS["lvl"])
     c.box("m2", rep_cols[-1], REP_TRACKS["lvl"] - 0.15, x_lvl + 1.66, REP_TRACKS["lvl"] + 0.15)
@@ -141,7 +142,8 @@ def draw(c):
 
     # filter resistor beside the pfet mirror, iref head first
     x_vsf = x_p_end + 0.4 + RES_GAP
-    x_vsf_end = draw_resistor(c, x_vsf, Y_VSF_RES, VSF_RES_W, VSF_RES_L)
+    x_vsf_end = c.resistor(x_vsf, Y_VSF_RES, VSF_RES_W, VSF_RES_L)
+    c.resistor_implants(x_vsf, Y_VSF_RES - VSF_RES_W / 2, x_vsf_end, Y_VSF_RES + VSF_RES_W / 2)
     x_iref = x_islands - 0.2
     c.via2(x_iref, N_TRACKS["iref"])
     c.box("m3", x_iref - 0.17, N_TRACKS["iref"], x_iref + 0.17, Y_VSF_RES + 0.17)
@@ -188,16 +190,6 @@ def draw(c):
     c.label("m2", "vdd", X_LEFT + 0.3, Y_NTAP)
     c.label("m3", "vss", X_VSS, Y_MIM - 3.0)
     c.label("m3", "vsf", x_right - 0.3, Y_VSF_PIN)
-
-
-def draw_resistor(c, x0, y, width, length):
-    """res_high_po with its implant, npc and rpm, which rpm.1a keeps at least 1.27 um tall."""
-    x1 = c.resistor(x0, y, width, length)
-    c.box("npc", x0 - 0.095, y - width / 2 - 0.095, x1 + 0.095, y + width / 2 + 0.095)
-    c.box("psdm", x0 - 0.11, y - width / 2 - 0.11, x1 + 0.11, y + width / 2 + 0.11)
-    half = max(width / 2 + 0.2, 0.64)
-    c.box("rpm", x0 - 0.2, y - half, x1 + 0.2, y + half)
-    return x1
 
 
 def build(layout, top):

@@ -195,6 +195,16 @@ class Canvas:
                              sx + i * MCON_PITCH + LICON, sy + j * MCON_PITCH + LICON)
         return x1
 
+    def resistor_implants(self, x0, y0, x1, y1):
+        """npc, psdm and rpm over a group of poly resistors. rpm is kept at least 1.28 um on
+        each side, because rpm.1a wants 1.27 um where the resistors are narrower."""
+        self.box("npc", x0 - 0.095, y0 - 0.095, x1 + 0.095, y1 + 0.095)
+        self.box("psdm", x0 - 0.11, y0 - 0.11, x1 + 0.11, y1 + 0.11)
+        xm, ym = (x0 + x1) / 2, (y0 + y1) / 2
+        half_x = max((x1 - x0) / 2 + 0.2, 0.64)
+        half_y = max((y1 - y0) / 2 + 0.2, 0.64)
+        self.box("rpm", xm - half_x, ym - half_y, xm + half_x, ym + half_y)
+
     def mim(self, x0, y0, width, length, tab=0.0, pitch=2.0):
         """cap_mim_m3_1 with its lower left corner at (x0, y0): the top plate on m4 over a via3
         array, the bottom plate on m3 around it, reaching tab um further left for a connection.

@@ -50,16 +50,6 @@ X_RIGHT = 175.0
 QTRIM_Y = [-0.7, 0.0, 0.7]
 
 
-def implants(c, x0, y0, x1, y1):
-    """npc, psdm and rpm over a group of poly resistors; rpm is kept at least 1.28 um wide."""
-    c.box("npc", x0 - 0.095, y0 - 0.095, x1 + 0.095, y1 + 0.095)
-    c.box("psdm", x0 - 0.11, y0 - 0.11, x1 + 0.11, y1 + 0.11)
-    xm, ym = (x0 + x1) / 2, (y0 + y1) / 2
-    half_x = max((x1 - x0) / 2 + 0.2, 0.64)
-    half_y = max((y1 - y0) / 2 + 0.2, 0.64)
-    c.box("rpm", xm - half_x, ym - half_y, xm + half_x, ym + half_y)
-
-
 def via_grid(c, x0, x1, y0, y1, kinds, pitch=0.6):
     """Stacked cuts on a grid inside a box, one stack per point, with m3 under every via3."""
     nx = max(int((x1 - x0) / pitch), 0) + 1
@@ -97,7 +87,7 @@ def draw_half(c):
 
     # input bias resistor
     x1 = c.resistor(X_BIAS, Y_BIAS, BIAS_W, BIAS_L)
-    implants(c, X_BIAS, Y_BIAS - BIAS_W / 2, x1, Y_BIAS + BIAS_W / 2)
+    c.resistor_implants(X_BIAS, Y_BIAS - BIAS_W / 2, x1, Y_BIAS + BIAS_W / 2)
     x_n = X_BIAS + 1.0
     c.via1(x_n, Y_BIAS)
     c.via2(x_n, Y_BIAS)
@@ -118,7 +108,7 @@ def draw_half(c):
         rows.append((y, y_top))
         y = y_top + ROW_GAP
     x_array_end = centres[-1] + WIDE / 2
-    implants(c, X_ARRAY, Y_ARRAY, x_array_end, rows[-1][1])
+    c.resistor_implants(X_ARRAY, Y_ARRAY, x_array_end, rows[-1][1])
     # buses lq, q, lq, q outwards
     buses = [(rows[0][0], rows[0][0] + HEAD)]
     for (_, top), (bottom, _) in zip(rows, rows[1:]):
@@ -165,7 +155,7 @@ def draw_half(c):
     # I shunt resistor and the i line
     centres, y_top = vertical_segments(c, X_I_SHUNT, Y_I_SHUNT, I_SHUNT_SEGMENTS, I_SHUNT_L)
     x_shunt_end = centres[-1] + WIDE / 2
-    implants(c, X_I_SHUNT, Y_I_SHUNT, x_shunt_end, y_top)
+    c.resistor_implants(X_I_SHUNT, Y_I_SHUNT, x_shunt_end, y_top)
     y_i_head = (Y_I_SHUNT, Y_I_SHUNT + HEAD)
     y_ri_head = (y_top - HEAD, y_top)
     for y_lo, y_hi in (y_i_head, y_ri_head):
@@ -187,7 +177,7 @@ def draw_half(c):
     # Q shunt resistor, joined across the axis
     centres, y_top = vertical_segments(c, X_Q_SHUNT, Y_Q_SHUNT, Q_SHUNT_SEGMENTS, Q_SHUNT_L)
     x_qs_end = centres[-1] + WIDE / 2
-    implants(c, X_Q_SHUNT, 0.0, x_qs_end, y_top)
+    c.resistor_implants(X_Q_SHUNT, 0.0, x_qs_end, y_top)
     c.box("m1", X_Q_SHUNT + 0.02, 0.0, x_qs_end - 0.02, Y_Q_SHUNT + HEAD + 0.025)
     y_lo, y_hi = y_top - HEAD, y_top
     head_vias(c, centres, y_lo, y_hi)
@@ -200,7 +190,7 @@ def draw_half(c):
     ux = X_TRIM
     for side, width in zip(TRIM_SIDES, TRIM_SWITCH_W):
         y_res = c.resistor_up(ux + BIAS_W / 2, Y_TRIM_RES, BIAS_W, BIAS_L)
-        implants(c, ux, Y_TRIM_RES, ux + BIAS_W, y_res)
+        c.resistor_implants(ux, Y_TRIM_RES, ux + BIAS_W, y_res)
         x_cap = ux + 1.8
         c.mim(x_cap, Y_TRIM_CAP, side, side, tab=0.8)
         x_t = ux + 1.2

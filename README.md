@@ -190,7 +190,10 @@ from the CI run of the Results, every block extracted.
 
 Mute moves every unit out of the loads, so the sum nodes rise, and the step reaches the
 outputs through the coupling MIMs. After a 30 ns mute the unmute drops the output common
-mode by 253 to 452 mV, and 30 ns later 9 to 57 mV of it is left (ff_cold to ss_hot). The
+mode by 253 to 452 mV, and 30 ns later it is still 9 to 57 mV under the operating point's
+level (ff_cold to ss_hot), or 2 mV above to 37 mV under its level just before the mute (read
+from the run's unmute waveforms, because the level before the mute has not fully settled
+either). The
 first 3 ns window after unmute lands within 0.53 to 0.79 degrees of code 4 before the mute
 (project row `unmute_phase_error`, at most 11.25 degrees), but its gain is 0.34 to
 1.01 dB under the settled gain, against a design target of 0.5 dB that is missed at
@@ -198,7 +201,7 @@ ss_hot, ss_cold and tt. These figures come from the unmute bench in the CI run o
 Results, every block extracted. The note on mute
 records the two ways tried to meet the gain target and why neither is built.
 
-| Corner | Common-mode step at unmute | Left after 30 ns | First window against the last, phase | Same, gain |
+| Corner | Common-mode step at unmute | Left after 30 ns, against the operating point | First window against the last, phase | Same, gain |
 |---|---|---|---|---|
 | tt | -331 mV | -27 mV | -0.70 deg | -0.65 dB |
 | ss_hot | -452 mV | -57 mV | -0.47 deg | -1.01 dB |

@@ -320,7 +320,9 @@ outputs as well. In the unmute transient, which mutes from code 4, the output co
 rose by 233 mV (ff_cold) to 390 mV (ss_hot) at mute and was back within 20 to 73 mV of
 its level before the mute 30 ns later (waveforms of the CI run of commit b6d8309). The
 unmute then drops the output common mode by 253 mV (ff_cold) to 452 mV (ss_hot), 331 mV
-at tt, and 30 ns later 9 to 57 mV of that step is left (run CI). The lowest instant of
+at tt, and 30 ns later the common mode is still 9 to 57 mV under its operating-point
+level, or between 2 mV above and 37 mV under its level just before the mute (run CI, the
+bench's figures checked against its unmute waveforms). The lowest instant of
 either output is 0.18 V at ss_hot and 0.17 V at ss_cold, about 0.4 ns after the output
 common mode's steepest fall at unmute, where the follower sinks keep little margin (the
 unmute waveforms of run CI; 0.20 V in the run of commit b6d8309). At tt it is 0.38 V and
