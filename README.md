@@ -86,15 +86,15 @@ the bias were simulated as schematics.
 | rms phase error after trim, 8 mismatch samples | at most 5.6 deg | 1.83 deg | tt, 85 C, 1.98 V, sample 4 | 2.12 deg |
 | rms gain error after trim, 8 mismatch samples | at most 1.0 dB | 0.36 dB | tt, 85 C, 1.98 V, sample 4 | 0.35 dB |
 | mean gain over 32 states, ss_hot at 85 C and 1.62 V | at least -4 dB | -0.07 dB | ss_hot | -0.27 dB |
-| input return loss, every state and mute, 2.3 to 2.5 GHz | at least 10 dB | 18.5 dB | ss_hot | 19.5 dB |
+| input return loss, every state and mute at mid trims, 2.3 to 2.5 GHz | at least 10 dB | 18.5 dB | ss_hot | 19.5 dB |
 | Sdd21 in mute under code 0's, 2.3 to 2.5 GHz (project row `mute_isolation`) | at least 30 dB | 44.9 dB | ss_hot | 45.8 dB |
 | noise figure at 2.4 GHz, 45 degree state | at most 15 dB | 13.17 dB | ss_hot | 13.25 dB |
 | supply current, highest-current state (both gain trims at 7) | at most 14 mA | 12.6 mA (12.6 mA in mute) | tt | 12.5 mA |
 | quadrature trim reach each side of mid code | at least 8 deg | 9.8 deg | ff_cold | 9.8 deg |
 | gain trim reach each side of mid code | at least 1.0 dB | 1.77 dB | ss_hot | 1.81 dB |
 | Rollett K, I and Q cascodes, 0.1 to 10 GHz, every state | above 1 | 14.7 (I), 127 (Q) | ff_cold | 15.3 (I), 118 (Q) |
-| transient with the decoder, 8 codes 45 degrees apart, worst phase error | at most 11.25 deg | 1.78 deg at tt, the worst corner | tt | 1.72 deg at tt, 2.01 deg worst |
-| first 3 ns window after a 30 ns mute against code 4 before it (project row `unmute_phase_error`) | at most 11.25 deg | 0.79 deg | tt | 1.09 deg |
+| transient with the decoder, 8 codes 45 degrees apart, worst phase error fitted over the last 1.25 ns of each 3 ns hold | at most 11.25 deg | 1.78 deg at tt, the worst corner | tt | 1.72 deg at tt, 2.01 deg worst |
+| first 3 ns window after a 30 ns mute against code 4 before it, fitted over the last 1.25 ns of each window (project row `unmute_phase_error`) | at most 11.25 deg | 0.79 deg | tt | 1.09 deg |
 | model rms phase error against the transistors | within 1.0 deg | 0.12 deg | tt | 0.04 deg |
 | DAC step error from the cells' gains (project row, `dac_step` bench) | at most 0.25 LSB | 0.11 LSB | ff_cold | 0.12 LSB |
 | decoder bench mismatches against the table, vectors checked | 0, at least 32 | 0 of 1525 | register level | 0 of 1525 |
@@ -193,8 +193,8 @@ outputs through the coupling MIMs. After a 30 ns mute the unmute drops the outpu
 mode by 253 to 452 mV, and 30 ns later it is still 9 to 57 mV under the operating point's
 level (ff_cold to ss_hot), or 2 mV above to 37 mV under its level just before the mute (read
 from the run's unmute waveforms, because the level before the mute has not fully settled
-either). The
-first 3 ns window after unmute lands within 0.53 to 0.79 degrees of code 4 before the mute
+either). The bench fits each 3 ns window's phase and gain over its last 1.25 ns. Fitted
+this way, the first window after unmute lands within 0.53 to 0.79 degrees of code 4 before the mute
 (project row `unmute_phase_error`, at most 11.25 degrees), but its gain is 0.34 to
 1.01 dB under the settled gain, against a design target of 0.5 dB that is missed at
 ss_hot, ss_cold and tt. These figures come from the unmute bench in the CI run of the

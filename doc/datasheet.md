@@ -231,9 +231,9 @@ target.
 | | ss_hot and ff_cold, only the core drawn | | | 4.19 deg at ss_hot (mismatch) | |
 | Worst phase error in the transient through the decoder | 8 codes 45 degrees apart, 3.0 ns each | 0.70 deg at ff_cold (CI) | 1.78 deg (CI) | 1.78 deg at tt (CI) | at most 11.25 deg |
 | Largest output common-mode step at a code change | the same transient | 104 mV at ff_cold (CI) | 147 mV (CI) | 218 mV at ss_hot (CI) | none |
-| Phase of the first 3 ns window after a 30 ns mute, against code 4 before it | code 4, through the decoder | 0.53 deg at ff_cold (CI) | 0.79 deg (CI) | 0.79 deg at tt (CI) | at most 11.25 deg (project row) |
-| Gain of that window against the window 30 ns later | the same transient | 0.34 dB low at ff_cold (CI) | 0.65 dB low (CI) | 1.01 dB low at ss_hot (CI) | within 0.5 dB (design target, missed) |
-| Input return loss, every state and mute | 2.3 to 2.5 GHz | 18.5 dB at ss_hot (CI) | 19.1 dB (CI) | 20.7 dB at ff_cold (CI) | at least 10 dB |
+| Phase of the first 3 ns window after a 30 ns mute, against code 4 before it | code 4, through the decoder, each window fitted over its last 1.25 ns | 0.53 deg at ff_cold (CI) | 0.79 deg (CI) | 0.79 deg at tt (CI) | at most 11.25 deg (project row) |
+| Gain of that window against the window 30 ns later | the same transient and fit | 0.34 dB low at ff_cold (CI) | 0.65 dB low (CI) | 1.01 dB low at ss_hot (CI) | within 0.5 dB (design target, missed) |
+| Input return loss, every state and mute | 2.3 to 2.5 GHz, at mid trims | 18.5 dB at ss_hot (CI) | 19.1 dB (CI) | 20.7 dB at ff_cold (CI) | at least 10 dB |
 | Sdd21 in mute under code 0's | 2.3 to 2.5 GHz | 44.9 dB at ss_hot (CI) | 47.8 dB (CI) | 49.4 dB at ff_cold (CI) | at least 30 dB (project row) |
 | Noise figure, code 4 | 2.4 GHz | 8.72 dB at ff_cold (CI) | 11.13 dB (CI) | 13.17 dB at ss_hot (CI) | at most 15 dB |
 | Noise figure, worst of codes 4, 12, 20 and 28 | 2.4 GHz | 10.60 dB at ff_cold (CI) | 12.64 dB (CI) | 14.56 dB at ss_hot (CI) | none |

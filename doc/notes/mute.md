@@ -13,7 +13,8 @@ and the first windows after it come out low in gain.
 The unmute bench (`python/ammvec/unmute.py`, in signoff/ammvec.toml at every corner) solves
 the trim as the transient bench does,
 then holds code 4, mutes for 30 ns and holds code 4 for 30 ns more, through the decoder in
-d_cosim. It prints these figures:
+d_cosim. It fits each 3 ns window's phase and gain over the window's last 1.25 ns and
+prints these figures:
 
 | Figure | What it is | Target |
 |---|---|---|
